@@ -1,0 +1,52 @@
+* bias bank: iref mirrors, i_lo and i_ef sources, vb_rf divider
+
+.subckt bias iref i_lo i_ef vb_rf en en_b avdd gnd
+
+* iref switch and nmos diode
+XMiref_switch iref en ref_n gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMref_n1 ref_n ref_n gnd gnd sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMref_n2 ref_n ref_n gnd gnd sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMref_pulldown ref_n en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* nmos to pmos mirror, 50 uA
+XMmirror_n gate_p ref_n gnd gnd sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMref_p gate_p gate_p avdd avdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMgate_pullup gate_p en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* i_lo source, 50 uA
+XMlo drain_lo gate_p avdd avdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMlo_switch i_lo en_b drain_lo avdd sg13_hv_pmos w=5u l=0.4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMlo_pulldown i_lo en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* i_ef source, 100 uA
+XMef1 drain_ef gate_p avdd avdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMef2 drain_ef gate_p avdd avdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMef_switch i_ef en_b drain_ef avdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMef_pulldown i_ef en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* vb_rf divider
+* The ratio is held near 0.796 because vb_rf must stay at 1.85 V or more at
+* 2.375 V with 40 uA of base current, and at 2.1 V or less at 2.625 V with
+* none. That leaves under 10 mV each side, so the legs are 4 um wide for
+* matching and the switch is made wide (about 30 ohm) to keep its spread out
+* of the ratio. The switch has its own driver to keep the load on en small.
+* The bottom leg pulls vb_rf to gnd in power-down by itself.
+XMdivider_drive_p divider_gate en avdd avdd sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMdivider_drive_n divider_gate en gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMdivider_switch divider_top divider_gate avdd avdd sg13_hv_pmos w=200u l=0.4u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+XRtop divider_top vb_rf gnd rppd w=4u l=13.4u
+XRbottom1 vb_rf divider_1 gnd rppd w=4u l=13.5u
+XRbottom2 divider_1 divider_2 gnd rppd w=4u l=13.5u
+XRbottom3 divider_2 divider_3 gnd rppd w=4u l=13.5u
+XRbottom4 divider_3 gnd gnd rppd w=4u l=13.5u
+XCdecouple vb_rf gnd cap_cmim w=32u l=32u
+
+* wire estimates
+Cwref_n ref_n gnd 3f
+Cwgate_p gate_p gnd 5f
+Cwdrain_lo drain_lo gnd 2f
+Cwdrain_ef drain_ef gnd 2f
+Cwdivider_gate divider_gate gnd 5f
+Cwdivider_top divider_top gnd 3f
+
+.ends bias

@@ -1,0 +1,30 @@
+* level shifter, dvdd logic to avdd, both polarities
+
+.subckt level_shifter in out out_b dvdd avdd gnd
+
+* input inverter on dvdd
+XMin_p in_b in dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMin_n in_b in gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* pull-downs
+* Only 1.08 V of gate drive at slow_cold, so these are sized to beat the
+* fully-on latch loads by about three to one.
+XMset latch_b in gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMreset latch in_b gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* cross-coupled loads
+XMload_b latch_b latch avdd avdd sg13_hv_pmos w=1.5u l=0.6u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMload latch latch_b avdd avdd sg13_hv_pmos w=1.5u l=0.6u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* output inverters
+XMout_p out latch_b avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMout_n out latch_b gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMout_b_p out_b latch avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMout_b_n out_b latch gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* wire estimates
+Cwin_b in_b gnd 2f
+Cwlatch latch gnd 2f
+Cwlatch_b latch_b gnd 2f
+
+.ends level_shifter
