@@ -73,6 +73,9 @@ def parse_arguments(argv):
                         help="the vectors are currents")
     parser.add_argument("--peak", action="store_true",
                         help="print the peak amplitude instead of dBm")
+    parser.add_argument("--difference", metavar="NAME",
+                        help="also print the first tone's value less the "
+                             "second's under NAME (two tones only)")
     args = parser.parse_args(argv)
 
     # option consistency
@@ -89,6 +92,11 @@ def parse_arguments(argv):
         parser.error("--to must be later than --from")
     if args.column < 1 or (args.minus is not None and args.minus < 1):
         parser.error("vectors are counted from 1")
+    if args.difference is not None:
+        if len(args.name) != 2:
+            parser.error("--difference takes exactly two tones")
+        if not NAME_PATTERN.fullmatch(args.difference) or args.difference in args.name:
+            parser.error(f"bad figure name {args.difference!r}")
     if args.minus == args.column:
         parser.error("--minus names the signal vector itself")
     if args.peak:
@@ -240,6 +248,8 @@ def main(argv=None):
 
     for name, value in zip(args.name, results):
         print(f"{name} = {value:.6g}")
+    if args.difference is not None:
+        print(f"{args.difference} = {results[0] - results[1]:.6g}")
     return 0
 
 

@@ -9,16 +9,22 @@
 
 .subckt strathmix rf_in lo_in if_p if_n iref bias_en clamp avdd dvdd gnd
 
-* RF input network: balun, shunt inductors to vb_rf
-Xbalun_rf rf_in rf_p rf_n vb_rf gnd balun lp=80p ls=150p k=0.8 kh=0.3 f0=60e9 cp=6f cn=9f
-Xlshunt_p rf_p vb_rf lshunt l=300p f0=60e9
-Xlshunt_n rf_n vb_rf lshunt l=300p f0=60e9
+* RF input network: balun, centre-tapped shunt inductor to vb_rf
+* The balun's coupling and winding capacitance give 0.5 dB and 5 degrees of
+* imbalance at 60 GHz into 50 ohm a side.
+Xbalun_rf rf_in rf_p rf_n vb_rf gnd balun lp=80p ls=110p k=0.8 kn=0.75 kh=0.8 f0=60e9 cp=4f cn=8f
+Xlshunt rf_p rf_n vb_rf lshunt l=250p k=0.8 f0=60e9
 
 * LO balun, centre tap on the VBE-mirror line
-Xbalun_lo lo_in lo_p lo_n vb_lo gnd balun lp=100p ls=50p k=0.8 kh=0.3 f0=29.5e9 cp=6f cn=9f
+* 40 pH halves keep the push-push unit peak near 1 mA at 0 dBm. The
+* imbalance is 0.5 dB and 2 degrees at 29.5 GHz, since capacitance moves the
+* phase little on so small a winding.
+Xbalun_lo lo_in lo_p lo_n vb_lo gnd balun lp=100p ls=40p k=0.8 kn=0.74 kh=0.3 f0=29.5e9 cp=4f cn=44f
 
 * tuning line from the push-push collectors to the RF pair emitters
-Xtline c_lo e_rf gnd tline l=60p c=10f f0=60e9
+* A short line: 60 pH raised the 2LO swing at e_rf and with it the common-mode
+* base current that mismatch turns into leakage, by 6 dB against 10 pH.
+Xtline c_lo e_rf gnd tline l=10p c=10f f0=60e9
 
 Xcore rf_p rf_n lo_p lo_n vb_lo e_rf c_lo if_p if_n i_lo i_ef avdd gnd core
 Xbias iref i_lo i_ef vb_rf bias_on bias_off avdd gnd bias

@@ -1,5 +1,5 @@
 * lumped transformer balun with a centre-tapped secondary, Q of 10 at f0
-.subckt balun in out_p out_n ct gnd params: lp=100p ls=100p k=0.75 kh=0.3 f0=60e9 cp=6f cn=9f
+.subckt balun in out_p out_n ct gnd params: lp=80p ls=110p k=0.8 kn=0.8 kh=0.8 f0=60e9 cp=6f cn=9f
 
 * primary, single-ended from in to gnd
 Lp in p1 {lp}
@@ -11,10 +11,11 @@ Rs1 s1 ct {2*3.14159265*f0*ls/10}
 Ls2 ct s2 {ls}
 Rs2 s2 out_n {2*3.14159265*f0*ls/10}
 K1 Lp Ls1 {k}
-K2 Lp Ls2 {k}
+K2 Lp Ls2 {kn}
 K3 Ls1 Ls2 {kh}
 
-* winding capacitance, unequal so that common mode leaks as it would on silicon
+* Winding capacitance to the substrate, unequal between the two ends. With
+* the weaker coupling of the lower half (kn) it sets the imbalance.
 Cwp out_p gnd {cp}
 Cwn out_n gnd {cn}
 .ends balun

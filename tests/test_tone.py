@@ -183,6 +183,34 @@ def test_several_references(tmp_path, measure):
     assert figures["b_db"] == pytest.approx(-10.0, abs=0.01)
 
 
+@pytest.mark.parametrize("low, high", [(0.1, 0.05), (0.05, 0.1)])
+def test_difference_of_two_tones(tmp_path, measure, low, high):
+    # unequal tones in both orders, so a swapped difference shows
+    time = uniform_time(step=1e-12)
+    signal = (low * np.sin(2 * np.pi * 0.5e9 * time)
+              + high * np.sin(2 * np.pi * 4e9 * time))
+    path = write_record(tmp_path / "if.txt", time, signal)
+
+    figures = measure(path, "--column", "1", *window(), "--ohms", "50",
+                      "--name", "gain_low_db", "--freq", "0.5e9",
+                      "--name", "gain_high_db", "--freq", "4e9",
+                      "--ref-dbm", "-30", "--difference", "droop_db")
+    expected = 20 * math.log10(low / high)
+    assert figures["droop_db"] == pytest.approx(expected, abs=0.01)
+    assert figures["droop_db"] == pytest.approx(
+        figures["gain_low_db"] - figures["gain_high_db"], abs=1e-4)
+
+
+def test_difference_needs_two_tones(tmp_path, refused, tone):
+    time = uniform_time()
+    path = write_record(tmp_path / "if.txt", time,
+                        0.1 * np.sin(2 * np.pi * 1e9 * time))
+    result = tone(path, "--column", "1", *window(), "--ohms", "50",
+                  "--name", "a_db", "--freq", "1e9", "--difference", "d_db")
+    assert result.status not in (0, None)
+    assert result.figures == {}
+
+
 # record shapes
 
 

@@ -1,0 +1,68 @@
+# strathmix build
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+NGSPICE_SRC ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
+
+BUILD := build/rtl
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+
+SEQ_SOURCES := rtl/wake_seq.sv
+COSIM_SOURCES := rtl/wake_seq_cosim.sv $(SEQ_SOURCES)
+COSIM_OBJ := $(BUILD)/wake_seq_cosim_obj
+COSIM_LIB := $(BUILD)/wake_seq_cosim.so
+GATES_JSON := $(BUILD)/wake_seq_gates.json
+GATES_SPICE := $(BUILD)/wake_seq_gates.sp
+
+.PHONY: all rtl gates clean
+
+all: rtl gates
+
+rtl: $(COSIM_LIB)
+
+gates: $(GATES_SPICE)
+
+# d_cosim library
+# These are the steps of ngspice's vlnggen script, which only names its
+# output after a .v source. The VL_DATA headers list the wrapper's ports for
+# the shim.
+$(COSIM_LIB): $(COSIM_SOURCES)
+	rm -rf $(COSIM_OBJ)
+	mkdir -p $(COSIM_OBJ)
+	verilator --Mdir $(COSIM_OBJ) --prefix Vlng --cc --top-module wake_seq_cosim $(COSIM_SOURCES)
+	sed -n 's/.*VL_IN\([0-9]*\)(&\([^)]*\)).*/VL_DATA(\1,\2)/p' $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/inputs.h
+	sed -n 's/.*VL_OUT\([0-9]*\)(&\([^)]*\)).*/VL_DATA(\1,\2)/p' $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/outputs.h
+	sed -n 's/.*VL_INOUT\([0-9]*\)(&\([^)]*\)).*/VL_DATA(\1,\2)/p' $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/inouts.h
+	verilator --Mdir $(COSIM_OBJ) --prefix Vlng --CFLAGS -fpic --CFLAGS -I$(NGSPICE_SRC) \
+	  --cc --build --build-jobs 1 --exe --top-module wake_seq_cosim \
+	  $(NGSPICE_SRC)/verilator_main.cpp $(NGSPICE_SRC)/verilator_shim.cpp $(COSIM_SOURCES)
+	g++ -shared -o $@ $(COSIM_OBJ)/verilator_shim.o $(COSIM_OBJ)/verilated.o \
+	  $(COSIM_OBJ)/verilated_threads.o $(COSIM_OBJ)/Vlng__ALL.a -pthread
+
+# Gate-level netlist
+# The clock gate is instantiated as sg13g2_lgcp_1 under SYNTHESIS, so the
+# Liberty is read first to give Yosys its interface.
+SYNTH_SCRIPT := \
+  read_liberty -lib $(LIBERTY); \
+  read_slang $(SEQ_SOURCES) --top wake_seq; \
+  hierarchy -check -top wake_seq; \
+  synth -top wake_seq -flatten; \
+  dfflibmap -liberty $(LIBERTY); \
+  abc -liberty $(LIBERTY); \
+  opt_clean -purge; \
+  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+  opt_clean -purge; \
+  check -assert; \
+  tee -o $(BUILD)/wake_seq_gates.stat stat -liberty $(LIBERTY); \
+  write_json $(GATES_JSON)
+
+$(GATES_SPICE): $(SEQ_SOURCES) rtl/gates_to_spice.py
+	mkdir -p $(BUILD)
+	TMPDIR=/tmp yosys -q -l $(BUILD)/wake_seq_gates.log -p '$(SYNTH_SCRIPT)'
+	$(PYTHON) rtl/gates_to_spice.py $(GATES_JSON) $(CELL_SPICE) $@ \
+	  --top wake_seq --name wake_seq_gates --ports 'en clk rst_n bias_en clamp ready'
+
+clean:
+	rm -rf $(BUILD)

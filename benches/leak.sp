@@ -1,0 +1,21 @@
+* leak: 2LO at the RF port with a 0 dBm LO and no RF
+
+.include fixture.inc
+.include enabled.inc
+
+* RF port terminated in 50 ohm, current sensed on the way to ground
+rrf rf_in rf_sense 50
+vrf_sense rf_sense 0 0
+vlo lo_src 0 dc 0 sin(0 632.5m 29.5e9)
+rlo lo_src lo_in 50
+
+.options reltol=1e-3
+.save i(vrf_sense) i(l.xdut.xlshunt.l1) i(l.xdut.xlshunt.l2) i(l.xdut.xbalun_rf.ls1) i(l.xdut.xbalun_rf.ls2)
+
+.control
+tran 0.5p 6n 0 0.5p
+* common-mode base current returning to vb_rf through the shunt inductors and the balun centre tap
+let icm = i(l.xdut.xlshunt.l1) - i(l.xdut.xlshunt.l2) + i(l.xdut.xbalun_rf.ls1) - i(l.xdut.xbalun_rf.ls2)
+wrdata leak.txt i(vrf_sense) icm
+.endc
+.end

@@ -1,0 +1,69 @@
+* wake: enable edge to ready and branch settling, LO and RF off, sequencer in the loop through d_cosim
+
+.include fixture.inc
+.include logic.inc
+
+rrf rf_in 0 50
+rlo lo_in 0 50
+
+* en falls at 20 ns with clk stopped low in the same cycle, then the macro
+* sits in power-down until clk restarts at 300 ns. en rises 0.3 ns after that
+* clk edge, the worst phase, since the clock gate then waits a whole cycle.
+ven en_src 0 pwl(0 {dvdd} 20n {dvdd} 20.1n 0 300.3n 0 300.4n {dvdd})
+ren en_src en 50
+vrst rst_src 0 {dvdd}
+rrst rst_src rst_n 50
+vclk clk_src 0 pwl(0 0 5n 0 5.1n {dvdd} 10n {dvdd} 10.1n 0 15n 0 15.1n {dvdd} 20n {dvdd} 20.1n 0)
+vclk_again clk_late clk_src pulse(0 {dvdd} 300n 100p 100p 4.9n 10n)
+rclk clk_late clk 50
+
+* sequencer
+* bias_en and ready leave the model inverted, and their bridge inverts back.
+abridge_in [en clk rst_n] [en_digital clk_digital rst_n_digital] seq_in
+aseq [en_digital clk_digital rst_n_digital] [bias_en_low clamp_digital ready_low] seq_model
+abridge_low [bias_en_low ready_low] [seq_bias_en seq_ready] seq_out_inverted
+abridge_clamp [clamp_digital] [seq_clamp] seq_out
+.model seq_in adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p
+.model seq_model d_cosim simulation="$ROOT/build/rtl/wake_seq_cosim.so" delay=300p
+.model seq_out dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} input_load=1f t_rise=100p t_fall=100p
+.model seq_out_inverted dac_bridge out_low={dvdd} out_high=0 out_undef={dvdd/2} input_load=1f t_rise=100p t_fall=100p
+
+.options reltol=1e-4
+.save v(dvdd) v(en) v(ready_out) v(clamp) v(if_p) v(if_n) i(vdd) i(viref)
++ @q.xdut.xcore.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xq5_1.qnpn13g2[ic]
++ @q.xdut.xcore.xq7_1.qnpn13g2[ic] @q.xdut.xcore.xqref_lo.qnpn13g2[ic] @q.xdut.xcore.xqref_ef.qnpn13g2[ic]
+
+.control
+tran 0.1n 600n 0 1n
+let dvdd_half = v(dvdd)[0]/2
+
+* enable edge to ready, and the clamp release a cycle before
+meas tran ten when v(en)=$&dvdd_half rise=1
+meas tran tready when v(ready_out)=$&dvdd_half rise=1
+meas tran tclamp when v(clamp)=$&dvdd_half fall=last
+let wake_ns = 1e9*(tready - ten)
+let clamp_lead_ns = 1e9*(tready - tclamp)
+print wake_ns clamp_lead_ns
+
+* power-down reached before the wake (avdd, LO and RF off)
+meas tran iavdd_off avg i(vdd) from=200n to=300n
+meas tran iavdd_on avg i(vdd) from=10n to=19n
+
+* differential output while clamped
+let if_difference = abs(v(if_p) - v(if_n))
+meas tran if_clamped_v max if_difference from=$&ten to=$&tclamp
+
+* every branch at ready against its final value, 100 ns later
+let worst = 0
+foreach branch i(vdd) i(viref) @q.xdut.xcore.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xq5_1.qnpn13g2[ic] @q.xdut.xcore.xq7_1.qnpn13g2[ic] @q.xdut.xcore.xqref_lo.qnpn13g2[ic] @q.xdut.xcore.xqref_ef.qnpn13g2[ic]
+  meas tran at_ready find $branch at=$&tready
+  meas tran final avg $branch from=550n to=600n
+  let error = 100*abs(at_ready - final)/abs(final)
+  if error > worst
+    let worst = error
+  end
+end
+let settle_pct = worst
+print settle_pct
+.endc
+.end
