@@ -16,9 +16,28 @@ COSIM_LIB := $(BUILD)/wake_seq_cosim.so
 GATES_JSON := $(BUILD)/wake_seq_gates.json
 GATES_SPICE := $(BUILD)/wake_seq_gates.sp
 
-.PHONY: all rtl gates clean
+.PHONY: all rtl gates clean deps mixer stages test signoff
 
 all: rtl gates
+
+# Python packages that the benches and tests import
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
+
+# The whole mixer at tt: conversion gain at 57, 60 and 64 GHz
+mixer: deps all
+	signoff sim signoff/strathmix.toml conv --corner tt
+
+# Signal level at each stage at tt, for the design notes
+stages: deps all
+	signoff sim signoff/strathmix.toml stages --corner tt
+
+# What CI runs: the measurement tests, then the whole sign-off
+test: deps all
+	$(PYTHON) -m pytest -q tests
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run signoff/strathmix.toml
 
 rtl: $(COSIM_LIB)
 

@@ -48,3 +48,43 @@ capacitance, which mismatch turns into a differential signal that the input
 network carries to rf_in. Sample 10 gave -35.4 dBm with 100 pH, -40.7 dBm
 with 30 pH, -42.2 dBm with 15 pH and -44.4 dBm with 10 pH and 40 pH LO
 balun halves. The line is now 10 pH, and the LO balun halves 40 pH.
+
+Conversion gain lost to the short tuning line
+---------------------------------------------
+
+The 10 pH line that fixed the leakage cut the gain at tt from 13.1 to
+8.6 dB, since the line's resonance with the device capacitance is what lifts
+the 2LO current into the RF pair's emitters. Gain and leakage move together
+there, about 1 dB of leakage for each dB of gain. We took back part of the
+gain with a bypass capacitor across each IF load, which keeps the RF and 2LO
+swing off the RF pair's collectors.
+
+IF droop from the collector bypass
+----------------------------------
+
+A 100 fF bypass on each collector gave 11.2 dB at tt but a 4 GHz droop of
+3.5 dB at slow_hot, against the 3 dB limit (1.97 dB at tt). The bypass sets
+a pole with the 150 ohm load near 7 GHz, and at slow_hot the input network
+adds its own slope between 59.5 and 63 GHz. At slow_hot the droop was
+1.05 dB with no bypass, 1.75 dB with 30 fF and 2.24 dB with 50 fF, and the
+gain at 0.5 GHz IF 5.5, 6.3 and 6.7 dB. The bypass is now 30 fF.
+
+Power-down bench started in power-down
+--------------------------------------
+
+The first pd run measured 0.62 mA before en fell, so the macro had never
+been enabled. The sequencer's flops were steered with .nodeset on their
+outputs, and the operating point still settled with them cleared, which put
+every HBT at zero current, the case the benches must avoid. The flops'
+slave latches are now held by .ic while the operating point is found, and
+the bench prints the enabled current and bias_en before en falls (9.6 mA and
+1.2 V at tt).
+
+d_cosim outputs at zero in the operating point
+----------------------------------------------
+
+ngspice's d_cosim holds every output at zero until its first input event, so
+the wake bench's operating point saw bias_en low whatever the model's state,
+and started in power-down. The wrapper now passes bias_en and ready out
+inverted, the bench's bridges invert them back, and the model starts in its
+enabled and ready state, so the operating point is the enabled one.

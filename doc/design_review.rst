@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the
+requirements and the plan, and who worked concrete cases through it by hand.
+A second reading of the plan and the specification added R11 and R12. The
+table keeps each finding that held, its fix, and the test or run that covers
+it now. Every run named here is a bench of ``signoff/strathmix.toml`` on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - en falls and clk stops in the same cycle. A plain two-flop
+       synchroniser never sees en low, so the bias stays on at about 37 mW.
+     - serious
+     - en low clears the synchroniser, the counter and the outputs
+       asynchronously. Only the rising edge waits for the clock.
+     - pd bench, which reaches power-down from the enabled state with clk
+       stopped in the cycle that en falls, at 85 C at every corner
+       (pd_current). The wake bench does the same before it wakes. The seq
+       bench is not built yet and stands in signoff/pending.
+   * - DR2
+     - With 2 units a side the RF pair's re outweighs 1/gm at the 2LO peak,
+       and the chain came to about -5 to -1 dB.
+     - serious
+     - RF pair 8 units a side, push-push 8 (the plan had 6, see DR9),
+       followers 8. The budget counts re, ikf and the input step-up.
+     - conv bench at tt (gain_60_typ), and the stages bench for the gain of
+       each stage (see the design notes).
+   * - DR3
+     - A PMOS mirror output whose gate is pulled to ground in power-down
+       sources milliamperes into its grounded line.
+     - serious
+     - Every line goes to its own off rail: PMOS gates to avdd, NMOS and
+       npn lines to ground, PMOS outputs cut by series switches.
+     - pd bench at 85 C at every corner (pd_current). It prints the avdd,
+       iref and dvdd currents apart and the current of each power-down
+       switch and pull-down of the bias bank (switch_*_a).
+   * - DR4
+     - With the LO off, an undegenerated follower tail sees 1.8 V at
+       fast_hot against vce_max 1.6 V.
+     - serious
+     - About 0.3 V of rsil degeneration in each tail (0.32 V at 0.8 mA a
+       unit), and vb_rf near 0.8 of avdd.
+     - vce bench with the LO off at 2.625 V, -40 C and 85 C, at every corner
+       (vce_lo_off, a project row). It prints the largest VCE of the RF pair,
+       push-push pair, followers and tails.
+   * - DR5
+     - An NMOS clamp is off in power-down, where the outputs sit near
+       avdd, and weak when enabled.
+     - serious
+     - hv transmission gate with its own gate drivers, sized at slow_cold
+       over 1.15 to 2.35 V of common mode (under 50 ohm).
+     - wake bench prints the largest differential output while clamped
+       (if_clamped_v), pd bench the output state (if_p_pd, if_diff_pd).
+   * - DR6
+     - Benches that start in power-down put every HBT at zero current,
+       where VBIC self-heating stalls and ngspice falls back to a transient
+       operating point.
+     - serious
+     - pd and wake start enabled and reach power-down by transient. pd holds
+       the sequencer's flops enabled while the operating point is found, and
+       wake's d_cosim model starts enabled.
+     - pd and wake benches, whose post script op_check.py fails the run on
+       ngspice's transient fallback.
+   * - DR7
+     - ready and the clamp release on the same edge leave ready high while
+       the outputs are still shorted.
+     - minor
+     - Clamp released at count 6, ready at count 7.
+     - wake bench prints clamp_lead_ns, the clamp release to ready on
+       transistors (9.9 ns at tt). The seq bench is not built yet.
+   * - DR8
+     - 2LO leakage near -41 dBm at slow_cold, 1 dB from the limit.
+     - minor
+     - 8 units a side, shunt-inductor midpoint and balun centre tap on the
+       decoupled vb_rf, and (found here) coupled shunt-inductor halves and a
+       short tuning line.
+     - leak bench, 10 samples at every corner (lo2_leakage), with the
+       common-mode base current (icm_2lo_a).
+   * - DR9
+     - Class-B peaks near ikf with 4 push-push units.
+     - minor
+     - Push-push 8 units a side, RF pair 8, at most 1.5 mA peak a unit.
+     - conv bench prints unit_peak_ma at every corner.
+   * - DR10
+     - CI time does not close at 0.3 ps steps and 25 ns of settling.
+     - minor
+     - 0.5 ps steps, 6 ns of settling (the gain moved 0.07 dB against 10 ns),
+       reltol 1e-3 on the RF benches.
+     - Each bench's CPU time is in the design notes.
+   * - R11
+     - en is low and clk keeps running at 100 MHz, as the port table
+       allows. The sequencer's clock tree switches about 100 fF, some
+       13 uA from dvdd, and a bench with clk stopped cannot see it.
+     - serious
+     - The sequencer's clock is gated by en in a kit latch-based gate
+       (sg13g2_lgcp_1). The pd figure includes dvdd with clk running.
+     - pd bench, on the sequencer's gate netlist as kit transistors, takes
+       the larger of the clk-stopped and clk-running windows (ipd_ua).
+   * - R12
+     - At 2.625 V and -40 C with the LO off, the RF collectors sit near
+       avdd and a low vb_rf puts the RF pair above 1.6 V.
+     - serious
+     - vb_rf is a divider near 0.8 of avdd, 2.09 V at 2.625 V.
+     - vce bench at 2.625 V and -40 C at every corner (vce_lo_off).
