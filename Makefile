@@ -28,8 +28,9 @@ deps:
 mixer: deps all
 	signoff sim signoff/strathmix.toml conv --corner tt
 
-# Signal level at each stage at tt, for the design notes
+# Signal level at each stage and the baluns alone at tt, for the design notes
 stages: deps all
+	signoff sim signoff/strathmix.toml balun --corner tt
 	signoff sim signoff/strathmix.toml stages --corner tt
 
 # What CI runs: the measurement tests, then the whole sign-off
