@@ -145,9 +145,9 @@ fast_hot    -45.2 dBm    -60.0 dBm
 
 The limit is -40 dBm and the plan's target -50 dBm in every sample, which
 the worst samples miss by about 5 dB. The common-mode 2LO current in the RF
-bases is 0.77 to 1.25 mA peak over every sample (icm_2lo_a). Mismatch of the RF pair turns it into a
-differential current, and the input network, tuned for the band, carries it
-to rf_in as it carries the RF. The balun imbalance is 0.51 dB and 5.0 deg at
+bases is 0.77 to 1.25 mA peak over every sample (icm_2lo_a). Mismatch of the
+RF pair turns it into a differential current, and the input network, tuned
+for the band, carries it to rf_in as it carries the RF. The balun imbalance is 0.51 dB and 5.0 deg at
 60 GHz (balun bench).
 
 The LO balun's imbalance is 0.41 dB and 0.95 deg at 29.5 GHz (balun bench),

@@ -73,7 +73,7 @@ make mixer     # the whole mixer at tt, printing the gain at 57, 60 and 64 GHz
 make test      # what CI runs: the measurement tests, then the whole sign-off
 ```
 
-A whole `make test` took about 10 minutes on 8 cores.
+A whole `make test` took 8.2 minutes on 8 cores (60 CPU minutes), run as `.ci/run` in a fresh clone.
 
 ## Benches
 
