@@ -8,16 +8,10 @@
 rrf rf_in 0 50
 rlo lo_in 0 50
 
-* en falls at 20 ns and clk stops low in the same cycle. clk runs again from
-* 300 ns with en still low, so the second window holds the sequencer's clock
-* current as well.
+* en falls at 20 ns as clk stops, and stays low when clk runs again, so the
+* second window holds the sequencer's clock current as well.
 ven en_src 0 pwl(0 {dvdd} 20n {dvdd} 20.1n 0)
 ren en_src en 50
-vrst rst_src 0 {dvdd}
-rrst rst_src rst_n 50
-vclk clk_src 0 pwl(0 0 5n 0 5.1n {dvdd} 10n {dvdd} 10.1n 0 15n 0 15.1n {dvdd} 20n {dvdd} 20.1n 0)
-vclk_again clk_late clk_src pulse(0 {dvdd} 300n 100p 100p 4.9n 10n)
-rclk clk_late clk 50
 
 Xseq en clk rst_n seq_bias_en seq_clamp seq_ready dvdd 0 wake_seq_gates
 

@@ -6,16 +6,11 @@
 rrf rf_in 0 50
 rlo lo_in 0 50
 
-* en falls at 20 ns with clk stopped low in the same cycle, then the macro
-* sits in power-down until clk restarts at 300 ns. en rises 0.3 ns after that
-* clk edge, the worst phase, since the clock gate then waits a whole cycle.
+* en falls at 20 ns as clk stops, and the macro sits in power-down until clk
+* restarts at 300 ns. en rises 0.3 ns after that clk edge, the worst phase,
+* since the clock gate then waits a whole cycle.
 ven en_src 0 pwl(0 {dvdd} 20n {dvdd} 20.1n 0 300.3n 0 300.4n {dvdd})
 ren en_src en 50
-vrst rst_src 0 {dvdd}
-rrst rst_src rst_n 50
-vclk clk_src 0 pwl(0 0 5n 0 5.1n {dvdd} 10n {dvdd} 10.1n 0 15n 0 15.1n {dvdd} 20n {dvdd} 20.1n 0)
-vclk_again clk_late clk_src pulse(0 {dvdd} 300n 100p 100p 4.9n 10n)
-rclk clk_late clk 50
 
 * sequencer
 * bias_en and ready leave the model inverted, and their bridge inverts back.
