@@ -17,13 +17,13 @@ Xlshunt rf_p rf_n vb_rf lshunt l=250p k=0.8 f0=60e9
 
 * LO balun, centre tap on the VBE-mirror line
 * 40 pH halves keep the push-push unit peak near 1 mA at 0 dBm. The
-* imbalance is 0.5 dB and 2 degrees at 29.5 GHz, since capacitance moves the
+* imbalance is 0.4 dB and 1 degree at 29.5 GHz, since capacitance moves the
 * phase little on so small a winding.
 Xbalun_lo lo_in lo_p lo_n vb_lo gnd balun lp=100p ls=40p k=0.8 kn=0.74 kh=0.3 f0=29.5e9 cp=4f cn=44f
 
 * tuning line from the push-push collectors to the RF pair emitters
-* A short line: 60 pH raised the 2LO swing at e_rf and with it the common-mode
-* base current that mismatch turns into leakage, by 6 dB against 10 pH.
+* The line is kept short. 60 pH raised the 2LO swing on e_rf, and with it the
+* common-mode base current that mismatch turns into 2LO leakage at rf_in.
 Xtline c_lo e_rf gnd tline l=10p c=10f f0=60e9
 
 Xcore rf_p rf_n lo_p lo_n vb_lo e_rf c_lo if_p if_n i_lo i_ef avdd gnd core
