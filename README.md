@@ -84,7 +84,7 @@ run above.
 
 | Bench | What it runs | Runs | CPU time, tt | CPU time, slowest corner |
 |---|---|---|---|---|
-| conv | whole macro, LO at 28, 29.5 and 31.5 GHz, gain at 57, 60 and 64 GHz, three transients in one deck | 4 | 221 s (74 s a transient) | 236 s at slow_hot |
+| conv | whole macro, LO at 28, 29.5 and 31.5 GHz, gain at 57, 60 and 64 GHz, three transients in one deck | 4 (12 transients) | 221 s, 74 s a transient | 236 s at slow_hot, 79 s a transient |
 | ifbw | LO at 29.5 GHz, RF tones at 59.5 and 63 GHz together, gain at 0.5 and 4 GHz IF | 4 | 76 s | 82 s at slow_hot |
 | leak | LO only, 2LO into the 50 ohm RF termination, 10 mismatch samples | 40 | 48 s | 52 s at fast_hot |
 | power | acceptance stimulus, average of avdd, dvdd and the iref pin | 1 | 72 s | tt only |
