@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the
-requirements and the plan, and who worked concrete cases through it by hand.
-A second reading of the plan and the specification added R11 and R12. The
+Before design, concrete cases were worked through the plan by hand, with only
+the requirements and the plan to go on. A second reading of the plan and the
+specification added R11 and R12. The
 table keeps each finding that held, its fix, and the test or run that covers
 it now. Every run named here is a bench of ``signoff/strathmix.toml`` on the
 schematic.
