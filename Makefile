@@ -16,7 +16,7 @@ COSIM_LIB := $(BUILD)/wake_seq_cosim.so
 GATES_JSON := $(BUILD)/wake_seq_gates.json
 GATES_SPICE := $(BUILD)/wake_seq_gates.sp
 
-.PHONY: all rtl gates clean deps mixer stages test signoff
+.PHONY: all rtl gates clean deps mixer stages test
 
 all: rtl gates
 

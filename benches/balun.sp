@@ -19,7 +19,7 @@ clo_ct lo_ct 0 10p
 .control
 ac lin 1 60e9 60.001e9
 * output power over the 1 V, 10 mW available from each source
-let rf_loss_db = db(mag(v(rf_p) - v(rf_n)))/1 - 10*log10(2)
+let rf_loss_db = db(mag(v(rf_p) - v(rf_n))) - 10*log10(2)
 let rf_imbalance_db = db(mag(v(rf_p)/v(rf_n)))
 let rf_phase_error_deg = 180 - abs(180/pi*cph(v(rf_p)/v(rf_n)))
 print rf_loss_db rf_imbalance_db rf_phase_error_deg

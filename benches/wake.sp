@@ -48,17 +48,16 @@ meas tran iavdd_on avg i(vdd) from=10n to=19n
 let if_difference = abs(v(if_p) - v(if_n))
 meas tran if_clamped_v max if_difference from=$&ten to=$&tclamp
 
-* every branch at ready against its final value, 100 ns later
-let worst = 0
+* every branch at ready against its average 160 to 210 ns later
+let settle_pct = 0
 foreach branch i(vdd) i(viref) @q.xdut.xcore.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xq5_1.qnpn13g2[ic] @q.xdut.xcore.xq7_1.qnpn13g2[ic] @q.xdut.xcore.xqref_lo.qnpn13g2[ic] @q.xdut.xcore.xqref_ef.qnpn13g2[ic]
   meas tran at_ready find $branch at=$&tready
   meas tran final avg $branch from=550n to=600n
   let error = 100*abs(at_ready - final)/abs(final)
-  if error > worst
-    let worst = error
+  if error > settle_pct
+    let settle_pct = error
   end
 end
-let settle_pct = worst
 print settle_pct
 .endc
 .end

@@ -94,8 +94,9 @@ schematic.
    * - DR10
      - CI time does not close at 0.3 ps steps and 25 ns of settling.
      - minor
-     - 0.5 ps steps, 6 ns of settling (the gain moved 0.07 dB against 10 ns),
-       reltol 1e-3 on the RF benches.
+     - 0.5 ps steps, 6 ns of settling, reltol 1e-3 on the RF benches. In a
+       design-time run outside the project benches, 10 ns of settling moved
+       the gain by 0.07 dB.
      - Each bench's CPU time is in the design notes.
    * - R11
      - en is low and clk keeps running at 100 MHz, as the port table
