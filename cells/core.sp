@@ -19,26 +19,66 @@ XQ2_6 col_n rf_n e_rf gnd npn13G2 Nx=1
 XQ2_7 col_n rf_n e_rf gnd npn13G2 Nx=1
 XQ2_8 col_n rf_n e_rf gnd npn13G2 Nx=1
 
-* push-push pair, 8 units a side: about 1.2 mA peak a unit at 5 mA average
-XQ3_1 c_lo lo_p gnd gnd npn13G2 Nx=1
-XQ3_2 c_lo lo_p gnd gnd npn13G2 Nx=1
-XQ3_3 c_lo lo_p gnd gnd npn13G2 Nx=1
-XQ3_4 c_lo lo_p gnd gnd npn13G2 Nx=1
-XQ3_5 c_lo lo_p gnd gnd npn13G2 Nx=1
-XQ3_6 c_lo lo_p gnd gnd npn13G2 Nx=1
-XQ3_7 c_lo lo_p gnd gnd npn13G2 Nx=1
-XQ3_8 c_lo lo_p gnd gnd npn13G2 Nx=1
-XQ4_1 c_lo lo_n gnd gnd npn13G2 Nx=1
-XQ4_2 c_lo lo_n gnd gnd npn13G2 Nx=1
-XQ4_3 c_lo lo_n gnd gnd npn13G2 Nx=1
-XQ4_4 c_lo lo_n gnd gnd npn13G2 Nx=1
-XQ4_5 c_lo lo_n gnd gnd npn13G2 Nx=1
-XQ4_6 c_lo lo_n gnd gnd npn13G2 Nx=1
-XQ4_7 c_lo lo_n gnd gnd npn13G2 Nx=1
-XQ4_8 c_lo lo_n gnd gnd npn13G2 Nx=1
+* push-push pair, 12 units a side, each over its own rhigh emitter resistor
+* The resistors make the pulse current follow the LO swing nearly linearly,
+* so a weak LO at slow_hot still mixes and a strong one at ff and -40 C stays
+* under 1.5 mA a unit. rhigh is used for its falling resistance with
+* temperature, which takes back most of the change of VT between the ends.
+* About 165 ohm at tt (w 8.5u, l 0.96u).
+XQ3_1 c_lo lo_p e3_1 gnd npn13G2 Nx=1
+XRe3_1 e3_1 gnd gnd rhigh w=8.5u l=0.96u
+XQ3_2 c_lo lo_p e3_2 gnd npn13G2 Nx=1
+XRe3_2 e3_2 gnd gnd rhigh w=8.5u l=0.96u
+XQ3_3 c_lo lo_p e3_3 gnd npn13G2 Nx=1
+XRe3_3 e3_3 gnd gnd rhigh w=8.5u l=0.96u
+XQ3_4 c_lo lo_p e3_4 gnd npn13G2 Nx=1
+XRe3_4 e3_4 gnd gnd rhigh w=8.5u l=0.96u
+XQ3_5 c_lo lo_p e3_5 gnd npn13G2 Nx=1
+XRe3_5 e3_5 gnd gnd rhigh w=8.5u l=0.96u
+XQ3_6 c_lo lo_p e3_6 gnd npn13G2 Nx=1
+XRe3_6 e3_6 gnd gnd rhigh w=8.5u l=0.96u
+XQ3_7 c_lo lo_p e3_7 gnd npn13G2 Nx=1
+XRe3_7 e3_7 gnd gnd rhigh w=8.5u l=0.96u
+XQ3_8 c_lo lo_p e3_8 gnd npn13G2 Nx=1
+XRe3_8 e3_8 gnd gnd rhigh w=8.5u l=0.96u
+XQ3_9 c_lo lo_p e3_9 gnd npn13G2 Nx=1
+XRe3_9 e3_9 gnd gnd rhigh w=8.5u l=0.96u
+XQ3_10 c_lo lo_p e3_10 gnd npn13G2 Nx=1
+XRe3_10 e3_10 gnd gnd rhigh w=8.5u l=0.96u
+XQ3_11 c_lo lo_p e3_11 gnd npn13G2 Nx=1
+XRe3_11 e3_11 gnd gnd rhigh w=8.5u l=0.96u
+XQ3_12 c_lo lo_p e3_12 gnd npn13G2 Nx=1
+XRe3_12 e3_12 gnd gnd rhigh w=8.5u l=0.96u
+XQ4_1 c_lo lo_n e4_1 gnd npn13G2 Nx=1
+XRe4_1 e4_1 gnd gnd rhigh w=8.5u l=0.96u
+XQ4_2 c_lo lo_n e4_2 gnd npn13G2 Nx=1
+XRe4_2 e4_2 gnd gnd rhigh w=8.5u l=0.96u
+XQ4_3 c_lo lo_n e4_3 gnd npn13G2 Nx=1
+XRe4_3 e4_3 gnd gnd rhigh w=8.5u l=0.96u
+XQ4_4 c_lo lo_n e4_4 gnd npn13G2 Nx=1
+XRe4_4 e4_4 gnd gnd rhigh w=8.5u l=0.96u
+XQ4_5 c_lo lo_n e4_5 gnd npn13G2 Nx=1
+XRe4_5 e4_5 gnd gnd rhigh w=8.5u l=0.96u
+XQ4_6 c_lo lo_n e4_6 gnd npn13G2 Nx=1
+XRe4_6 e4_6 gnd gnd rhigh w=8.5u l=0.96u
+XQ4_7 c_lo lo_n e4_7 gnd npn13G2 Nx=1
+XRe4_7 e4_7 gnd gnd rhigh w=8.5u l=0.96u
+XQ4_8 c_lo lo_n e4_8 gnd npn13G2 Nx=1
+XRe4_8 e4_8 gnd gnd rhigh w=8.5u l=0.96u
+XQ4_9 c_lo lo_n e4_9 gnd npn13G2 Nx=1
+XRe4_9 e4_9 gnd gnd rhigh w=8.5u l=0.96u
+XQ4_10 c_lo lo_n e4_10 gnd npn13G2 Nx=1
+XRe4_10 e4_10 gnd gnd rhigh w=8.5u l=0.96u
+XQ4_11 c_lo lo_n e4_11 gnd npn13G2 Nx=1
+XRe4_11 e4_11 gnd gnd rhigh w=8.5u l=0.96u
+XQ4_12 c_lo lo_n e4_12 gnd npn13G2 Nx=1
+XRe4_12 e4_12 gnd gnd rhigh w=8.5u l=0.96u
 
-* VBE-mirror reference, one unit at i_lo (50 uA), so 50 uA a push-push unit with the LO off
-XQref_lo i_lo i_lo gnd gnd npn13G2 Nx=1
+* VBE-mirror reference, one unit and resistor at i_lo (50 uA), so 50 uA a
+* push-push unit with the LO off
+XQref_lo i_lo i_lo e_ref gnd npn13G2 Nx=1
+XRe_ref e_ref gnd gnd rhigh w=8.5u l=0.96u
+
 * 600 ohm keeps the 2LO base current on the centre tap out of the reference
 XRlo i_lo vb_lo gnd rppd w=1u l=2.2u
 * 0.5 pF decoupling on vb_lo, under the 0.6 pF that wake-up allows

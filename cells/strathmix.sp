@@ -16,10 +16,10 @@ Xbalun_rf rf_in rf_p rf_n vb_rf gnd balun lp=80p ls=110p k=0.8 kn=0.75 kh=0.8 f0
 Xlshunt rf_p rf_n vb_rf lshunt l=250p k=0.8 f0=60e9
 
 * LO balun, centre tap on the VBE-mirror line
-* 40 pH halves keep the push-push unit peak near 1 mA at 0 dBm. The
-* imbalance is 0.4 dB and 1 degree at 29.5 GHz, since capacitance moves the
-* phase little on so small a winding.
-Xbalun_lo lo_in lo_p lo_n vb_lo gnd balun lp=100p ls=40p k=0.8 kn=0.74 kh=0.3 f0=29.5e9 cp=4f cn=44f
+* 95 pH halves give the swing that the degenerated push-push pair needs, about
+* 0.36 V differential at the bases with a -2 dBm LO at slow_hot. kn and cn
+* set 0.5 dB and 5 degrees of imbalance at 29.5 GHz.
+Xbalun_lo lo_in lo_p lo_n vb_lo gnd balun lp=100p ls=95p k=0.8 kn=0.68 kh=0.3 f0=29.5e9 cp=4f cn=60f
 
 * tuning line from the push-push collectors to the RF pair emitters
 * The line is kept short. 60 pH raised the 2LO swing on e_rf, and with it the
