@@ -1,5 +1,9 @@
 * supplies, reference current, macro and its 50 ohm load
 
+* The analog top is included rather than listed, so that a drawn block
+* below it keeps its layout.
+.include ../cells/strathmix.sp
+
 vdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 

@@ -24,7 +24,7 @@ XQ2_8 col_n rf_n e_rf gnd npn13G2 Nx=1
 * so a weak LO at slow_hot still mixes and a strong one at ff and -40 C stays
 * under 1.5 mA a unit. rhigh is used for its falling resistance with
 * temperature, which takes back most of the change of VT between the ends.
-* About 165 ohm at tt (w 8.5u, l 0.96u).
+* About 170 ohm at tt.
 XQ3_1 c_lo lo_p e3_1 gnd npn13G2 Nx=1
 XRe3_1 e3_1 gnd gnd rhigh w=8.5u l=0.96u
 XQ3_2 c_lo lo_p e3_2 gnd npn13G2 Nx=1
