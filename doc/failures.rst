@@ -88,3 +88,40 @@ the wake bench's operating point saw bias_en low whatever the model's state,
 and started in power-down. The wrapper now passes bias_en and ready out
 inverted, the bench's bridges invert them back, and the model starts in its
 enabled and ready state, so the operating point is the enabled one.
+
+Gain lost with a weak LO, rsil degeneration
+-------------------------------------------
+
+With a 2 dB weak LO the first circuit gave 3.1 dB at slow_hot, and with a
+2 dB strong one a push-push unit peaked at 2.75 mA at ff, 2.625 V and -40 C
+(lodrive bench, schematic). The push-push pair sat on the exponential part
+of its transfer, where each millivolt of LO swing is worth less when hot.
+We first put an rsil resistor in each emitter of 12 units a side and raised
+the LO balun's halves for more swing. Over 44 to 170 ohm and 40 to 130 pH
+the two ends never came inside the window together (4.1 dB with 1.62 mA,
+5.4 dB with 1.99 mA, 6.2 dB with 1.83 mA), and the peak at the cold end
+stayed 4 to 5 times the weak hot one. rsil's resistance rises by 3100 ppm/K,
+so the degeneration was weakest at -40 C, where the transfer is already
+sharpest. The fix was rhigh, whose resistance falls with temperature
+(-2300 ppm/K): about 170 ohm at tt with 95 pH balun halves gives 6.2 dB and
+1.36 mA at the two ends, and 1.41 mA at fast_hot with a +2 dBm LO.
+
+Two other levers were tried on the way and dropped. A larger resistor
+between the VBE-mirror reference and vb_lo (6 and 12 kohm) lets the base
+current pull the bias down as the LO grows, but beta is lowest at ss and
+85 C, so the weak end lost more than the strong end (3.5 dB with 1.79 mA,
+2.0 dB with 1.69 mA). A quiescent current of 25 or 100 uA a unit in place
+of 50 uA moved both ends the same way (3.6 dB with 1.78 mA, 5.6 dB with
+2.23 mA).
+
+Operating point stalled at slow_cold
+------------------------------------
+
+With the degenerated push-push pair, one of the ten slow_cold mismatch
+samples of the leak bench (sample 6) stopped in its operating point: the
+HBTs' thermal nodes received NaN, gmin and source stepping both failed, and
+ngspice gave "timestep too small". The first circuit's core hit the same
+NaN at that sample with a plain op and only just recovered. The enabled
+benches now start from a nodeset of the enabled bias (vb_lo, e_rf, c_lo,
+vb_rf, the collectors, the outputs and the reference lines), with which
+the sample converges, and every leak sample at tt and slow_cold ran.
