@@ -88,3 +88,12 @@ the wake bench's operating point saw bias_en low whatever the model's state,
 and started in power-down. The wrapper now passes bias_en and ready out
 inverted, the bench's bridges invert them back, and the model starts in its
 enabled and ready state, so the operating point is the enabled one.
+
+Bench measures of device currents in .meas lines
+------------------------------------------------
+
+The first branches bench summed the tail units' collector currents inside
+``par()`` in ``.meas`` lines, and ngspice stopped with "Cannot compute
+substitute". Device vectors such as ``@q...[ic]`` are not known to the
+expression parser there. The bench now measures in a control block, as the
+wake bench does.
