@@ -18,9 +18,12 @@ XMlo drain_lo gate_p avdd avdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=2
 XMlo_switch i_lo en_b drain_lo avdd sg13_hv_pmos w=5u l=0.4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMlo_pulldown i_lo en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* i_ef source, 100 uA
+* i_ef source, 115 uA
+* The follower tail bases take about 15 uA of i_ef at tt. XMef3 supplies it,
+* so that the tail reference unit keeps the 100 uA that it is scaled for.
 XMef1 drain_ef gate_p avdd avdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMef2 drain_ef gate_p avdd avdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMef3 drain_ef gate_p avdd avdd sg13_hv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMef_switch i_ef en_b drain_ef avdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMef_pulldown i_ef en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

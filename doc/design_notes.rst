@@ -181,6 +181,45 @@ tails, and both reference units) is within 0.008 % of its average 160 to
 after bias_en.
 Before the wake the bench sits in power-down with 0.1 to 0.2 uA on avdd.
 
+Follower tail current
+---------------------
+
+The tail reference unit (XQref_ef) and the bases of the twelve tail units
+hang on the same i_ef line, so the tail bases take part of the current meant
+for the reference. With 100 uA on i_ef the reference unit got 88 uA at tt
+and the tails ran 4.2 mA a side against the plan's 5 mA. The bias bank now
+has a third PMOS in the i_ef mirror (XMef3, 15 uA), which is about what the
+tail bases take at tt, so i_ef is 115 uA and the reference unit gets its
+100 uA back.
+
+The branches bench holds the LO and RF off and averages over 25 to 30 ns,
+after the self-heating has settled. Single runs at each corner, schematic:
+
+==========  ========  ===============  ===============  ===============
+Corner      i_ef      reference unit   tail, each side  tail with 100 uA
+==========  ========  ===============  ===============  ===============
+tt          116.1 uA  100.7 uA         4.94 mA          4.23 mA
+slow_cold   114.2 uA  100.1 uA         4.86 mA          4.17 mA
+slow_hot    113.3 uA  83.1 uA          4.02 mA          3.46 mA
+fast_hot    117.8 uA  106.2 uA         5.21 mA          4.49 mA
+==========  ========  ===============  ===============  ===============
+
+The extra current is fixed, while the base current follows the HBTs' current
+gain, so slow_hot still runs 20 % low (the bases take 30 uA there) and
+fast_hot 4 % high. A beta helper between the reference unit's collector and
+the tail base line would hold every corner, but it sits in the core and
+needs a stability run of its own.
+
+The fix costs about 1.4 mA from avdd at tt. Single runs after the change, on
+the schematic, gave 36.7 mW at tt (power bench, against 33.1 mW in the
+sign-off run above), a largest VCE of 1.43 V instead of 1.47 V (vce bench,
+every corner, since the tails now drop more across their degeneration),
+10.1 dB at 60 GHz at tt and 6.6 dB at slow_hot (conv bench), an IF droop of
+1.73 dB at slow_hot (ifbw bench), a worst 2LO leakage of -45.1 dBm over the
+10 samples at slow_cold (leak bench), and 1.76 uA in power-down at fast_hot
+(pd bench). The DC power table and the tail figures in the sections above
+are from the sign-off run before the change.
+
 What was not run
 ----------------
 
