@@ -25,6 +25,8 @@ abridge_clamp [clamp_digital] [seq_clamp] seq_out
 
 .options reltol=1e-4
 .save v(dvdd) v(en) v(ready_out) v(clamp) v(if_p) v(if_n) i(vdd) i(viref)
++ v(avdd) v(xdut.bias_on) v(xdut.bias_off) @n.xdut.xbias.xmref_pulldown.nsg13_hv_nmos[ids]
++ @n.xdut.xbias.xmlo_pulldown.nsg13_hv_nmos[ids] @n.xdut.xbias.xmef_pulldown.nsg13_hv_nmos[ids]
 + @q.xdut.xcore.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xq5_1.qnpn13g2[ic]
 + @q.xdut.xcore.xq7_1.qnpn13g2[ic] @q.xdut.xcore.xqref_lo.qnpn13g2[ic] @q.xdut.xcore.xqref_ef.qnpn13g2[ic]
 
@@ -47,6 +49,28 @@ meas tran iavdd_on avg i(vdd) from=10n to=19n
 * differential output while clamped
 let if_difference = abs(v(if_p) - v(if_n))
 meas tran if_clamped_v max if_difference from=$&ten to=$&tclamp
+
+* bias switch edges
+* Each gap is the time from one level-shifter output leaving its state to the
+* other entering its own, positive when the pull-downs and the sources are
+* never on together.
+let avdd_half = v(avdd)[0]/2
+meas tran on_fall when v(xdut.bias_on)=$&avdd_half fall=1
+meas tran off_rise when v(xdut.bias_off)=$&avdd_half rise=1
+meas tran off_fall when v(xdut.bias_off)=$&avdd_half fall=1
+meas tran on_rise when v(xdut.bias_on)=$&avdd_half rise=1
+let bias_switch_gap_ns = 1e9*(off_rise - on_fall)
+if on_rise - off_fall < off_rise - on_fall
+  let bias_switch_gap_ns = 1e9*(on_rise - off_fall)
+end
+print bias_switch_gap_ns
+
+* pull-down current while the bias turns on, when the lines are already at
+* their off rails and a pull-down can only fight its source
+let pulldowns = abs(@n.xdut.xbias.xmref_pulldown.nsg13_hv_nmos[ids]) + abs(@n.xdut.xbias.xmlo_pulldown.nsg13_hv_nmos[ids]) + abs(@n.xdut.xbias.xmef_pulldown.nsg13_hv_nmos[ids])
+meas tran pulldown_peak max pulldowns from=$&ten to=$&tready
+let pulldown_peak_ua = 1e6*pulldown_peak
+print pulldown_peak_ua
 
 * every branch at ready against its average 160 to 210 ns later
 let settle_pct = 0

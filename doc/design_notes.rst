@@ -220,6 +220,47 @@ every corner, since the tails now drop more across their degeneration),
 (pd bench). The DC power table and the tail figures in the sections above
 are from the sign-off run before the change.
 
+Bias switch edges
+-----------------
+
+The bias bank takes both polarities from its level shifter. bias_on closes
+the iref switch, releases the PMOS gate line and turns on the vb_rf divider.
+bias_off turns on the pull-downs of ref_n, i_lo and i_ef and opens the PMOS
+output switches. Each output of the first level shifter was an inverter on
+one latch node. The output whose latch node is pulled down by the input
+transistors always moved first, and the other one followed about 0.4 ns
+later, once the weak latch load had pulled its node up. Both edges were
+therefore make before break. At power-down the pull-downs came on while the
+mirror still ran, and at wake-up the iref switch closed onto the reference
+pull-down.
+
+The outputs are now a cross-coupled pair of NOR gates, each gated by the
+other output, so neither output rises until the other has fallen. The wake
+bench prints the smaller of the two gaps at half of avdd
+(bias_switch_gap_ns, positive for break before make) and the largest total
+current of the three pull-downs between the enable edge and ready
+(pulldown_peak_ua). The lines are already at their off rails then, so this
+current is what a pull-down takes from a source that is already on.
+
+==========  ================  ===============  ==================  =================
+Corner      gap, inverters    gap, NOR pair    pull-down peak,     pull-down peak,
+                                               inverters           NOR pair
+==========  ================  ===============  ==================  =================
+tt          -0.42 ns          0.19 ns          274 uA              15 uA
+slow_cold   -0.45 ns          0.21 ns          259 uA              15 uA
+slow_hot                      0.26 ns                              10 uA
+fast_hot                      0.18 ns                              17 uA
+==========  ================  ===============  ==================  =================
+
+These are single wake runs on the schematic. The inverter columns were run
+only at tt and slow_cold. The harm of the overlap was small. A design-time
+copy of the wake bench that also saved every switch current showed about
+0.08 pC through the reference pull-down at each edge, at a peak of 0.25 to
+0.29 mA. The NOR pair delays bias_on at wake-up by about 0.8 ns, and en to
+ready stays at 90.1 to 90.2 ns. The clamp's level
+shifter is the same cell, so the clamp's two gates now also break before
+make.
+
 What was not run
 ----------------
 
