@@ -14,17 +14,23 @@ ren en_src en 50
 
 * sequencer
 * bias_en and ready leave the model inverted, and their bridge inverts back.
+* clamp_released=1 holds the macro's clamp input low for a wake without the
+* clamp (--at clamp_released=1), and clamp_command still carries the
+* sequencer's clamp output for the timing.
+.param clamp_released=0
 abridge_in [en clk rst_n] [en_digital clk_digital rst_n_digital] seq_in
 aseq [en_digital clk_digital rst_n_digital] [bias_en_low clamp_digital ready_low] seq_model
 abridge_low [bias_en_low ready_low] [seq_bias_en seq_ready] seq_out_inverted
-abridge_clamp [clamp_digital] [seq_clamp] seq_out
+abridge_clamp [clamp_digital] [seq_clamp] seq_clamp_out
+abridge_command [clamp_digital] [clamp_command] seq_out
 .model seq_in adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p
 .model seq_model d_cosim simulation="$ROOT/build/rtl/wake_seq_cosim.so" delay=300p
 .model seq_out dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} input_load=1f t_rise=100p t_fall=100p
+.model seq_clamp_out dac_bridge out_low=0 out_high={dvdd*(1-clamp_released)} out_undef={dvdd/2} input_load=1f t_rise=100p t_fall=100p
 .model seq_out_inverted dac_bridge out_low={dvdd} out_high=0 out_undef={dvdd/2} input_load=1f t_rise=100p t_fall=100p
 
 .options reltol=1e-4
-.save v(dvdd) v(en) v(ready_out) v(clamp) v(if_p) v(if_n) i(vdd) i(viref)
+.save v(dvdd) v(en) v(ready_out) v(clamp) v(clamp_command) v(if_p) v(if_n) i(vdd) i(viref)
 + v(avdd) v(xdut.bias_on) v(xdut.bias_off) @n.xdut.xbias.xmref_pulldown.nsg13_hv_nmos[ids]
 + @n.xdut.xbias.xmlo_pulldown.nsg13_hv_nmos[ids] @n.xdut.xbias.xmef_pulldown.nsg13_hv_nmos[ids]
 + @q.xdut.xcore.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xq5_1.qnpn13g2[ic]
@@ -37,7 +43,11 @@ let dvdd_half = v(dvdd)[0]/2
 * enable edge to ready, and the clamp release a cycle before
 meas tran ten when v(en)=$&dvdd_half rise=1
 meas tran tready when v(ready_out)=$&dvdd_half rise=1
-meas tran tclamp when v(clamp)=$&dvdd_half fall=last
+meas tran tcommand when v(clamp_command)=$&dvdd_half fall=last
+let tclamp = tcommand
+if vecmax(v(clamp)) > dvdd_half
+  meas tran tclamp when v(clamp)=$&dvdd_half fall=last
+end
 let wake_ns = 1e9*(tready - ten)
 let clamp_lead_ns = 1e9*(tready - tclamp)
 print wake_ns clamp_lead_ns
@@ -49,6 +59,18 @@ meas tran iavdd_on avg i(vdd) from=10n to=19n
 * differential output while clamped
 let if_difference = abs(v(if_p) - v(if_n))
 meas tran if_clamped_v max if_difference from=$&ten to=$&tclamp
+
+* step that the next stage sees at the clamp release, and the settled offset
+let if_signed = v(if_p) - v(if_n)
+let tbefore = tclamp - 2e-9
+let tafter = tready + 100e-9
+meas tran if_before find if_signed at=$&tbefore
+let if_change = abs(if_signed - if_before)
+meas tran if_step max if_change from=$&tclamp to=$&tafter
+meas tran if_offset avg if_signed from=550n to=600n
+let if_step_mv = 1e3*if_step
+let if_offset_mv = 1e3*abs(if_offset)
+print if_step_mv if_offset_mv
 
 * bias switch edges
 * Each gap is the time from one level-shifter output leaving its state to the

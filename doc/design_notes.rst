@@ -261,6 +261,79 @@ ready stays at 90.1 to 90.2 ns. The clamp's level
 shifter is the same cell, so the clamp's two gates now also break before
 make.
 
+IF clamp
+--------
+
+The clamp is a transmission gate across if_p and if_n. The sequencer turns
+it on as en falls and releases it at count 6, one cycle before ready. With
+the LO and RF off and no mismatch the outputs are symmetric, and the wake
+bench reads 2 uV while clamped. With mismatch the outputs settle to an offset
+of a few millivolts, and the wake-up passes through a phase of its own on the
+way. The followers and tails come up about 10 ns before the mixing stage, and
+for that time the outputs carry the followers' offset alone, often with the
+other sign.
+
+Here is sample 1 of the wake bench at slow_cold (schematic), read from the
+differential output in a design-time copy of the bench that wrote it out:
+
+* In power-down the differential is zero and the common mode sits at 1.71 V.
+* From 325 to 335 ns only the followers run. The differential is +1.55 mV
+  with the clamp and +2.10 mV without it, and the common mode falls to
+  1.45 V.
+* From 338 ns the mixing stage runs. The differential is -0.75 mV with the
+  clamp and -0.97 mV without it.
+* The clamp lets go at 380.6 ns. The output reaches -1.03 mV by 383 ns and
+  creeps back to the settled -0.98 mV. ready rises at 390.5 ns.
+
+The followers' output resistance is about 10 ohm a side, so a clamp of about
+50 ohm only cuts the differential to three quarters. That sets the clamp's
+job. While it is on, it ties the outputs in power-down and takes a quarter
+off whatever differential the followers put out during wake-up. At release a
+DC-coupled next stage sees one step, the part of the settled offset that the
+clamp was holding back, which must stay under 2 mV and settle before ready.
+
+The wake bench prints the largest differential from the enable edge to the
+release (if_clamped_v), the largest change of the differential from 2 ns
+before the release to 100 ns after ready (if_step_mv), and the settled
+offset (if_offset_mv). The clamp_release_step row of the sign-off
+configuration holds if_step_mv under 2 mV over 3 mismatch samples at every
+corner. Without mismatch the figure is a few microvolts, so the row is judged
+on the samples alone. A wake without the clamp is run with
+``--at clamp_released=1``, a bench parameter that holds the macro's clamp
+input low.
+
+Wake bench at slow_cold, 10 mismatch samples, schematic, with the clamp and
+with clamp_released=1:
+
+======  ==============  ================  ================  ============
+Sample  settled offset  before release,   before release,   step at
+                        clamp on          clamp released    release
+======  ==============  ================  ================  ============
+1       0.98 mV         1.55 mV           2.11 mV           0.37 mV
+2       2.27 mV         2.01 mV           2.76 mV           0.57 mV
+3       0.29 mV         0.83 mV           1.13 mV           0.16 mV
+4       3.87 mV         3.46 mV           4.69 mV           0.94 mV
+5       2.56 mV         1.97 mV           2.56 mV           0.63 mV
+6       2.11 mV         1.62 mV           2.11 mV           0.63 mV
+7       1.00 mV         1.48 mV           2.01 mV           0.25 mV
+8       2.80 mV         2.18 mV           2.80 mV           0.66 mV
+9       3.09 mV         2.50 mV           3.38 mV           0.72 mV
+10      4.22 mV         3.24 mV           4.22 mV           1.15 mV
+======  ==============  ================  ================  ============
+
+With the clamp released the step at release is under 5 uV in every sample.
+Over 3 samples at each corner (wake bench, every row) the step was 0.26 to
+0.84 mV at tt, 0.15 to 0.57 mV at slow_cold, 0.26 to 0.76 mV at slow_hot and
+0.31 to 1.05 mV at fast_hot.
+
+The clamp keeps its size. A stronger clamp moves more of the offset into the
+release step and loads the outputs (see the design failures), and cutting
+the differential to a tenth of the released one would take about 30 times
+today's width. A clamp of a quarter of today's width gave only 0.03 dB less
+IF droop at slow_hot. A clamp across the RF pair's collectors, where the source is
+150 ohm, would hold more for its width, but its capacitance would land on the
+load pole that sets the IF response, and it would need a core port.
+
 What was not run
 ----------------
 

@@ -97,3 +97,26 @@ The first branches bench summed the tail units' collector currents inside
 substitute". Device vectors such as ``@q...[ic]`` are not known to the
 expression parser there. The bench now measures in a control block, as the
 wake bench does.
+
+IF clamp size trials
+--------------------
+
+A clamp of four times today's width held the differential before release
+to 0.98 mV at most over 3 mismatch samples of the wake bench at slow_cold,
+where today's clamp held 1.37 and 1.80 mV in the first two of them. The
+largest step at release was 1.24 mV, since the clamp held back more of the
+settled offset, and the IF droop at slow_hot went from 1.75 to 2.00 dB
+(ifbw bench), because the pass devices' junctions load the outputs. A clamp
+of a quarter of today's width gave 1.72 dB of droop but 0.15 dB less gain at
+0.5 GHz IF at slow_hot. Neither was kept. These were design-time
+copies of the circuit, run before the tail reference and level shifter
+changes.
+
+Bench parameter hidden from signoff
+-----------------------------------
+
+The wake bench's clamp_released parameter was first written as
+``{dvdd*(1 - clamp_released)}`` in the clamp bridge's model line, and
+``signoff sim ... --at clamp_released=1`` refused the deck for never using
+the parameter. signoff reads a model parameter only up to its first space.
+The expression is now written without spaces.
