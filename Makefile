@@ -16,7 +16,7 @@ COSIM_LIB := $(BUILD)/wake_seq_cosim.so
 GATES_JSON := $(BUILD)/wake_seq_gates.json
 GATES_SPICE := $(BUILD)/wake_seq_gates.sp
 
-.PHONY: all rtl gates clean deps mixer stages test
+.PHONY: all rtl gates clean deps mixer stages mismatch test
 
 all: rtl gates
 
@@ -32,6 +32,13 @@ mixer: deps all
 stages: deps all
 	signoff sim signoff/strathmix.toml balun --corner tt
 	signoff sim signoff/strathmix.toml stages --corner tt
+
+# Long mismatch runs at slow_cold, not part of CI: the bias branch currents
+# over 20 samples and the 2LO leakage over 50. signoff prints each figure's
+# range and sigma over the samples.
+mismatch: deps all
+	signoff sim signoff/strathmix.toml branches --corner slow_cold --samples 20 -j 2 --out build/signoff/mismatch_branches
+	signoff sim signoff/strathmix.toml leak --corner slow_cold --samples 50 -j 2 --out build/signoff/mismatch_leak
 
 # What CI runs: the measurement tests, then the whole sign-off
 test: deps all

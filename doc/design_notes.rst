@@ -334,6 +334,34 @@ IF droop at slow_hot. A clamp across the RF pair's collectors, where the source 
 150 ohm, would hold more for its width, but its capacitance would land on the
 load pole that sets the IF response, and it would need a core port.
 
+Long mismatch runs
+------------------
+
+``make mismatch`` runs two benches at slow_cold with more mismatch samples
+than sign-off does, and CI does not run it. It runs the branches bench over
+20 samples and the leak bench over 50. ``signoff sim`` prints each figure's
+range and sigma over the samples, and judges the 2LO leakage row over the 50.
+
+The branches bench over 20 samples at slow_cold (schematic), against the run
+without mismatch:
+
+=============================  ==============  ===================  ========
+Figure                         no mismatch     20 samples           sigma
+=============================  ==============  ===================  ========
+tail current, if_p side        4.86 mA         4.73 to 5.15 mA      0.10 mA
+tail current, if_n side        4.86 mA         4.66 to 5.13 mA      0.11 mA
+push-push unit, LO off         47.4 uA         40.5 to 64.2 uA      7.0 uA
+VBE-mirror reference unit      48.5 uA         47.6 to 51.0 uA      0.84 uA
+tail reference unit            100.1 uA        97.9 to 104.9 uA     1.9 uA
+i_lo                           49.5 uA         48.7 to 52.1 uA      0.85 uA
+i_ef                           114.2 uA        111.5 to 120.1 uA    2.2 uA
+vb_rf                          1.889 V         1.888 to 1.891 V     0.7 mV
+=============================  ==============  ===================  ========
+
+The push-push unit is the widest, because one unit's VBE is set against the
+single reference unit with nothing to degenerate either. The 50-sample leak
+run has not been run yet.
+
 What was not run
 ----------------
 
