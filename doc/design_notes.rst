@@ -217,8 +217,9 @@ every corner, since the tails now drop more across their degeneration),
 10.1 dB at 60 GHz at tt and 6.6 dB at slow_hot (conv bench), an IF droop of
 1.73 dB at slow_hot (ifbw bench), a worst 2LO leakage of -45.1 dBm over the
 10 samples at slow_cold (leak bench), and 1.76 uA in power-down at fast_hot
-(pd bench). The DC power table and the tail figures in the sections above
-are from the sign-off run before the change.
+(pd bench). All but the vce run also had the level shifter change below. The
+DC power table and the tail figures in the sections above are from the
+sign-off run before the change.
 
 Bias switch edges
 -----------------
