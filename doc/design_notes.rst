@@ -181,6 +181,188 @@ tails, and both reference units) is within 0.008 % of its average 160 to
 after bias_en.
 Before the wake the bench sits in power-down with 0.1 to 0.2 uA on avdd.
 
+Follower tail current
+---------------------
+
+The tail reference unit (XQref_ef) and the bases of the twelve tail units
+hang on the same i_ef line, so the tail bases take part of the current meant
+for the reference. With 100 uA on i_ef the reference unit got 88 uA at tt
+and the tails ran 4.2 mA a side against the plan's 5 mA. The bias bank now
+has a third PMOS in the i_ef mirror (XMef3, 15 uA), which is about what the
+tail bases take at tt, so i_ef is 115 uA and the reference unit gets its
+100 uA back.
+
+The branches bench holds the LO and RF off and averages over 25 to 30 ns,
+after the self-heating has settled. Single runs at each corner, schematic:
+
+==========  ========  ===============  ===============  ===============
+Corner      i_ef      reference unit   tail, each side  tail with 100 uA
+==========  ========  ===============  ===============  ===============
+tt          116.1 uA  100.7 uA         4.94 mA          4.23 mA
+slow_cold   114.2 uA  100.1 uA         4.86 mA          4.17 mA
+slow_hot    113.3 uA  83.1 uA          4.02 mA          3.46 mA
+fast_hot    117.8 uA  106.2 uA         5.21 mA          4.49 mA
+==========  ========  ===============  ===============  ===============
+
+The extra current is fixed, while the base current follows the HBTs' current
+gain, so slow_hot still runs 20 % low (the bases take 30 uA there) and
+fast_hot 4 % high. A beta helper between the reference unit's collector and
+the tail base line would hold every corner, but it sits in the core and
+needs a stability run of its own.
+
+The fix costs about 1.4 mA from avdd at tt. Single runs after the change, on
+the schematic, gave 36.7 mW at tt (power bench, against 33.1 mW in the
+sign-off run above), a largest VCE of 1.43 V instead of 1.47 V (vce bench,
+every corner, since the tails now drop more across their degeneration),
+10.1 dB at 60 GHz at tt and 6.6 dB at slow_hot (conv bench), an IF droop of
+1.73 dB at slow_hot (ifbw bench), a worst 2LO leakage of -45.1 dBm over the
+10 samples at slow_cold (leak bench), and 1.76 uA in power-down at fast_hot
+(pd bench). All but the vce run also had the level shifter change below. The
+DC power table and the tail figures in the sections above are from the
+sign-off run before the change.
+
+Bias switch edges
+-----------------
+
+The bias bank takes both polarities from its level shifter. bias_on closes
+the iref switch, releases the PMOS gate line and turns on the vb_rf divider.
+bias_off turns on the pull-downs of ref_n, i_lo and i_ef and opens the PMOS
+output switches. Each output of the first level shifter was an inverter on
+one latch node. The output whose latch node is pulled down by the input
+transistors always moved first, and the other one followed about 0.4 ns
+later, once the weak latch load had pulled its node up. Both edges were
+therefore make before break. At power-down the pull-downs came on while the
+mirror still ran, and at wake-up the iref switch closed onto the reference
+pull-down.
+
+The outputs are now a cross-coupled pair of NOR gates, each gated by the
+other output, so neither output rises until the other has fallen. The wake
+bench prints the smaller of the two gaps at half of avdd
+(bias_switch_gap_ns, positive for break before make) and the largest total
+current of the three pull-downs between the enable edge and ready
+(pulldown_peak_ua). The lines are already at their off rails then, so this
+current is what a pull-down takes from a source that is already on.
+
+==========  ================  ===============  ==================  =================
+Corner      gap, inverters    gap, NOR pair    pull-down peak,     pull-down peak,
+                                               inverters           NOR pair
+==========  ================  ===============  ==================  =================
+tt          -0.42 ns          0.19 ns          274 uA              15 uA
+slow_cold   -0.45 ns          0.21 ns          259 uA              15 uA
+slow_hot                      0.26 ns                              10 uA
+fast_hot                      0.18 ns                              17 uA
+==========  ================  ===============  ==================  =================
+
+These are single wake runs on the schematic. The inverter columns were run
+only at tt and slow_cold. The harm of the overlap was small. A design-time
+copy of the wake bench that also saved every switch current showed about
+0.08 pC through the reference pull-down at each edge, at a peak of 0.25 to
+0.29 mA. The NOR pair delays bias_on at wake-up by about 0.8 ns, and en to
+ready stays at 90.1 to 90.2 ns. The clamp's level
+shifter is the same cell, so the clamp's two gates now also break before
+make.
+
+IF clamp
+--------
+
+The clamp is a transmission gate across if_p and if_n. The sequencer turns
+it on as en falls and releases it at count 6, one cycle before ready. With
+the LO and RF off and no mismatch the outputs are symmetric, and the wake
+bench reads 2 uV while clamped. With mismatch the outputs settle to an offset
+of a few millivolts, and the wake-up passes through a phase of its own on the
+way. The followers and tails come up about 10 ns before the mixing stage, and
+for that time the outputs carry the followers' offset alone, often with the
+other sign.
+
+Here is sample 1 of the wake bench at slow_cold (schematic), read from the
+differential output in a design-time copy of the bench that wrote it out:
+
+* In power-down the differential is zero and the common mode sits at 1.71 V.
+* From 325 to 335 ns only the followers run. The differential is +1.55 mV
+  with the clamp and +2.10 mV without it, and the common mode falls to
+  1.45 V.
+* From 338 ns the mixing stage runs. The differential is -0.75 mV with the
+  clamp and -0.97 mV without it.
+* The clamp lets go at 380.6 ns. The output reaches -1.03 mV by 383 ns and
+  creeps back to the settled -0.98 mV. ready rises at 390.5 ns.
+
+The followers' output resistance is about 10 ohm a side, so a clamp of about
+50 ohm only cuts the differential to three quarters. That sets the clamp's
+job. While it is on, it ties the outputs in power-down and takes a quarter
+off whatever differential the followers put out during wake-up. At release a
+DC-coupled next stage sees one step, the part of the settled offset that the
+clamp was holding back, which must stay under 2 mV and settle before ready.
+
+The wake bench prints the largest differential from the enable edge to the
+release (if_clamped_v), the largest change of the differential from 2 ns
+before the release to 100 ns after ready (if_step_mv), and the settled
+offset (if_offset_mv). The clamp_release_step row of the sign-off
+configuration holds if_step_mv under 2 mV over 3 mismatch samples at every
+corner. Without mismatch the figure is a few microvolts, so the row is judged
+on the samples alone. A wake without the clamp is run with
+``--at clamp_released=1``, a bench parameter that holds the macro's clamp
+input low.
+
+Wake bench at slow_cold, 10 mismatch samples, schematic, with the clamp and
+with clamp_released=1:
+
+======  ==============  ================  ================  ============
+Sample  settled offset  before release,   before release,   step at
+                        clamp on          clamp released    release
+======  ==============  ================  ================  ============
+1       0.98 mV         1.55 mV           2.11 mV           0.37 mV
+2       2.27 mV         2.01 mV           2.76 mV           0.57 mV
+3       0.29 mV         0.83 mV           1.13 mV           0.16 mV
+4       3.87 mV         3.46 mV           4.69 mV           0.94 mV
+5       2.56 mV         1.97 mV           2.56 mV           0.63 mV
+6       2.11 mV         1.62 mV           2.11 mV           0.63 mV
+7       1.00 mV         1.48 mV           2.01 mV           0.25 mV
+8       2.80 mV         2.18 mV           2.80 mV           0.66 mV
+9       3.09 mV         2.50 mV           3.38 mV           0.72 mV
+10      4.22 mV         3.24 mV           4.22 mV           1.15 mV
+======  ==============  ================  ================  ============
+
+With the clamp released the step at release is under 5 uV in every sample.
+Over 3 samples at each corner (wake bench, every row) the step was 0.26 to
+0.84 mV at tt, 0.15 to 0.57 mV at slow_cold, 0.26 to 0.76 mV at slow_hot and
+0.31 to 1.05 mV at fast_hot.
+
+The clamp keeps its size. A stronger clamp moves more of the offset into the
+release step and loads the outputs (see the design failures), and cutting
+the differential to a tenth of the released one would take about 30 times
+today's width. A clamp of a quarter of today's width gave only 0.03 dB less
+IF droop at slow_hot. A clamp across the RF pair's collectors, where the source is
+150 ohm, would hold more for its width, but its capacitance would land on the
+load pole that sets the IF response, and it would need a core port.
+
+Long mismatch runs
+------------------
+
+``make mismatch`` runs two benches at slow_cold with more mismatch samples
+than sign-off does, and CI does not run it. It runs the branches bench over
+20 samples and the leak bench over 50. ``signoff sim`` prints each figure's
+range and sigma over the samples, and judges the 2LO leakage row over the 50.
+
+The branches bench over 20 samples at slow_cold (schematic), against the run
+without mismatch:
+
+=============================  ==============  ===================  ========
+Figure                         no mismatch     20 samples           sigma
+=============================  ==============  ===================  ========
+tail current, if_p side        4.86 mA         4.73 to 5.15 mA      0.10 mA
+tail current, if_n side        4.86 mA         4.66 to 5.13 mA      0.11 mA
+push-push unit, LO off         47.4 uA         40.5 to 64.2 uA      7.0 uA
+VBE-mirror reference unit      48.5 uA         47.6 to 51.0 uA      0.84 uA
+tail reference unit            100.1 uA        97.9 to 104.9 uA     1.9 uA
+i_lo                           49.5 uA         48.7 to 52.1 uA      0.85 uA
+i_ef                           114.2 uA        111.5 to 120.1 uA    2.2 uA
+vb_rf                          1.889 V         1.888 to 1.891 V     0.7 mV
+=============================  ==============  ===================  ========
+
+The push-push unit is the widest, because one unit's VBE is set against the
+single reference unit with nothing to degenerate either. The 50-sample leak
+run has not been run yet.
+
 What was not run
 ----------------
 
