@@ -7,24 +7,31 @@
 .include level_shifter.sp
 .include if_clamp.sp
 
+* tolerance of the lumped passives, 1 for their drawn values
+* A bench's row or --at sets these, and ngspice keeps the last .param of a
+* name, which is the one that signoff appends after the deck.
+.param inductance_scale=1 capacitance_scale=1
+
 .subckt strathmix rf_in lo_in if_p if_n iref bias_en clamp avdd dvdd gnd
 
 * RF input network: balun, centre-tapped shunt inductor to vb_rf
 * The balun's coupling and winding capacitance give 0.5 dB and 5 degrees of
 * imbalance at 60 GHz into 50 ohm a side.
 Xbalun_rf rf_in rf_p rf_n vb_rf gnd balun lp=80p ls=110p k=0.8 kn=0.75 kh=0.8 f0=60e9 cp=4f cn=8f
-Xlshunt rf_p rf_n vb_rf lshunt l=250p k=0.8 f0=60e9
++ lscale={inductance_scale} cscale={capacitance_scale}
+Xlshunt rf_p rf_n vb_rf lshunt l=250p k=0.8 f0=60e9 lscale={inductance_scale}
 
 * LO balun, centre tap on the VBE-mirror line
 * 95 pH halves give the swing that the degenerated push-push pair needs, about
 * 0.36 V differential at the bases with a -2 dBm LO at slow_hot. kn and cn
 * set 0.5 dB and 5 degrees of imbalance at 29.5 GHz.
 Xbalun_lo lo_in lo_p lo_n vb_lo gnd balun lp=100p ls=95p k=0.8 kn=0.68 kh=0.3 f0=29.5e9 cp=4f cn=60f
++ lscale={inductance_scale} cscale={capacitance_scale}
 
 * tuning line from the push-push collectors to the RF pair emitters
 * The line is kept short. 60 pH raised the 2LO swing on e_rf, and with it the
 * common-mode base current that mismatch turns into 2LO leakage at rf_in.
-Xtline c_lo e_rf gnd tline l=10p c=10f f0=60e9
+Xtline c_lo e_rf gnd tline l=10p c=10f f0=60e9 lscale={inductance_scale} cscale={capacitance_scale}
 
 Xcore rf_p rf_n lo_p lo_n vb_lo e_rf c_lo if_p if_n i_lo i_ef avdd gnd core
 Xbias iref i_lo i_ef vb_rf bias_on bias_off avdd gnd bias
