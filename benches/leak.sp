@@ -6,7 +6,9 @@
 * RF port terminated in 50 ohm, current sensed on the way to ground
 rrf rf_in rf_sense 50
 vrf_sense rf_sense 0 0
-vlo lo_src 0 dc 0 sin(0 632.5m 29.5e9)
+* LO frequency, set by the band-edge rows
+.param lo_freq=29.5e9
+vlo lo_src 0 dc 0 sin(0 632.5m {lo_freq})
 rlo lo_src lo_in 50
 
 .options reltol=1e-3
