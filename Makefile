@@ -16,7 +16,7 @@ COSIM_LIB := $(BUILD)/wake_seq_cosim.so
 GATES_JSON := $(BUILD)/wake_seq_gates.json
 GATES_SPICE := $(BUILD)/wake_seq_gates.sp
 
-.PHONY: all rtl gates clean deps mixer stages test
+.PHONY: all rtl gates clean deps mixer stages test crossings
 
 all: rtl gates
 
@@ -32,6 +32,43 @@ mixer: deps all
 stages: deps all
 	signoff sim signoff/strathmix.toml balun --corner tt
 	signoff sim signoff/strathmix.toml stages --corner tt
+
+# Each block's shortest bench at the crossings of the ranges, outside CI
+# vdd and temp are given in every case, because the vce and pd rows would
+# otherwise move them to their own values. dvdd keeps the corner's value
+# unless it is given. Every case runs, and the failed ones are listed last.
+CROSSINGS := build/crossings
+SLOW_COLD := --corner slow_cold --at vdd=2.375 --at temp=-40
+FAST_HOT_LOW := --corner fast_hot --at vdd=2.375 --at dvdd=1.08 --at temp=85
+FAST_COLD_HIGH := --corner fast_hot --at vdd=2.625 --at temp=-40
+PASSIVES_HIGH := --at inductance_scale=1.1 --at capacitance_scale=1.1
+PASSIVES_LOW := --at inductance_scale=0.9 --at capacitance_scale=0.9
+
+crossings: deps all
+	@failed=""; \
+	run() { out=$$1; shift; echo "== $$out"; \
+	  signoff sim signoff/strathmix.toml "$$@" -j 2 --out $(CROSSINGS)/$$out || failed="$$failed $$out"; }; \
+	run slow_cold_lodrive lodrive $(SLOW_COLD) --at lo_dbm=0; \
+	run slow_cold_vce vce $(SLOW_COLD); \
+	run slow_cold_wake wake $(SLOW_COLD); \
+	run slow_cold_pd pd $(SLOW_COLD); \
+	run fast_hot_low_lodrive lodrive $(FAST_HOT_LOW) --at lo_dbm=0; \
+	run fast_hot_low_vce vce $(FAST_HOT_LOW); \
+	run fast_hot_low_wake wake $(FAST_HOT_LOW); \
+	run fast_hot_low_pd pd $(FAST_HOT_LOW); \
+	run fast_cold_high_lodrive lodrive $(FAST_COLD_HIGH) --at lo_dbm=0; \
+	run fast_cold_high_lodrive_strong lodrive $(FAST_COLD_HIGH) --at lo_dbm=2; \
+	run fast_cold_high_vce vce $(FAST_COLD_HIGH); \
+	run fast_cold_high_wake wake $(FAST_COLD_HIGH); \
+	run fast_cold_high_pd pd $(FAST_COLD_HIGH); \
+	run slow_hot_passives_high ifbw --corner slow_hot $(PASSIVES_HIGH); \
+	run slow_hot_passives_low ifbw --corner slow_hot $(PASSIVES_LOW); \
+	run slow_cold_passives_high ifbw --corner slow_cold $(PASSIVES_HIGH); \
+	run slow_cold_passives_low ifbw --corner slow_cold $(PASSIVES_LOW); \
+	run leak_28 leak_28; \
+	run leak_31p5 leak_31p5; \
+	if [ -n "$$failed" ]; then echo "Crossings that failed or missed a row:$$failed"; exit 1; fi; \
+	echo "Every crossing ran and met its rows."
 
 # What CI runs: the measurement tests, then the whole sign-off
 test: deps all
