@@ -96,14 +96,14 @@ DC power
 
 From the sign-off run (power bench, tt, acceptance stimulus):
 
-==============================  ===========  ===========
-Branch                          Budget       Measured
-==============================  ===========  ===========
-avdd, every branch of the macro 14.8 mA      13.15 mA
-iref pin, from avdd             0.1 mA       0.10 mA
-dvdd                            0            0.5 nA
-Total power                     37.3 mW      33.1 mW
-==============================  ===========  ===========
+================================  ===========  ===========
+Branch                            Budget       Measured
+================================  ===========  ===========
+avdd, every branch of the macro   14.8 mA      13.15 mA
+iref pin, from avdd               0.1 mA       0.10 mA
+dvdd                              0            0.5 nA
+Total power                       37.3 mW      33.1 mW
+================================  ===========  ===========
 
 The follower tails carry 4.2 mA a side (0.70 mA a unit, wake bench at tt
 with the LO off) against the plan's 5 mA. The tail reference unit gets 88 uA
@@ -181,10 +181,127 @@ tails, and both reference units) is within 0.008 % of its average 160 to
 after bias_en.
 Before the wake the bench sits in power-down with 0.1 to 0.2 uA on avdd.
 
+Range crossings
+---------------
+
+The four sign-off corners pair slow process with low supply and fast
+process with high supply. The specification's ranges also allow the other
+pairings, so ``make crossings`` runs each block's shortest bench once where
+the ranges cross, on the schematic:
+
+==================  =======  ========  ======  ======
+Crossing            Process  avdd      dvdd    Temp
+==================  =======  ========  ======  ======
+slow and cold       ss       2.375 V   1.08 V  -40 C
+fast, hot, low      ff       2.375 V   1.08 V  85 C
+fast, cold, high    ff       2.625 V   1.32 V  -40 C
+==================  =======  ========  ======  ======
+
+Slow and cold is the slow_cold corner itself. The other two are fast_hot
+with vdd and temp moved. signoff leaves dvdd at the corner's value when only
+vdd is moved, so the target sets dvdd to 1.08 V at fast, hot and low, and
+both supplies are at the bottom of their ranges there. Every case gives vdd
+and temp, because the vce row (2.625 V at -40 and 85 C) and the pd row
+(85 C) would otherwise move them. lodrive runs with a 0 dBm LO, and at fast,
+cold and high once more at +2 dBm for the unit peak.
+
+Every figure below is from one ``make crossings`` run on the schematic.
+Each limit is the specification's, or the project's for the unit peak and
+VCE. The pd limit binds at 85 C, so it holds only the fast, hot and low
+case, and the two cold cases are shown for scale.
+
+=========================  ====================  ================  ==============  ================
+Bench, figure              Limit                 slow and cold     fast, hot, low  fast, cold, high
+=========================  ====================  ================  ==============  ================
+lodrive, 60 GHz gain       at least 4 dB         7.75 dB           11.30 dB        9.72 dB
+lodrive, unit peak         at most 1.5 mA        0.68 mA           1.04 mA         1.04 mA
+lodrive +2 dBm, gain                                                               10.21 dB
+lodrive +2 dBm, unit peak  at most 1.5 mA                                          1.36 mA
+vce, largest VCE, LO off   at most 1.6 V         1.26 V (RF pair)  1.20 V (tail)   1.45 V (tail)
+vce, vb_rf                                       1.89 V            1.89 V          2.09 V
+wake, en to ready          at most 100 ns        90.17 ns          90.13 ns        90.11 ns
+wake, branch error         at most 2 %           0.004 %           0.004 %         0.009 %
+pd, power-down current     at most 5 uA at 85 C  1.10 uA           1.41 uA         1.43 uA
+pd, with clk stopped                             0.11 uA           0.38 uA         0.13 uA
+pd, enabled current                              10.24 mA          10.66 mA        11.73 mA
+=========================  ====================  ================  ==============  ================
+
+Every block worked and met its rows at every crossing. At ff, 2.625 V and
+-40 C the design review of the first whole circuit saw a push-push unit at
+1.9 mA (R14), on the pair as it was before its emitter resistors. With them
+the unit peaks at 1.04 mA with a 0 dBm LO and 1.36 mA at +2 dBm. The largest
+VCE at fast, cold and high is the same 1.45 V that the vce row already
+reaches at fast_hot and -40 C. The power-down current is the clock gate on
+dvdd with clk running, as at the corners.
+
+Passives against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lumped passives take two global parameters, ``inductance_scale`` and
+``capacitance_scale`` (1 by default), set at the top of the analog top and
+passed to every balun, the shunt inductor and the tuning line. Each
+inductance and capacitance is multiplied by its factor, and the series
+resistors follow the inductance, so Q stays 10. A row or ``--at`` sets them.
+signoff writes its value on a .param line both before and after the deck, so
+the default line sits between two of signoff's, and ngspice keeps the last.
+To confirm it, the run.sp of the slow_hot case with every passive 10% high
+was run again with ``show`` in place of the transient. ngspice listed every
+inductor at 1.1 times its drawn value (the tuning line at 11 pH, the shunt
+inductor halves at 275 pH, the RF balun primary at 88 pH) and every winding
+and line capacitor at 1.1 times its own, for example 66 fF on the LO balun's
+lower end. The balun imbalance itself (0.5 dB and 5 degrees at band centre)
+is already in the balun models.
+
+The ifbw bench runs RF tones at 59.5 and 63 GHz with the LO at 29.5 GHz, so
+it gives the conversion gain at those two frequencies as well as the IF
+droop. The rows with drawn values come from single ``signoff sim``
+runs of ifbw at the same corners, not from ``make crossings``.
+
+==============  ===========  ==================  ==================  ====================
+Corner          Passives     Gain, 0.5 GHz IF    Gain, 4 GHz IF      Droop (at most 3 dB)
+==============  ===========  ==================  ==================  ====================
+slow_hot        drawn        8.16 dB             6.39 dB             1.77 dB
+slow_hot        10% high     8.82 dB             6.94 dB             1.87 dB
+slow_hot        10% low      7.07 dB             5.50 dB             1.57 dB
+slow_cold       drawn        7.80 dB             6.93 dB             0.87 dB
+slow_cold       10% high     8.44 dB             7.48 dB             0.96 dB
+slow_cold       10% low      6.89 dB             6.18 dB             0.70 dB
+==============  ===========  ==================  ==================  ====================
+
+Every passive 10% high raises the gain by 0.55 to 0.66 dB, and 10% low
+lowers it by 0.75 to 1.09 dB. The droop moves by 0.2 dB at most. The lowest
+gain, 5.50 dB at 63 GHz, is well inside the gain rows (4 dB at 60 GHz, 3 dB
+at 64 GHz), and the largest droop, 1.87 dB, inside the 3 dB limit.
+
+2LO leakage at the band edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The leak bench takes the LO frequency as ``lo_freq``. The benches leak_28
+and leak_31p5 run it with the LO at 28 and 31.5 GHz and read the 2LO tone
+at 56 and 63 GHz over 4 to 6 ns, a whole number of periods of both. Their
+rows (lo2_leakage_28 and lo2_leakage_31p5) hold it to -40 dBm over 10
+fixed-seed mismatch samples at slow_cold, in CI. From the ``make crossings`` run:
+
+========  ===========  ===========  ====================  ==================================
+LO        Worst        Median       Worst sample          Common-mode 2LO base current, peak
+========  ===========  ===========  ====================  ==================================
+28 GHz    -47.5 dBm    -55.5 dBm    10                    0.83 to 0.85 mA
+31.5 GHz  -46.4 dBm    -51.9 dBm    10                    1.17 to 1.21 mA
+========  ===========  ===========  ====================  ==================================
+
+The upper edge is worse, as the design review of the first whole circuit
+found (R16), and the common-mode 2LO current in the RF bases is 40% larger
+there. Both edges meet the limit by more than 6 dB, and miss the plan's -50
+dBm target in their worst samples.
+
+Not run at the crossings: conv (57 and 64 GHz), leak at 29.5 GHz and ifbw
+at the three crossings of process, supply and temperature, and lodrive,
+vce, wake and pd with the passives moved.
+
 What was not run
 ----------------
 
 The model, the sequencer's self-checking bench, its reset test and its flow
 are not built, nor is the drawn core or its extraction. Noise was not
-simulated. The crossings of the ranges outside the four corners were not run
-except the two in the vce row. These stand in signoff/pending.
+simulated. These stand in signoff/pending. The crossings of the ranges were
+run as listed under "Range crossings".
