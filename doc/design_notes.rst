@@ -205,7 +205,9 @@ and temp, because the vce row (2.625 V at -40 and 85 C) and the pd row
 (85 C) would otherwise move them. lodrive runs with a 0 dBm LO, and at fast,
 cold and high once more at +2 dBm for the unit peak.
 
-Every figure below is from one ``make crossings`` run on the schematic.
+Every figure below is from one ``make crossings`` run on the schematic. The
+run had the push-push emitter resistors, but not yet the follower tail base
+current from the i_ef mirror or the break-before-make level shifter.
 Each limit is the specification's, or the project's for the unit peak and
 VCE. The pd limit binds at 85 C, so it holds only the fast, hot and low
 case, and the two cold cases are shown for scale.
