@@ -60,7 +60,9 @@ schematic.
      - hv transmission gate with its own gate drivers, sized at slow_cold
        over 1.15 to 2.35 V of common mode (under 50 ohm).
      - wake bench prints the largest differential output while clamped
-       (if_clamped_v), pd bench the output state (if_p_pd, if_diff_pd).
+       (if_clamped_v) and the step at release over mismatch samples
+       (clamp_release_step, see R15), pd bench the output state (if_p_pd,
+       if_diff_pd).
    * - DR6
      - Benches that start in power-down put every HBT at zero current,
        where VBIC self-heating stalls and ngspice falls back to a transient
@@ -113,3 +115,72 @@ schematic.
      - serious
      - vb_rf is a divider near 0.8 of avdd, 2.09 V at 2.625 V.
      - vce bench at 2.625 V and -40 C at every corner (vce_lo_off).
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was read as netlists and benches, its sign-off was
+rerun on a clean clone, and single runs were made outside the project's
+benches at crossings of the ranges, with the LO 3 dB either way, with larger
+RF inputs and with other draws of mismatch. These findings came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R13
+     - The gain hangs on the LO power, worst when hot. At slow_hot the
+       60 GHz gain was 6.3 dB with a 0 dBm LO and about 1 dB with the LO
+       3 dB weaker, because the push-push pair sat on the exponential part
+       of its transfer.
+     - serious
+     - Push-push pair of 12 units a side, each over its own rhigh emitter
+       resistor (about 170 ohm at tt), with the VBE-mirror reference unit
+       over the same, and LO balun halves of 95 pH for the larger swing.
+       rhigh's resistance falls with temperature, which takes back most of
+       the change of VT between -40 and 85 C. rsil resistors were tried
+       first and failed (see the design failures).
+     - lodrive bench, project rows gain_60_lo_weak (LO at -2 dBm, at least
+       4 dB at every corner) and unit_peak_lo_strong (LO at +2 dBm, at most
+       1.5 mA at every corner).
+   * - R14
+     - At ff, 2.625 V and -40 C a push-push unit peaked at 1.9 mA with a
+       0 dBm LO, against the 1.5 mA rule, and no bench printed it.
+     - serious
+     - The emitter degeneration of R13 bounds the peak.
+     - ``make crossings`` runs the lodrive bench at ff, 2.625 V and -40 C
+       with 0 and +2 dBm of LO and prints the unit peak, and
+       unit_peak_lo_strong holds +2 dBm at the four corners.
+   * - R15
+     - With no mismatch the outputs are symmetric, so the wake bench read
+       2 uV while clamped and could not see the clamp work. The clamp cuts a
+       differential by only a quarter against the followers' 10 ohm outputs.
+     - minor
+     - The clamp's job is stated in the design notes: it ties the outputs in
+       power-down, and at release a DC-coupled next stage sees one step of
+       at most 2 mV that settles before ready. The clamp keeps its size,
+       since a larger one moves more of the offset into the release step
+       and loads the IF response.
+     - wake bench over 3 mismatch samples at every corner, project row
+       clamp_release_step (if_step_mv at most 2 mV). The slow_cold case with
+       10 samples, clamped against released (``--at clamp_released=1``),
+       is in the design notes.
+   * - R16
+     - The leak bench held the LO at 29.5 GHz, and the band edge at
+       31.5 GHz was 4 dB worse at slow_cold.
+     - minor
+     - None needed. The leak deck takes the LO frequency as a parameter.
+     - Project rows lo2_leakage_28 and lo2_leakage_31p5 (leak_28 and
+       leak_31p5 benches), 10 samples at slow_cold, at most -40 dBm.
+   * - R17
+     - The return loss at rf_in is not measured, and was -9 to -20 dB over
+       the runs, worst when cold.
+     - minor
+     - None in the circuit.
+     - Covered by the datasheet's curve of RF input return loss over 57 to
+       64 GHz with the LO on, which is not built yet (open item datasheet).
