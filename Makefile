@@ -2,6 +2,8 @@
 
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+# Python with the klayout module, for the layout scripts
+PYTHON_EXE ?= python3
 NGSPICE_SRC ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
 
 BUILD := build/rtl
@@ -15,10 +17,11 @@ COSIM_OBJ := $(BUILD)/wake_seq_cosim_obj
 COSIM_LIB := $(BUILD)/wake_seq_cosim.so
 GATES_JSON := $(BUILD)/wake_seq_gates.json
 GATES_SPICE := $(BUILD)/wake_seq_gates.sp
+CORE_GDS := build/gds/core.gds
 
-.PHONY: all rtl gates clean deps mixer stages test
+.PHONY: all rtl gates layout clean deps mixer stages test
 
-all: rtl gates
+all: rtl gates layout
 
 # Python packages that the benches and tests import
 deps:
@@ -43,6 +46,13 @@ test: deps all
 rtl: $(COSIM_LIB)
 
 gates: $(GATES_SPICE)
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/core.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/core.py $@
+
 
 # d_cosim library
 # These are the steps of ngspice's vlnggen script, which only names its
@@ -85,4 +95,4 @@ $(GATES_SPICE): $(SEQ_SOURCES) rtl/gates_to_spice.py
 	  --top wake_seq --name wake_seq_gates --ports 'en clk rst_n bias_en clamp ready'
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf $(BUILD) build/gds

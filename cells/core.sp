@@ -155,15 +155,4 @@ XRref_7 ref_7 ref_8 gnd rsil w=1u l=57u
 XRref_8 ref_8 ref_9 gnd rsil w=1u l=57u
 XRref_9 ref_9 gnd gnd rsil w=1u l=57u
 
-* wire estimates
-Cw_rf_p rf_p gnd 4f
-Cw_rf_n rf_n gnd 4f
-Cw_lo_p lo_p gnd 4f
-Cw_lo_n lo_n gnd 4f
-Cw_e_rf e_rf gnd 6f
-Cw_c_lo c_lo gnd 6f
-Cw_col_p col_p gnd 8f
-Cw_col_n col_n gnd 8f
-Cw_if_p if_p gnd 15f
-Cw_if_n if_n gnd 15f
 .ends core
