@@ -19,7 +19,7 @@ GATES_JSON := $(BUILD)/wake_seq_gates.json
 GATES_SPICE := $(BUILD)/wake_seq_gates.sp
 CORE_GDS := build/gds/core.gds
 
-.PHONY: all rtl gates layout clean deps mixer stages test
+.PHONY: all rtl gates layout picture clean deps mixer stages test
 
 all: rtl gates layout
 
@@ -53,6 +53,9 @@ $(CORE_GDS): layout/core.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/core.py $@
 
+# The layout picture in doc/, made by hand when the layout changes, not by CI
+picture: $(CORE_GDS)
+	$(PYTHON_EXE) layout/picture.py $(CORE_GDS) doc/core_layout.png
 
 # d_cosim library
 # These are the steps of ngspice's vlnggen script, which only names its
