@@ -181,10 +181,133 @@ tails, and both reference units) is within 0.008 % of its average 160 to
 after bias_en.
 Before the wake the bench sits in power-down with 0.1 to 0.2 uA on avdd.
 
+Layout
+------
+
+Only the core is drawn. ``make layout`` runs ``layout/core.py``, which places
+the kit's fixed npn13G2 cell and draws rsil, rhigh, rppd and cap_cmim with
+the kit's SG13_dev PCells, joined by straight straps and via stacks. The
+picture is made by ``make picture``.
+
+.. image:: core_layout.png
+   :width: 60%
+
+The core is 106.8 by 196.9 um. From the bottom up it holds the 0.5 pF MIM on
+vb_lo, the VBE-mirror reference unit with its rhigh and the 600 ohm rppd, the
+push-push pair, the c_lo and e_rf pins side by side on the centre line, the
+RF pair with two IF loads on each side (A B on the left, B A on the right),
+the emitter followers, and the follower tails with their 22 rsil resistors
+standing above them. The tail reference unit sits at the centre of the upper
+tail row. Each group has its own ptap ring, and the rings are joined in
+metal to the one gnd.
+
+Both mixing pairs are two rows in the order A A B B ... over B B A A ..., so
+that the mirror about the centre line turns every A unit into a B unit. Each
+row ends in a dummy with all four terminals on gnd, and the row straps stop
+at the outermost active unit. One row of each pair is drawn upside down. In
+the RF pair this puts both rows' collectors in one channel between the rows,
+and in the push-push pair it puts both rows' bases there, with each row's
+emitter resistors on its outer side.
+
+A base net that reaches units on both halves has to cross the centre line
+somewhere, and its mirror image would cross at the same place, so the two
+base nets of a pair cannot be exact mirror images everywhere. We draw each
+half as the exact mirror image of the other with p and n exchanged: rf_p
+runs on the lower of the RF pair's two base tracks left of the centre line
+and on the upper one right of it, rf_n the other way round, and the two nets
+change tracks in a twist about 3 um long on the centre line. lo_p and lo_n
+do the same on their Metal4 tracks between the push-push rows. The twists
+are the only places where the halves differ. A first version kept the
+halves identical all the way and crossed the centre line in a band far from
+e_rf and c_lo. It put 27 fF on rf_p and 41 fF on lo_p (see the design
+failures).
+
+The unit's emitter nets of the push-push pair and the tails, and the nodes
+of the tail reference chain, are labelled with their schematic names. The
+extracted netlist then keeps the names of XQ3_*, XQ4_*, XQ7_*, XQ8_* and both
+reference units, so that @q.xdut.xcore.xq3_1.qnpn13g2[ic] can be probed. The
+RF pair's and the followers' units are parallel on the same nets, and
+extraction merges them, so @q.xdut.xcore.xq1_1.qnpn13g2[ic] does not exist
+in the extracted netlist.
+
+Figures of the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/core.toml --only drc,lvs,pex`` found no DRC error in the
+kit's KLayout deck and matched LVS. The coupling figures are from the
+coupling bench (``layout/coupling.py`` on the extracted netlist, through
+``signoff sim signoff/core.toml coupling``), which has one project row:
+the largest p-n difference at most 0.5 fF.
+
+==========================================  ==================  ====================
+Figure                                      Value               Run
+==========================================  ==================  ====================
+Area (core.area_um2)                        21,027 um2          drc, lvs, pex run
+Wiring capacitance (core.wiring_fF)         657 fF              drc, lvs, pex run
+e_rf to rf_p, rf_n                          3.102, 3.153 fF     coupling bench
+c_lo to lo_p, lo_n                          1.069, 1.081 fF     coupling bench
+e_rf to lo_p, lo_n and c_lo to rf_p, rf_n   0 fF                coupling bench
+Largest p-n difference                      0.051 fF            coupling bench
+==========================================  ==================  ====================
+
+The 0.051 fF comes from the RF pair's twist, 1.2 um from the upper row's
+emitter strap. It is a tenth of the 0.5 fF allowed.
+
+The drawn wiring is heavier than the estimates that the schematic carried
+before the layout. Each figure below is the sum of every extracted capacitor
+on the net, from ``signoff extract signoff/core.toml core``, and includes the
+bars inside each unit.
+
+==========  ================  ===============
+Net         Former estimate   Extracted
+==========  ================  ===============
+rf_p, rf_n  4 fF              12.5, 12.6 fF
+lo_p, lo_n  4 fF              14.4, 14.5 fF
+e_rf        6 fF              22.8 fF
+c_lo        6 fF              21.0 fF
+col_p       8 fF              35.4 fF
+col_n       8 fF              36.2 fF
+if_p        15 fF             27.5 fF
+if_n        15 fF             26.4 fF
+==========  ================  ===============
+
+Of these, 1.5 fF lies between rf_p and rf_n, 3.6 fF between lo_p and lo_n
+and 4.6 fF between col_p and col_n, with their tracks at least 1.6 um apart.
+
+Conversion gain, extracted against schematic, conv bench at tt:
+
+==========  ==================================  ================
+Frequency   Schematic, with the wire estimates  Extracted core
+==========  ==================================  ================
+57 GHz      9.43 dB                             10.41 dB
+60 GHz      9.86 dB                             10.55 dB
+64 GHz      10.16 dB                            10.57 dB
+==========  ==================================  ================
+
+The schematic figures are from ``signoff sim signoff/strathmix.toml conv
+--corner tt``. On the extracted core, ``signoff sim signoff/core.toml conv
+--corner tt`` gave no judged figure: the bench measures the peak current of
+XQ1_1, which the extracted netlist does not have, so ngspice returned exactly
+0 and signoff voided the run. The extracted figures above come from the
+bench's own post command (``benches/tone.py``) run on the waveforms that
+this run wrote, so they are not a sign-off value. The same run measured a
+push-push unit peak of 0.91 mA (XQ3_1) against 0.84 mA on the schematic. The
+gain rose by 0.7 dB, and the design failures record that 2LO leakage has so
+far risen with the gain dB for dB. The leak bench was not run on the
+extracted core.
+
+A planted layout fault, ``tests/faults/rf_riser_track.patch``, makes the RF
+pair's lower-row base risers ignore the twist, so two pairs right of the
+centre line land on the other base net. ``signoff run signoff/core.toml
+--only faults`` found it caught by LVS.
+
 What was not run
 ----------------
 
 The model, the sequencer's self-checking bench, its reset test and its flow
-are not built, nor is the drawn core or its extraction. Noise was not
+are not built. The drawn core was run through DRC, LVS, extraction, the
+coupling bench and the conv bench at tt only. Its conversion gain row
+(core_gain_60) is not measured until the conv bench stops probing XQ1_1, and
+no other bench was run on the extracted core. Noise was not
 simulated. The crossings of the ranges outside the four corners were not run
 except the two in the vce row. These stand in signoff/pending.

@@ -88,3 +88,59 @@ the wake bench's operating point saw bias_en low whatever the model's state,
 and started in power-down. The wrapper now passes bias_en and ready out
 inverted, the bench's bridges invert them back, and the model starts in its
 enabled and ready state, so the operating point is the enabled one.
+
+Base wiring of the first core layout
+------------------------------------
+
+The first layout kept the two halves of each mixing pair exact mirror images
+everywhere. Each half took its bases to two risers at its own outer edge, and
+the base nets crossed the centre line only in a band on the far side of the
+pair, out of Magic's 8 um side halo from e_rf and c_lo. The p-n difference of
+the coupling was 0.000 fF from e_rf and 0.005 fF from c_lo, but every base net
+carried about 200 um of wire, with p and n 0.6 to 0.7 um apart along most of
+it. Extraction gave 27 fF on rf_p (11.5 fF of it to rf_n) and 41 fF on lo_p
+(19.5 fF to lo_n), against the 4 fF that the schematic had assumed. That
+would detune the input network and the LO balun.
+The bases now change tracks in a short twist on the centre line, the RF
+pair's lower row rises to the upper row's tracks on Metal4, and the
+push-push rows face each other across their tracks with the emitter
+resistors on their outer sides. That gives 12.5 fF on rf_p and 14.4 fF on
+lo_p, and a p-n difference of 0.051 fF.
+
+Collector and IF tracks too close
+---------------------------------
+
+The collector tracks of the followers and the IF tracks of the followers
+and tails were 0.4 to 0.6 um apart, which put 10 fF between col_p and col_n
+and 7 fF between if_p and if_n. The tracks are now at least 2 um apart, and
+the RF pair's rows moved 1.44 um apart to space the collector buses between
+them. The figures fell to 4.6 fF and 3.9 fF.
+
+Notch between IF bus pads
+-------------------------
+
+DRC found four M3.b errors on the follower IF buses. The via stacks where the
+emitter stubs land are 0.8 um tall and the buses were 0.6 um, so two pads of
+the same net 0.2 um apart left a notch under 0.21 um. The buses are now as
+tall as the pads.
+
+Tail reference emitter shorted to i_ef
+--------------------------------------
+
+LVS found 41 npn13G2 groups against 42, with an rsil end on i_ef. The stub
+that joins the lower tail row's base strap to the reference's collector bar
+ended in a via pad that reached 0.4 um past the bar into the reference's
+emitter Metal2, so ref_0 was shorted to i_ef. The stub now stops on the bar.
+
+Unit probes lost in the extracted core
+--------------------------------------
+
+The extracted netlist keeps a schematic name only for a unit that is alone
+on its nets. The push-push and tail units' emitter nets had no label, so
+XQ3_1 lost its name and @q.xdut.xcore.xq3_1.qnpn13g2[ic] did not exist. Their
+emitter nets and the tail reference's chain are now labelled with the
+schematic's names. XQ1_1 cannot get its name back, because its eight units
+are parallel on the same nets and extraction merges them. The conv bench
+measures its peak current, so ngspice returns exactly 0 and signoff voids
+the conv run on the extracted core (``signoff sim signoff/core.toml conv
+--corner tt``). This is open and stands in signoff/pending.
