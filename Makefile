@@ -81,11 +81,18 @@ crossings: deps all
 	echo "Every crossing ran and met its rows."
 
 # What CI runs: the measurement tests, then the whole sign-off
+# Every configuration runs whole, and the target fails if any of them did.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: deps all
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/strathmix.toml
+	@failed=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 rtl: $(COSIM_LIB)
 

@@ -11,19 +11,12 @@ vlo lo_src 0 dc 0 sin(0 {alo} {flo})
 rlo lo_src lo_in 50
 
 .options reltol=1e-3
-.save v(if_p) v(if_n) @q.xdut.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xq1_1.qnpn13g2[ic]
+.save v(if_p) v(if_n)
 
 .control
-* 60 GHz, with the unit peaks after 6 ns of settling
+* 60 GHz
 tran 0.5p 8n 0 0.5p
-meas tran peak_pp_60 max @q.xdut.xcore.xq3_1.qnpn13g2[ic] from=6n to=8n
-meas tran peak_rf_60 max @q.xdut.xcore.xq1_1.qnpn13g2[ic] from=6n to=8n
 wrdata if60.txt v(if_p) v(if_n)
-let unit_peak_ma = 1e3*peak_rf_60
-if peak_pp_60 > peak_rf_60
-  let unit_peak_ma = 1e3*peak_pp_60
-end
-print unit_peak_ma
 
 * 57 GHz, whose common period is 1 ns
 alterparam frf=57e9

@@ -33,8 +33,9 @@ abridge_command [clamp_digital] [clamp_command] seq_out
 .save v(dvdd) v(en) v(ready_out) v(clamp) v(clamp_command) v(if_p) v(if_n) i(vdd) i(viref)
 + v(avdd) v(xdut.bias_on) v(xdut.bias_off) @n.xdut.xbias.xmref_pulldown.nsg13_hv_nmos[ids]
 + @n.xdut.xbias.xmlo_pulldown.nsg13_hv_nmos[ids] @n.xdut.xbias.xmef_pulldown.nsg13_hv_nmos[ids]
-+ @q.xdut.xcore.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xq5_1.qnpn13g2[ic]
-+ @q.xdut.xcore.xq7_1.qnpn13g2[ic] @q.xdut.xcore.xqref_lo.qnpn13g2[ic] @q.xdut.xcore.xqref_ef.qnpn13g2[ic]
++ v(xdut.xcore.col_p) v(xdut.xcore.col_n)
++ @q.xdut.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xq4_1.qnpn13g2[ic] @q.xdut.xcore.xq7_1.qnpn13g2[ic]
++ @q.xdut.xcore.xq8_1.qnpn13g2[ic] @q.xdut.xcore.xqref_lo.qnpn13g2[ic] @q.xdut.xcore.xqref_ef.qnpn13g2[ic]
 
 .control
 tran 0.1n 600n 0 1n
@@ -95,8 +96,13 @@ let pulldown_peak_ua = 1e6*pulldown_peak
 print pulldown_peak_ua
 
 * every branch at ready against its average 160 to 210 ns later
+* The RF pair's and followers' units have no names in the extracted core.
+* The RF pair is read from the drop across its loads, and the followers
+* through the tails that they feed.
+let load_drop_p = v(avdd) - v(xdut.xcore.col_p)
+let load_drop_n = v(avdd) - v(xdut.xcore.col_n)
 let settle_pct = 0
-foreach branch i(vdd) i(viref) @q.xdut.xcore.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xq5_1.qnpn13g2[ic] @q.xdut.xcore.xq7_1.qnpn13g2[ic] @q.xdut.xcore.xqref_lo.qnpn13g2[ic] @q.xdut.xcore.xqref_ef.qnpn13g2[ic]
+foreach branch i(vdd) i(viref) load_drop_p load_drop_n @q.xdut.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xq4_1.qnpn13g2[ic] @q.xdut.xcore.xq7_1.qnpn13g2[ic] @q.xdut.xcore.xq8_1.qnpn13g2[ic] @q.xdut.xcore.xqref_lo.qnpn13g2[ic] @q.xdut.xcore.xqref_ef.qnpn13g2[ic]
   meas tran at_ready find $branch at=$&tready
   meas tran final avg $branch from=550n to=600n
   let error = 100*abs(at_ready - final)/abs(final)
