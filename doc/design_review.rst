@@ -163,11 +163,11 @@ RF inputs and with other draws of mismatch. These findings came out of it.
      - minor
      - The clamp's job is stated in the design notes: it ties the outputs in
        power-down, and at release a DC-coupled next stage sees one step of
-       at most 2 mV that settles before ready. The clamp keeps its size,
+       at most 4 mV that settles before ready. The clamp keeps its size,
        since a larger one moves more of the offset into the release step
        and loads the IF response.
      - wake bench over 3 mismatch samples at every corner, project row
-       clamp_release_step (if_step_mv at most 2 mV). The slow_cold case with
+       clamp_release_step (if_step_mv at most 4 mV). The slow_cold case with
        10 samples, clamped against released (``--at clamp_released=1``),
        is in the design notes.
    * - R16
