@@ -90,13 +90,6 @@ XRload_pb avdd col_p gnd rsil w=2u l=85.5u
 XRload_na avdd col_n gnd rsil w=2u l=85.5u
 XRload_nb avdd col_n gnd rsil w=2u l=85.5u
 
-* RF bypass across each load, about 30 fF
-* The collectors carry the RF and 2LO currents of the pair, and the bypass
-* wins 0.8 dB of gain at slow_hot. 100 fF won more but took the 4 GHz IF
-* droop to 3.5 dB at slow_hot.
-XCcol_p avdd col_p cap_cmim w=4.5u l=4.5u
-XCcol_n avdd col_n cap_cmim w=4.5u l=4.5u
-
 * emitter followers, 8 units a side: about 10 ohm out against the 25 ohm half load
 XQ5_1 avdd col_p if_p gnd npn13G2 Nx=1
 XQ5_2 avdd col_p if_p gnd npn13G2 Nx=1

@@ -226,3 +226,17 @@ there against a quarter at slow_cold, and the schematic samples never
 looked at that corner with a large offset. The bound is now derived from the
 offset spread (2.6 mV rms, so about 8 mV at three sigma) and the largest
 held-back share, which gives 4 mV. The clamp keeps its size.
+
+IF droop on the extracted core
+------------------------------
+
+The first whole sign-off on the extracted core gave a 4 GHz IF droop of
+2.73 dB at slow_hot against the 3 dB limit (ifbw bench), where the schematic
+had 1.77 dB. The drawn collectors carry about 32 fF each, mostly the
+followers' base bars and the RF pair's collector bars, against the 8 fF that
+the schematic estimated, and the 30 fF bypass sat on top of that. The bypass
+is gone from the schematic and the layout, since the wiring now does its
+job, and the collector buses end at the outer loads. On the extracted core
+this gave 1.86 dB of droop at slow_hot and 1.08 dB at tt (ifbw bench), and
+5.6 dB at slow_hot with the LO at -2 dBm, 0.4 dB less than with the bypass
+(lodrive bench).

@@ -399,23 +399,12 @@ for x, net in ((-43.5, "col_p"), (-40.5, "col_n"), (38.5, "col_n"), (41.5, "col_
     bar_via(x + 1.0, head, 1, head, "M5", 1.8)
     rect("M5", x + 1.0, head - 0.4, (1 if x > 0 else -1) * X_AVDD, head + 0.4)
 
-# collector buses, from the bypass on one side across the pair
-rect("M3", -53.4, COL["col_p"] - 0.4, 43.5, COL["col_p"] + 0.4)
-rect("M3", -40.5, COL["col_n"] - 0.4, 53.4, COL["col_n"] + 0.4)
+# collector buses, between the outer loads of each net
+rect("M3", -43.5, COL["col_p"] - 0.4, 43.5, COL["col_p"] + 0.4)
+rect("M3", -40.5, COL["col_n"] - 0.4, 40.5, COL["col_n"] + 0.4)
 
-# 30 fF collector bypass from avdd to each collector, outside the loads
-cmim_col = pcell("cmim", w=4.5, l=4.5)
+# avdd rails from beside the RF pair up to the load heads
 Y_CCOL = Y_R2 + 1.0
-for side, net in ((-1, "col_p"), (1, "col_n")):
-    x_cap = -51.6 if side < 0 else 47.1
-    place(cmim_col, x_cap, Y_CCOL)
-    plate = x_cap - 0.6 if side < 0 else x_cap + 5.1
-    tip = plate + side * 1.2
-    level = COL[net]
-    stack(min(plate, tip), level - 0.4, max(plate, tip), level + 0.4, "M3", "M5")
-    rect("TM1", x_cap + 2.25, Y_CCOL + 1.43, -side * (X_AVDD - 0.95), Y_CCOL + 3.07)
-    cuts("M5", -side * X_AVDD - 0.21, Y_CCOL + 2.04, -side * X_AVDD + 0.21, Y_CCOL + 2.46)
-
 for side in (-1, 1):
     rect("M5", side * (X_AVDD - 0.75), Y_CCOL, side * (X_AVDD + 0.75), Y_AVDD_TOP)
 pin("avdd", "M5", X_AVDD - 0.75, Y_CCOL + 8.0, X_AVDD + 0.75, Y_CCOL + 9.0)
