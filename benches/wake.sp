@@ -71,7 +71,13 @@ meas tran if_step max if_change from=$&tclamp to=$&tafter
 meas tran if_offset avg if_signed from=550n to=600n
 let if_step_mv = 1e3*if_step
 let if_offset_mv = 1e3*abs(if_offset)
-print if_step_mv if_offset_mv
+* Share of the settled offset that the clamp held back, and what is left of
+* the step at ready. Without mismatch the offset is about zero and both mean
+* nothing, so only the mismatch samples are judged.
+let if_step_share = if_step/abs(if_offset)
+meas tran if_at_ready find if_signed at=$&tready
+let if_ready_error_pct = 100*abs(if_at_ready - if_offset)/if_step
+print if_step_mv if_offset_mv if_step_share if_ready_error_pct
 
 * bias switch edges
 * Each gap is the time from one level-shifter output leaving its state to the

@@ -7,100 +7,139 @@ and it has a power-down state and a counted wake-up for the radio's
 duty-cycling controller.
 
 The mixing stage is a bottom-LO Gilbert cell. An npn13G2 push-push pair with
-grounded emitters and tied collectors is biased near class B by a VBE mirror.
-Driven by the differential LO, it rectifies the LO into a current rich in
-2LO, which flows through a short tuning line into the common emitters of the
-RF pair. The RF pair's transconductance is switched at 2LO, so it mixes RF
-down to RF - 2LO. The IF is taken across 150 ohm rsil loads and buffered by
-emitter followers into a 50 ohm differential load.
+tied collectors is biased near class B by a VBE mirror. Each of its units
+has its own rhigh emitter resistor, which makes the pulse current follow the
+LO swing nearly linearly over temperature. Driven by the differential LO, the
+pair rectifies the LO into a current rich in 2LO, which flows through a short
+tuning line into the common emitters of the RF pair. The RF pair's
+transconductance is switched at 2LO, so it mixes RF down to RF - 2LO. The IF
+is taken across 150 ohm rsil loads and buffered by emitter followers into a
+50 ohm differential load.
 
 ```
  rf_in ─[balun_rf]─┬─[lshunt, centre tap on vb_rf]      lo_in ─[balun_lo]─ centre tap on vb_lo
                    │                                            │
-          ┌────────┴───────────────────── core ─────────────────┴────────────┐
-          │  RF pair (8+8 units) ─ e_rf ═[tline]═ c_lo ─ push-push (8+8 units) │
-          │  150 ohm rsil loads ─ emitter followers (8+8) ─ degenerated tails │
-          └───────────────────────────────┬──────────────────────────────────┘
+          ┌────────┴───────────────────── core (drawn) ─────────┴───────────────┐
+          │  RF pair (8+8 units) ─ e_rf ═[tline]═ c_lo ─ push-push (12+12 units) │
+          │  150 ohm rsil loads ─ emitter followers (8+8) ─ degenerated tails    │
+          └───────────────────────────────┬─────────────────────────────────────┘
                                     if_p, if_n ─[if_clamp]─ 50 ohm (next stage)
  iref ─[bias: hv mirror bank, power-down switches]─ i_lo, i_ef, vb_rf
  en, clk, rst_n ─[wake_seq, 1.2 V]─ bias_en, clamp ─[sg13g2_buf_2]─[level_shifter]─ avdd level
 ```
 
+Only the core is drawn (`layout/core.py`). The bias bank, level shifters,
+clamp and sequencer stay schematic, and the baluns, shunt inductor and
+tuning line are lumped models with a Q of 10.
+
+![Layout of the core](doc/core_layout.png)
+
 ## Results
 
-Every figure below comes from the whole sign-off run (`make test`, which runs
-`signoff run signoff/strathmix.toml`) on the schematic, with every analog
-block as transistors and the passives as lumped models. None comes from an
-extracted layout or from the model yet, since neither is built. The worst
-value over the four corners is given, and the leakage over 10 mismatch
-samples at each corner.
+Every figure below comes from the whole sign-off, `make test` run as
+`.ci/run` on a clean clone of commit 21fe936. The core is simulated from its
+extracted layout (capacitance only), and every other analog block from its
+transistor schematic. signoff's table marks these rows "met on the
+schematic", because the blocks that stay schematic by design have no layout.
+Its run notes list those blocks, and the core is not among them. Nothing
+comes from the model yet, since it is not built. The worst value over the
+four corners is given, and the leakage over 10 mismatch samples at each
+corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Conversion gain at 60 GHz, typical | at least 7 dB | 9.8 dB | tt |
-| Conversion gain at 60 GHz | at least 4 dB | 6.3 dB | slow_hot |
-| Conversion gain at 57 GHz | at least 3 dB | 5.9 dB | slow_hot |
-| Conversion gain at 64 GHz | at least 3 dB | 6.5 dB | slow_hot |
-| IF response, 4 GHz against 0.5 GHz | within 3 dB | 1.75 dB | slow_hot |
-| 2LO at the RF port, 0 dBm LO | at most -40 dBm | -45.1 dBm | slow_cold, sample 10 |
-| DC power when enabled | at most 48 mW | 33.1 mW | tt |
+| Conversion gain at 60 GHz, typical | at least 7 dB | 9.7 dB | tt |
+| Conversion gain at 60 GHz | at least 4 dB | 7.6 dB | slow_cold |
+| Conversion gain at 57 GHz | at least 3 dB | 7.4 dB | slow_cold |
+| Conversion gain at 64 GHz | at least 3 dB | 7.6 dB | slow_hot |
+| IF response, 4 GHz against 0.5 GHz | within 3 dB | 1.86 dB | slow_hot |
+| 2LO at the RF port, 0 dBm LO at 29.5 GHz | at most -40 dBm | -42.5 dBm | fast_hot, sample 6 |
+| DC power when enabled | at most 48 mW | 39.7 mW | tt |
 | Power-down current at 85 C, iref included | at most 5 uA | 1.76 uA | fast_hot |
 | Enable edge to ready, LO and RF off | at most 100 ns | 90.2 ns | slow_hot |
-| Branch current error at ready | at most 2 % | 0.008 % | fast_hot |
-| Largest VCE, LO off, 2.625 V, -40 and 85 C (project row) | at most 1.6 V | 1.47 V | fast_hot |
+| Branch current error at ready | at most 2 % | 0.007 % | fast_hot |
+| Conversion gain at 60 GHz, drawn core (core.toml) | at least 4 dB | 7.6 dB | slow_cold |
 | Model gain against transistors | within 1 dB | not built | |
 | Input 1 dB compression, from the model (stretch) | at least -20 dBm | not built | |
 | Sequencer bench, reset test and flow | | not built | |
 
-The full table, with every corner, is written to
-`build/signoff/strathmix/spec/table.md` by each run. The design notes in
-`doc/design_notes.rst` hold the figures of each stage against the budget.
+The project adds rows of its own, held in the same run:
+
+| Project row | Limit | Worst | Where |
+|---|---|---|---|
+| Conversion gain at 60 GHz, LO at -2 dBm | at least 4 dB | 5.6 dB | slow_hot |
+| Largest HBT unit peak current, LO at +2 dBm | at most 1.5 mA | 1.43 mA | fast_hot |
+| 2LO at the RF port, LO at 28 GHz (slow_cold, 10 samples) | at most -40 dBm | -46.9 dBm | sample 6 |
+| 2LO at the RF port, LO at 31.5 GHz (slow_cold, 10 samples) | at most -40 dBm | -43.5 dBm | sample 6 |
+| Largest VCE, LO off, 2.625 V, -40 and 85 C | at most 1.6 V | 1.41 V | fast_hot, -40 C |
+| Share of the IF offset that the clamp holds back (3 samples a corner) | at least 0.1 | 0.24 | slow_cold |
+| Base coupling difference, p against n (core.toml) | at most 0.5 fF | 0.051 fF | extracted |
+
+The drawn core is 19,219 um2 (core.area_um2) with 641 fF of wiring
+capacitance (core.wiring_fF), from the same run. The full tables, with every
+corner, are written to `build/signoff/strathmix/spec/table.md` and
+`build/signoff/core/spec/table.md` by each run. `doc/design_notes.rst` holds
+the figures of each stage against the budget, the range crossings and the
+long mismatch runs.
 
 ## Getting started
 
 The sign-off tool `signoff` is needed, together with ngspice, Verilator,
-Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs every bench at
-every corner and judges each figure against the specification's limits, which
-are copied unchanged into `signoff/strathmix.limits.toml`. Its last line is
-the verdict, and only SIGNOFF PASS is signed off. Today the run ends in
-SIGNOFF OPEN, and the open items are listed in `signoff/pending`.
+Yosys, KLayout with its Python module, Magic, Netgen and the IHP SG13G2 kit
+under `$PDK_ROOT`. `signoff` runs every bench at every corner and judges
+each figure against the specification's limits, which are copied unchanged
+into `signoff/strathmix.limits.toml` and `signoff/core.limits.toml`. For the
+drawn core it also runs the kit's DRC, LVS and extraction. Its last line is
+the verdict, and only SIGNOFF PASS is signed off. Today `signoff/core.toml`
+ends in SIGNOFF PASS and `signoff/strathmix.toml` in SIGNOFF OPEN, and the
+open items are listed in `signoff/pending`.
 
-Each of these two commands does all of its own set-up (Python packages, the
-Verilator model and the gate netlist of the sequencer):
+Each of these commands does all of its own set-up (Python packages, the
+Verilator model, the gate netlist of the sequencer and the core's GDS):
 
 ```
-make mixer     # the whole mixer at tt, printing the gain at 57, 60 and 64 GHz
-make test      # what CI runs: the measurement tests, then the whole sign-off
+make mixer       # the whole mixer at tt, printing the gain at 57, 60 and 64 GHz
+make test        # what CI runs: the tests, then every configuration in signoff/
+make crossings   # each block's shortest bench at the crossings of the ranges, not in CI
+make mismatch    # branch currents over 20 samples and 2LO leakage over 50, not in CI
+make stages      # stage levels and balun loss for the design notes, not in CI
+make picture     # doc/core_layout.png from the GDS
 ```
 
-A whole `make test` took 8.2 minutes on 8 cores (60 CPU minutes), run as `.ci/run` in a fresh clone.
+A whole `make test` took 19.1 minutes on 8 cores, run as `.ci/run` in a
+clean clone with an empty HOME (commit 21fe936).
 
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/`. The RF benches use 0.5 ps
-steps and measure over whole common periods after 6 ns of settling. The CPU
-time is for one run, measured with `time` on the run folders of the sign-off
-run above.
+steps and measure over whole common periods after 6 ns of settling. The time
+is for one run on the extracted core, from the run folders of the sign-off
+run above, where eight single-threaded runs shared 8 cores.
 
-| Bench | What it runs | Runs | CPU time, tt | CPU time, slowest corner |
+| Bench | What it runs | Runs | Time, tt | Time, slowest corner |
 |---|---|---|---|---|
-| conv | whole macro, LO at 28, 29.5 and 31.5 GHz, gain at 57, 60 and 64 GHz, three transients in one deck | 4 (12 transients) | 221 s, 74 s a transient | 236 s at slow_hot, 79 s a transient |
-| ifbw | LO at 29.5 GHz, RF tones at 59.5 and 63 GHz together, gain at 0.5 and 4 GHz IF | 4 | 76 s | 82 s at slow_hot |
-| leak | LO only, 2LO into the 50 ohm RF termination, 10 mismatch samples | 40 | 48 s | 52 s at fast_hot |
-| power | acceptance stimulus, average of avdd, dvdd and the iref pin | 1 | 72 s | tt only |
-| pd | enabled, en low with clk stopped, then clk running, at 85 C, sequencer as kit transistors | 4 | 47 s | 48 s at fast_hot |
-| wake | power-down by transient, wake through d_cosim and Verilator, every branch at ready | 4 | 13 s | 13 s at tt |
-| vce | LO off at 2.625 V, -40 C and 85 C, largest VCE | 8 | 2 s | 2 s |
-| stages, balun | stage levels and balun loss for the design notes, not run by sign-off (`make stages`) | | | |
+| conv | whole macro, LO at 28, 29.5 and 31.5 GHz, gain at 57, 60 and 64 GHz, three transients in one deck | 4, and 4 more in core.toml | 194 s | 262 s at fast_hot |
+| lodrive | one 60 GHz transient with the LO at -2 and at +2 dBm, gain and unit peaks | 8 | 67 s | 102 s at fast_hot |
+| ifbw | LO at 29.5 GHz, RF tones at 59.5 and 63 GHz together, gain at 0.5 and 4 GHz IF | 4 | 79 s | 91 s at slow_cold |
+| leak | LO only, 2LO into the 50 ohm RF termination, 10 mismatch samples | 40 | 45 s | 76 s at slow_cold |
+| leak_28, leak_31p5 | the leak deck with the LO at 28 and 31.5 GHz, 10 samples at slow_cold | 20 | | 83 s |
+| power | acceptance stimulus, average of avdd, dvdd and the iref pin | 1 | 75 s | tt only |
+| pd | enabled, en low with clk stopped, then clk running, at 85 C, sequencer as kit transistors | 4 | 46 s | 47 s at fast_hot |
+| wake | power-down by transient, wake through d_cosim and Verilator, every branch at ready, the clamp's share and step over 3 mismatch samples | 16 | 12 s | 21 s at slow_cold |
+| vce | LO off at 2.625 V, -40 C and 85 C, largest VCE | 8 | 2 s | 3 s |
+| coupling | capacitance from e_rf and c_lo to each base net, read from the extracted core (`layout/coupling.py`) | 1 | | |
+| branches | bias branch currents with the LO off, for `make mismatch` | | | |
+| stages, balun | stage levels and balun loss for the design notes | | | |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | core, bias, level_shifter, if_clamp and the analog top strathmix, one subcircuit a file |
+| `layout/` | the core's layout script, the base coupling reader and the layout picture script |
 | `passives/` | lumped balun, shunt inductor and tuning line, Q of 10 |
 | `rtl/` | wake_seq, its d_cosim wrapper, and the converter of its gate netlist to SPICE |
 | `benches/` | the ngspice testbenches and the measurement scripts they call |
-| `tests/` | tests of the measurement scripts |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurement scripts, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | design notes, design review table and design failures |
