@@ -1,12 +1,17 @@
 Design notes
 ============
 
-These notes set the measured figures of the first whole circuit beside the
-budgets of the plan. Every figure is from the schematic, with every analog
-block as transistors and the passives as lumped models with a Q of 10. The
-run that made each figure is named with it. "Sign-off run" means the whole
-``signoff run signoff/strathmix.toml`` behind the README's results, and
-"stages run" means ``make stages``.
+These notes set the measured figures of strathmix beside the budgets of the
+plan. The run that made each figure is named with it. "Sign-off run" means
+``make test`` run as ``.ci/run`` on a clean clone of the commit that brought
+these notes, which runs ``signoff run`` on ``signoff/core.toml`` and
+``signoff/strathmix.toml``.
+In that run the core is simulated from its extracted layout (capacitance
+only), and the bias bank, level shifters, clamp and the kit's buffers from
+their transistor schematics. The passives are lumped models with a Q of 10.
+"Stages run" means ``make stages`` and "crossings run" ``make crossings``,
+both on the same circuit and the extracted core. A "design-time run" is a
+single ``signoff sim`` of a project bench, and says which netlist it used.
 
 How the chain works
 -------------------
@@ -17,15 +22,18 @@ resonates the base capacitance near 60 GHz, and its centre tap and the
 balun's both sit on vb_rf, which carries 1.5 pF of decoupling. The LO balun
 drives the push-push pair, whose collectors carry rectified LO pulses at
 twice the LO frequency. These reach the RF pair's emitters through the
-tuning line, so the pair's transconductance is switched at 2LO and the
-RF tone mixes down to 1 GHz on the collectors. Emitter followers with
+tuning line, so the pair's transconductance is switched at 2LO and the RF
+tone mixes down to 1 GHz on the collectors. Emitter followers with
 degenerated tails buffer the IF into the 50 ohm load.
 
-We kept the plan's sizes except where noted. The push-push pair has 8 units
-a side instead of 6, because 6 units reached 2.8 mA peak a unit. The shunt
-inductor is one coil with coupled halves instead of two separate inductors,
-and the tuning line is 10 pH, both to hold 2LO leakage down (see the design
-failures). A 30 fF bypass sits across each IF load.
+We kept the plan's sizes except where noted. The push-push pair has 12 units
+a side, each over its own rhigh emitter resistor of about 170 ohm, and the
+VBE-mirror reference unit sits over the same resistor, so every unit idles
+at 50 uA. The LO balun has 88 pH halves. The shunt inductor is one coil with
+coupled halves instead of two separate inductors, and the tuning line is
+10 pH, both to hold 2LO leakage down. The i_ef mirror gives 115 uA, so that
+the tail reference unit keeps its 100 uA after the tail bases take theirs.
+The design failures say how each of these came about.
 
 Conversion gain by stage, tt, 60 GHz
 ------------------------------------
@@ -47,49 +55,101 @@ peak across a matched port).
      - see below
    * - Input network step-up (balun, shunt inductor, base resonance)
      - +8 dB
-     - +5.5 dB with the balun (bases at -24.5 dBm)
+     - +4.1 dB with the balun (bases at -25.9 dBm)
    * - Mixing stage, bases to collectors
      - +9.5 dB
-     - +7.8 dB (collectors at -16.8 dBm)
+     - +8.8 dB (collectors at -17.1 dBm)
    * - Losses at 60 GHz not counted above
      - -3 dB
      - inside the two lines above
    * - Emitter followers into 50 ohm
      - -3.3 dB
-     - -3.4 dB (outputs at -20.2 dBm)
+     - -3.2 dB (outputs at -20.3 dBm)
    * - Total
      - +9.7 dB
-     - +9.8 dB (sign-off run, conv at tt)
+     - +9.7 dB (sign-off run, conv at tt)
 
-The input network and balun together give 1 dB less than the plan's balun
-and step-up lines. The stages run reads the port at -31.7 dBm of voltage, so
-about 1.7 dB of the available power is reflected. The balun alone loses
-3.5 dB between 50 ohm ports at 60 GHz (balun bench, ``make stages``), but in
-the circuit it works into the high resistance of the resonant bases, where
-the step-up makes up most of that. The mixing stage gives 7.8 dB against the
-plan's 9.5 dB less 3 dB of unlisted losses, so 1.3 dB more than planned.
+The input network and balun together give 2.4 dB less than the plan's balun
+and step-up lines. The stages run reads the port at -33.5 dBm of voltage, so
+part of the available power is reflected (the datasheet will carry the
+return loss). The RF balun alone loses 3.5 dB between 50 ohm ports at
+60 GHz (balun bench, stages run), but in the circuit it works into the high
+resistance of the resonant bases, where the step-up makes up part of that.
+The mixing stage gives 8.8 dB against the plan's 9.5 dB less 3 dB of
+unlisted losses, so 2.3 dB more than planned.
 
-The short tuning line is the reason the gain is not higher. With 60 pH the
-chain gave 13.1 dB at tt, but the 2LO leakage rose with the gain, dB for dB
-(see the design failures). The levers still open are the LO drive (40 pH
-balun halves now) and the bypass across the loads, each limited by a
-neighbouring row: the unit peak current and the IF droop.
+Gain over corners
+-----------------
 
-Gain over corners, from the sign-off run (conv bench):
+From the sign-off run (conv bench, LO at 0 dBm, and lodrive bench, LO at -2
+and +2 dBm, all at 60 GHz unless named):
 
-================  =======  =======  =======  ============
-Corner            57 GHz   60 GHz   64 GHz   unit peak
-================  =======  =======  =======  ============
-tt                9.4 dB   9.8 dB   10.1 dB  1.08 mA
-slow_cold         8.7 dB   8.9 dB   9.0 dB   1.23 mA
-slow_hot          5.9 dB   6.3 dB   6.5 dB   0.67 mA
-fast_hot          8.8 dB   9.6 dB   10.2 dB  0.97 mA
-================  =======  =======  =======  ============
+==========  =======  =======  =======  ================  ================
+Corner      57 GHz   60 GHz   64 GHz   60 GHz, -2 dBm    60 GHz, +2 dBm
+==========  =======  =======  =======  ================  ================
+tt          9.4 dB   9.7 dB   9.8 dB   8.2 dB            not printed
+slow_cold   7.4 dB   7.6 dB   7.8 dB   6.3 dB            not printed
+slow_hot    7.5 dB   7.6 dB   7.6 dB   5.6 dB            not printed
+fast_hot    11.0 dB  11.3 dB  11.4 dB  9.8 dB            not printed
+==========  =======  =======  =======  ================  ================
 
-slow_hot is the weakest corner. There the LO swing gives the least mixing
-current (0.67 mA peak a unit against 1.08 mA at tt), because the same swing
-is fewer thermal voltages when hot. The largest unit peak is 1.23 mA at
-slow_cold, under the 1.5 mA rule.
+The drawn core's own row, core_gain_60 in ``signoff/core.toml``, gave the
+same 7.6 dB worst at slow_cold. The gain with a +2 dBm LO is printed by the
+lodrive runs but judged by no row, and is left out here.
+
+Each gain row keeps at least 1.5 dB over its limit on the extracted core, as
+the plan asked:
+
+=====================================  ========  ========  ========
+Row                                    Limit     Worst     Margin
+=====================================  ========  ========  ========
+gain_60_typ (tt)                       7 dB      9.7 dB    2.7 dB
+gain_60                                4 dB      7.6 dB    3.6 dB
+gain_57                                3 dB      7.4 dB    4.4 dB
+gain_64                                3 dB      7.6 dB    4.6 dB
+core_gain_60                           4 dB      7.6 dB    3.6 dB
+gain_60_lo_weak (project, -2 dBm LO)   4 dB      5.6 dB    1.6 dB
+=====================================  ========  ========  ========
+
+The weak-LO row is the tightest. Its lever is the LO balun's step-up, which
+the unit peak row bounds from the other side.
+
+LO drive
+--------
+
+The first whole circuit had the push-push units' emitters on gnd, so the
+pair sat on the exponential part of its transfer. With the LO 2 dB weak the
+gain fell to 3.1 dB at slow_hot, and with it 2 dB strong a unit peaked at
+2.75 mA at ff, 2.625 V and -40 C (lodrive bench, design-time runs on the
+schematic). Each unit now has its own rhigh emitter resistor, so its pulse
+current follows the LO swing nearly linearly. rhigh's resistance falls by
+about 0.23 % a kelvin, which strengthens the degeneration at -40 C, where
+the transfer is sharpest, and weakens it at 85 C, where it is softest.
+rsil, which rises with temperature, did not widen the window (see the
+design failures).
+
+From the sign-off run (lodrive bench), the largest unit peak with the LO at
++2 dBm. The push-push units are probed by name. The RF pair's units are
+parallel, and the extracted core keeps them but not their names, so their
+mean is taken from the tuning line's current over 16 units.
+
+==========  ======================  ======================
+Corner      push-push unit, peak    RF pair, mean unit peak
+==========  ======================  ======================
+tt          1.12 mA                 0.89 mA
+slow_cold   0.91 mA                 0.73 mA
+slow_hot    0.90 mA                 0.70 mA
+fast_hot    1.43 mA                 1.13 mA
+==========  ======================  ======================
+
+The LO balun's 0.5 dB of imbalance shows in the pair. The lo_p units peak
+about 40 % higher than the lo_n units, 1.43 mA against 1.02 mA at fast_hot.
+A single RF-pair unit runs above the mean when the RF swing adds to the 2LO
+pulse. In design-time runs on the schematic with a +2 dBm LO, where the
+units keep their names, the largest RF unit (XQ2_1) peaked 5 % above the
+mean at fast_hot (1.08 against 1.02 mA) and 7 % above it at tt, still
+under the push-push units (1.30 mA at fast_hot). At ff, 2.625 V and -40 C, the case of the review, the crossings run
+gives the figures under "Range crossings".
 
 DC power
 --------
@@ -99,60 +159,102 @@ From the sign-off run (power bench, tt, acceptance stimulus):
 ================================  ===========  ===========
 Branch                            Budget       Measured
 ================================  ===========  ===========
-avdd, every branch of the macro   14.8 mA      13.15 mA
+avdd, every branch of the macro   14.8 mA      15.79 mA
 iref pin, from avdd               0.1 mA       0.10 mA
 dvdd                              0            0.5 nA
-Total power                       37.3 mW      33.1 mW
+Total power                       37.3 mW      39.7 mW
 ================================  ===========  ===========
 
-The follower tails carry 4.2 mA a side (0.70 mA a unit, wake bench at tt
-with the LO off) against the plan's 5 mA. The tail reference unit gets 88 uA
-of the 100 uA, and the tail bases take the rest. The tails were left there,
-since the followers still lose only 3.4 dB.
+The macro draws 1 mA more than the plan. The push-push pair has 24 units at
+50 uA of idle current, and the follower tails run 4.9 mA a side at tt. The
+total stays 8.3 mW under the 48 mW limit.
+
+Follower tail current
+---------------------
+
+The tail reference unit (XQref_ef) and the bases of the twelve tail units
+hang on the same i_ef line, so the tail bases take part of the current meant
+for the reference. With 100 uA on i_ef the reference unit got 88 uA at tt
+and the tails ran 4.2 mA a side against the plan's 5 mA. The bias bank now
+has a third PMOS in the i_ef mirror (XMef3, 15 uA), which is about what the
+tail bases take at tt, so i_ef is 115 uA and the reference unit gets its
+100 uA back.
+
+The branches bench holds the LO and RF off and averages over 25 to 30 ns,
+after the self-heating has settled. Design-time runs on the extracted core,
+no mismatch:
+
+==========  ========  ===============  ===============  ===================
+Corner      i_ef      reference unit   tail, each side  push-push unit, idle
+==========  ========  ===============  ===============  ===================
+tt          116.1 uA  100.8 uA         4.93 mA          48.1 uA
+slow_cold   114.2 uA  100.1 uA         4.86 mA          46.9 uA
+slow_hot    113.3 uA  83.1 uA          4.02 mA          43.7 uA
+fast_hot    117.8 uA  105.9 uA         5.19 mA          50.5 uA
+==========  ========  ===============  ===============  ===================
+
+The extra current is fixed, while the base current follows the HBTs' current
+gain, so slow_hot still runs 20 % low (the bases take 30 uA there) and
+fast_hot 4 % high. A beta helper between the reference unit's collector and
+the tail base line would hold every corner, but it sits in the core and
+needs a stability run of its own. The gain at slow_hot has 3.6 dB of margin
+without it.
 
 Headroom and breakdown
 ----------------------
 
 The vce bench holds the LO off at 2.625 V and runs at -40 C and 85 C at every
 corner, which covers the plan's fast_hot case and the cold case at high
-supply. From the sign-off run, the largest VCE of any enabled HBT is 1.47 V
+supply. From the sign-off run, the largest VCE of any enabled HBT is 1.41 V
 (fast_hot process at -40 C, in a follower tail), against the kit's 1.6 V.
-vb_rf is 2.09 V at 2.625 V, so the RF pair sits at 1.32 V at tt and -40 C.
+vb_rf is 2.09 V at 2.625 V.
 
 IF response
 -----------
 
-From the sign-off run (ifbw bench), the gain at 4 GHz IF is 0.6 to 1.75 dB
-below the gain at 0.5 GHz, worst at slow_hot, against the 3 dB limit. The
-plan expected under 0.7 dB from the IF side. The collector bypass lowers the
-load pole, and at slow_hot the input network's own slope between 59.5 and
-63 GHz adds the rest. Without the bypass the droop at slow_hot was 1.05 dB
-(see the design failures).
+From the sign-off run (ifbw bench, tones at 59.5 and 63 GHz with the LO at
+29.5 GHz):
+
+==========  ================  ================  =======
+Corner      Gain, 0.5 GHz IF  Gain, 4 GHz IF    Droop
+==========  ================  ================  =======
+tt          9.70 dB           8.63 dB           1.08 dB
+slow_cold   7.68 dB           6.68 dB           0.99 dB
+slow_hot    7.72 dB           5.86 dB           1.86 dB
+fast_hot    11.26 dB          10.26 dB          1.00 dB
+==========  ================  ================  =======
+
+The limit is 3 dB. The load pole is set by 150 ohm and the drawn collector
+capacitance (about 32 fF of wiring a side, plus the devices), and at
+slow_hot the input network's own slope between 59.5 and 63 GHz adds the
+rest. The 30 fF collector bypass of the first circuit is gone, since on the
+extracted core it took the droop to 2.73 dB at slow_hot.
 
 2LO leakage
 -----------
 
-From the sign-off run (leak bench, 10 fixed-seed mismatch samples a corner):
+From the sign-off run (leak bench, 10 fixed-seed mismatch samples a corner,
+LO at 29.5 GHz, and the leak_28 and leak_31p5 benches at slow_cold):
 
-==========  ===========  ===========
-Corner      Worst        Median
-==========  ===========  ===========
-tt          -45.1 dBm    -52.8 dBm
-slow_cold   -45.1 dBm    -51.7 dBm
-slow_hot    -47.3 dBm    -54.7 dBm
-fast_hot    -45.2 dBm    -60.0 dBm
-==========  ===========  ===========
+====================  ===========  ===========
+Case                  Worst        Median
+====================  ===========  ===========
+tt                    -44.0 dBm    -50.3 dBm
+slow_cold             -45.4 dBm    -51.4 dBm
+slow_hot              -44.6 dBm    -50.7 dBm
+fast_hot              -42.5 dBm    -49.1 dBm
+slow_cold, 28 GHz     -46.9 dBm    -53.5 dBm
+slow_cold, 31.5 GHz   -43.5 dBm    -48.9 dBm
+====================  ===========  ===========
 
-The limit is -40 dBm and the plan's target -50 dBm in every sample, which
-the worst samples miss by about 5 dB. The common-mode 2LO current in the RF
-bases is 0.77 to 1.25 mA peak over every sample (icm_2lo_a). Mismatch of the
-RF pair turns it into a differential current, and the input network, tuned
-for the band, carries it to rf_in as it carries the RF. The balun imbalance is 0.51 dB and 5.0 deg at
-60 GHz (balun bench).
-
-The LO balun's imbalance is 0.41 dB and 0.95 deg at 29.5 GHz (balun bench),
-not the plan's 5 deg, because capacitance moves the phase little on its small
-40 pH halves. The RF balun has the full imbalance.
+The limit is -40 dBm. The plan's target was -50 dBm in every sample, and the
+worst samples miss it by 5 to 7.5 dB. The common-mode 2LO current in the RF
+bases is 1.16 to 1.63 mA peak over the 40 samples at 29.5 GHz (icm_2lo_a).
+Mismatch of the RF pair turns it into a differential current, and the input
+network, tuned for the band, carries it to rf_in as it carries the RF. The
+upper band edge is the worst case at slow_cold (R16). The RF balun's
+imbalance is 0.51 dB and 5.0 degrees at 60 GHz, and the LO balun's 0.51 dB
+and 5.0 degrees at 29.5 GHz (balun bench, stages run).
 
 Power-down and wake-up
 ----------------------
@@ -167,59 +269,23 @@ slow        0.18 uA         1.13 uA
 fast_hot    0.43 uA         1.76 uA
 ==========  ==============  ==============
 
-The clock-gating cell (sg13g2_lgcp_1) takes most of the clk-running figure,
-1.2 uA at tt, because its own clock input still switches. The macro's avdd
-and iref part is 0.1 to 0.4 uA, under the plan's 1 uA target. Every bias
-switch and pull-down carries under 3 nA in power-down at tt.
+The pd row runs at 85 C, so slow_cold and slow_hot give the same run. The
+clock-gating cell (sg13g2_lgcp_1) takes most of the clk-running figure,
+1.23 uA of dvdd at tt, because its own clock input still switches. The
+macro's avdd and iref part is 0.1 to 0.4 uA, under the plan's 1 uA target.
+Every bias switch and pull-down carries about 1 nA or less in power-down at
+tt.
 
 From the sign-off run (wake bench), en to ready is 90.1 to 90.2 ns at every
 corner with en rising 0.3 ns after a clk edge, the worst phase. The clamp
-releases 9.95 ns before ready. At ready every branch checked (the avdd total,
-the iref pin, one unit each of the RF pair, push-push pair, followers and
-tails, and both reference units) is within 0.008 % of its average 160 to
-210 ns later. The bias has settled long before, since ready comes 70 ns
-after bias_en.
-Before the wake the bench sits in power-down with 0.1 to 0.2 uA on avdd.
-
-Follower tail current
----------------------
-
-The tail reference unit (XQref_ef) and the bases of the twelve tail units
-hang on the same i_ef line, so the tail bases take part of the current meant
-for the reference. With 100 uA on i_ef the reference unit got 88 uA at tt
-and the tails ran 4.2 mA a side against the plan's 5 mA. The bias bank now
-has a third PMOS in the i_ef mirror (XMef3, 15 uA), which is about what the
-tail bases take at tt, so i_ef is 115 uA and the reference unit gets its
-100 uA back.
-
-The branches bench holds the LO and RF off and averages over 25 to 30 ns,
-after the self-heating has settled. Single runs at each corner, schematic:
-
-==========  ========  ===============  ===============  ========
-Corner      i_ef      reference unit   tail, each side  tail with 100 uA
-==========  ========  ===============  ===============  ===============
-tt          116.1 uA  100.7 uA         4.94 mA          4.23 mA
-slow_cold   114.2 uA  100.1 uA         4.86 mA          4.17 mA
-slow_hot    113.3 uA  83.1 uA          4.02 mA          3.46 mA
-fast_hot    117.8 uA  106.2 uA         5.21 mA          4.49 mA
-==========  ========  ===============  ===============  ===============
-
-The extra current is fixed, while the base current follows the HBTs' current
-gain, so slow_hot still runs 20 % low (the bases take 30 uA there) and
-fast_hot 4 % high. A beta helper between the reference unit's collector and
-the tail base line would hold every corner, but it sits in the core and
-needs a stability run of its own.
-
-The fix costs about 1.4 mA from avdd at tt. Single runs after the change, on
-the schematic, gave 36.7 mW at tt (power bench, against 33.1 mW in the
-sign-off run above), a largest VCE of 1.43 V instead of 1.47 V (vce bench,
-every corner, since the tails now drop more across their degeneration),
-10.1 dB at 60 GHz at tt and 6.6 dB at slow_hot (conv bench), an IF droop of
-1.73 dB at slow_hot (ifbw bench), a worst 2LO leakage of -45.1 dBm over the
-10 samples at slow_cold (leak bench), and 1.76 uA in power-down at fast_hot
-(pd bench). All but the vce run also had the level shifter change below. The
-DC power table and the tail figures in the sections above are from the
-sign-off run before the change.
+releases 9.94 to 9.95 ns before ready. At ready every branch checked is
+within 0.008 % of its average 160 to 210 ns later: the avdd total, the iref
+pin, the drop across each side's IF loads (which carries the RF pair's
+current), one unit of each side of the push-push pair and of the tails
+(which carry the followers' current), and both reference units. The RF
+pair's and followers' units have no names in the extracted core, so they
+are read through those branches. Before the wake the bench sits in
+power-down with 0.1 to 0.2 uA on avdd.
 
 Bias switch edges
 -----------------
@@ -248,19 +314,19 @@ Corner      gap, inverters    gap, NOR pair    pull-down peak,     pull-down pea
                                                inverters           NOR pair
 ==========  ================  ===============  ==================  =================
 tt          -0.42 ns          0.19 ns          274 uA              15 uA
-slow_cold   -0.45 ns          0.21 ns          259 uA              15 uA
-slow_hot                      0.26 ns                              10 uA
-fast_hot                      0.18 ns                              17 uA
+slow_cold   -0.45 ns          0.21 ns          259 uA              14 uA
+slow_hot                      0.26 ns                              9 uA
+fast_hot                      0.18 ns                              16 uA
 ==========  ================  ===============  ==================  =================
 
-These are single wake runs on the schematic. The inverter columns were run
-only at tt and slow_cold. The harm of the overlap was small. A design-time
-copy of the wake bench that also saved every switch current showed about
-0.08 pC through the reference pull-down at each edge, at a peak of 0.25 to
+The NOR pair columns are from the sign-off run. The inverter columns are
+design-time runs of the wake bench on the schematic, before the change, at
+tt and slow_cold only. The harm of the overlap was small. A design-time copy
+of the wake bench that also saved every switch current showed about 0.08 pC
+through the reference pull-down at each edge, at a peak of 0.25 to
 0.29 mA. The NOR pair delays bias_on at wake-up by about 0.8 ns, and en to
-ready stays at 90.1 to 90.2 ns. The clamp's level
-shifter is the same cell, so the clamp's two gates now also break before
-make.
+ready stays at 90.1 to 90.2 ns. The clamp's level shifter is the same cell,
+so the clamp's two gates also break before make.
 
 IF clamp
 --------
@@ -268,229 +334,65 @@ IF clamp
 The clamp is a transmission gate across if_p and if_n. The sequencer turns
 it on as en falls and releases it at count 6, one cycle before ready. With
 the LO and RF off and no mismatch the outputs are symmetric, and the wake
-bench reads 2 uV while clamped. With mismatch the outputs settle to an offset
-of a few millivolts, and the wake-up passes through a phase of its own on the
-way. The followers and tails come up about 10 ns before the mixing stage, and
-for that time the outputs carry the followers' offset alone, often with the
-other sign.
-
-Here is sample 1 of the wake bench at slow_cold (schematic), read from the
-differential output in a design-time copy of the bench that wrote it out:
-
-* In power-down the differential is zero and the common mode sits at 1.71 V.
-* From 325 to 335 ns only the followers run. The differential is +1.55 mV
-  with the clamp and +2.10 mV without it, and the common mode falls to
-  1.45 V.
-* From 338 ns the mixing stage runs. The differential is -0.75 mV with the
-  clamp and -0.97 mV without it.
-* The clamp lets go at 380.6 ns. The output reaches -1.03 mV by 383 ns and
-  creeps back to the settled -0.98 mV. ready rises at 390.5 ns.
+bench reads a few microvolts while clamped. With mismatch the outputs settle
+to an offset of a few millivolts, and the wake-up passes through a phase of
+its own on the way. The followers and tails come up about 10 ns before the
+mixing stage, and for that time the outputs carry the followers' offset
+alone, often with the other sign.
 
 The followers' output resistance is about 10 ohm a side, so a clamp of about
-50 ohm only cuts the differential to three quarters. That sets the clamp's
-job. While it is on, it ties the outputs in power-down and takes a quarter
-to a half off whatever differential the followers put out during wake-up.
-At release a DC-coupled next stage sees one step, the part of the settled
-offset that the clamp was holding back, which must stay under 4 mV and
-settle before ready.
-
-The 4 mV comes from the spread of the offset. The 10 samples below have an
-rms offset of 2.6 mV, so about 8 mV at three sigma. The clamp holds back a
-quarter of the offset at slow_cold and up to 45 % at fast_hot, where its MOS
-devices are strongest (wake bench, extracted core, 3 samples a corner), so
-the step stays near 3.5 mV at three sigma. A first bound of 2 mV, set from
-schematic samples at slow_cold, was missed on the extracted core at
-fast_hot (see the design failures).
+50 ohm at slow_cold only cuts a differential to three quarters. That sets
+the clamp's job. In power-down it ties the outputs together. During the
+wake-up it holds back a share of whatever differential the followers put
+out, a quarter at slow_cold and up to 0.55 at ff, 2.625 V and -40 C, where
+its MOS devices are strongest. At release a DC-coupled next stage sees one
+step, that share of the settled offset, so never more than the offset that
+it must take in steady state anyway. The step has settled to within about
+5 % of itself by ready, one clock cycle later, and what is left is the slow
+creep of the HBTs' self-heating. A larger clamp would hold more, move more
+of the offset into the step and load the IF response.
 
 The wake bench prints the largest differential from the enable edge to the
 release (if_clamped_v), the largest change of the differential from 2 ns
-before the release to 100 ns after ready (if_step_mv), and the settled
-offset (if_offset_mv). The clamp_release_step row of the sign-off
-configuration holds if_step_mv under 4 mV over 3 mismatch samples at every
-corner. Without mismatch the figure is a few microvolts, so the row is judged
-on the samples alone. A wake without the clamp is run with
-``--at clamp_released=1``, a bench parameter that holds the macro's clamp
-input low.
+before the release to 100 ns after ready (if_step_mv), the settled offset
+(if_offset_mv), the share of the one in the other (if_step_share), and what
+is left of the step at ready (if_ready_error_pct). The clamp_hold_share row
+asks for a share of at least 0.1 over 3 mismatch samples at every corner,
+which shows the clamp working. Without mismatch the offset is about zero and
+the share means nothing, so the row is judged on the samples alone. Over
+those 12 samples of the sign-off run the share was 0.24 to 0.48, the step
+0.07 to 1.47 mV and its rest at ready 2.2 to 3.7 %. A wake without
+the clamp is run with ``--at clamp_released=1``, a bench parameter that
+holds the macro's clamp input low.
 
-Wake bench at slow_cold, 10 mismatch samples, schematic, with the clamp and
-with clamp_released=1:
+Wake bench at slow_cold, 10 mismatch samples, extracted core, design-time
+runs with the clamp and with clamp_released=1:
 
-======  ==============  ================  ================  ============
-Sample  settled offset  before release,   before release,   step at
+======  ==============  ================  ================  ============  ======
+Sample  settled offset  before release,   before release,   step at       share
                         clamp on          clamp released    release
-======  ==============  ================  ================  ============
-1       0.98 mV         1.55 mV           2.11 mV           0.37 mV
-2       2.27 mV         2.01 mV           2.76 mV           0.57 mV
-3       0.29 mV         0.83 mV           1.13 mV           0.16 mV
-4       3.87 mV         3.46 mV           4.69 mV           0.94 mV
-5       2.56 mV         1.97 mV           2.56 mV           0.63 mV
-6       2.11 mV         1.62 mV           2.11 mV           0.63 mV
-7       1.00 mV         1.48 mV           2.01 mV           0.25 mV
-8       2.80 mV         2.18 mV           2.80 mV           0.66 mV
-9       3.09 mV         2.50 mV           3.38 mV           0.72 mV
-10      4.22 mV         3.24 mV           4.22 mV           1.15 mV
-======  ==============  ================  ================  ============
+======  ==============  ================  ================  ============  ======
+1       1.00 mV         1.24 mV           1.68 mV           0.33 mV       0.33
+2       0.28 mV         0.25 mV           0.34 mV           0.07 mV       0.24
+3       2.55 mV         1.99 mV           2.55 mV           0.70 mV       0.28
+4       3.76 mV         2.94 mV           3.77 mV           0.88 mV       0.23
+5       6.15 mV         4.76 mV           6.15 mV           1.49 mV       0.24
+6       6.08 mV         4.77 mV           6.08 mV           1.48 mV       0.24
+7       5.71 mV         4.49 mV           5.71 mV           1.31 mV       0.23
+8       0.08 mV         0.46 mV           0.63 mV           0.02 mV       0.24
+9       0.29 mV         0.25 mV           0.42 mV           0.07 mV       0.25
+10      1.83 mV         1.42 mV           1.82 mV           0.44 mV       0.24
+======  ==============  ================  ================  ============  ======
 
-With the clamp released the step at release is under 5 uV in every sample.
-Over 3 samples at each corner (wake bench, every row) the step was 0.26 to
-0.84 mV at tt, 0.15 to 0.57 mV at slow_cold, 0.26 to 0.76 mV at slow_hot and
-0.31 to 1.05 mV at fast_hot.
+"Before release" is the largest differential from the enable edge to the
+release. With the clamp released the step is under 6 uV in every sample.
+The offset itself is 3.6 mV rms over these samples, so a next stage must
+expect about 10 mV of offset at three sigma whatever the clamp does.
 
-The clamp keeps its size. A stronger clamp moves more of the offset into the
-release step and loads the outputs (see the design failures), and cutting
-the differential to a tenth of the released one would take about 30 times
-today's width. A clamp of a quarter of today's width gave only 0.03 dB less
-IF droop at slow_hot. A clamp across the RF pair's collectors, where the source is
-150 ohm, would hold more for its width, but its capacitance would land on the
-load pole that sets the IF response, and it would need a core port.
+A clamp across the RF pair's collectors, where the source is 150 ohm, would
+hold more for its width, but its capacitance would land on the load pole
+that sets the IF response, and it would need a core port.
 
-Long mismatch runs
-------------------
-
-``make mismatch`` runs two benches at slow_cold with more mismatch samples
-than sign-off does, and CI does not run it. It runs the branches bench over
-20 samples and the leak bench over 50. ``signoff sim`` prints each figure's
-range and sigma over the samples, and judges the 2LO leakage row over the 50.
-
-The branches bench over 20 samples at slow_cold (schematic), against the run
-without mismatch:
-
-=============================  ==============  ===================  ========
-Figure                         no mismatch     20 samples           sigma
-=============================  ==============  ===================  ========
-tail current, if_p side        4.86 mA         4.73 to 5.15 mA      0.10 mA
-tail current, if_n side        4.86 mA         4.66 to 5.13 mA      0.11 mA
-push-push unit, LO off         47.4 uA         40.5 to 64.2 uA      7.0 uA
-VBE-mirror reference unit      48.5 uA         47.6 to 51.0 uA      0.84 uA
-tail reference unit            100.1 uA        97.9 to 104.9 uA     1.9 uA
-i_lo                           49.5 uA         48.7 to 52.1 uA      0.85 uA
-i_ef                           114.2 uA        111.5 to 120.1 uA    2.2 uA
-vb_rf                          1.889 V         1.888 to 1.891 V     0.7 mV
-=============================  ==============  ===================  ========
-
-The push-push unit is the widest, because one unit's VBE is set against the
-single reference unit with nothing to degenerate either. The 50-sample leak
-run has not been run yet.
-
-Range crossings
----------------
-
-The four sign-off corners pair slow process with low supply and fast
-process with high supply. The specification's ranges also allow the other
-pairings, so ``make crossings`` runs each block's shortest bench once where
-the ranges cross, on the schematic:
-
-==================  =======  ========  ======  ======
-Crossing            Process  avdd      dvdd    Temp
-==================  =======  ========  ======  ======
-slow and cold       ss       2.375 V   1.08 V  -40 C
-fast, hot, low      ff       2.375 V   1.08 V  85 C
-fast, cold, high    ff       2.625 V   1.32 V  -40 C
-==================  =======  ========  ======  ======
-
-Slow and cold is the slow_cold corner itself. The other two are fast_hot
-with vdd and temp moved. signoff leaves dvdd at the corner's value when only
-vdd is moved, so the target sets dvdd to 1.08 V at fast, hot and low, and
-both supplies are at the bottom of their ranges there. Every case gives vdd
-and temp, because the vce row (2.625 V at -40 and 85 C) and the pd row
-(85 C) would otherwise move them. lodrive runs with a 0 dBm LO, and at fast,
-cold and high once more at +2 dBm for the unit peak.
-
-Every figure below is from one ``make crossings`` run on the schematic. The
-run had the push-push emitter resistors, but not yet the follower tail base
-current from the i_ef mirror or the break-before-make level shifter.
-Each limit is the specification's, or the project's for the unit peak and
-VCE. The pd limit binds at 85 C, so it holds only the fast, hot and low
-case, and the two cold cases are shown for scale.
-
-=========================  ====================  ================  ==============  ================
-Bench, figure              Limit                 slow and cold     fast, hot, low  fast, cold, high
-=========================  ====================  ================  ==============  ================
-lodrive, 60 GHz gain       at least 4 dB         7.75 dB           11.30 dB        9.72 dB
-lodrive, unit peak         at most 1.5 mA        0.68 mA           1.04 mA         1.04 mA
-lodrive +2 dBm, gain                                                               10.21 dB
-lodrive +2 dBm, unit peak  at most 1.5 mA                                          1.36 mA
-vce, largest VCE, LO off   at most 1.6 V         1.26 V (RF pair)  1.20 V (tail)   1.45 V (tail)
-vce, vb_rf                                       1.89 V            1.89 V          2.09 V
-wake, en to ready          at most 100 ns        90.17 ns          90.13 ns        90.11 ns
-wake, branch error         at most 2 %           0.004 %           0.004 %         0.009 %
-pd, power-down current     at most 5 uA at 85 C  1.10 uA           1.41 uA         1.43 uA
-pd, with clk stopped                             0.11 uA           0.38 uA         0.13 uA
-pd, enabled current                              10.24 mA          10.66 mA        11.73 mA
-=========================  ====================  ================  ==============  ================
-
-Every block worked and met its rows at every crossing. At ff, 2.625 V and
--40 C the design review of the first whole circuit saw a push-push unit at
-1.9 mA (R14), on the pair as it was before its emitter resistors. With them
-the unit peaks at 1.04 mA with a 0 dBm LO and 1.36 mA at +2 dBm. The largest
-VCE at fast, cold and high is the same 1.45 V that the vce row already
-reaches at fast_hot and -40 C. The power-down current is the clock gate on
-dvdd with clk running, as at the corners.
-
-Passives against transistors
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The lumped passives take two global parameters, ``inductance_scale`` and
-``capacitance_scale`` (1 by default), set at the top of the analog top and
-passed to every balun, the shunt inductor and the tuning line. Each
-inductance and capacitance is multiplied by its factor, and the series
-resistors follow the inductance, so Q stays 10. A row or ``--at`` sets them.
-signoff writes its value on a .param line both before and after the deck, so
-the default line sits between two of signoff's, and ngspice keeps the last.
-To confirm it, the run.sp of the slow_hot case with every passive 10% high
-was run again with ``show`` in place of the transient. ngspice listed every
-inductor at 1.1 times its drawn value (the tuning line at 11 pH, the shunt
-inductor halves at 275 pH, the RF balun primary at 88 pH) and every winding
-and line capacitor at 1.1 times its own, for example 66 fF on the LO balun's
-lower end. The balun imbalance itself (0.5 dB and 5 degrees at band centre)
-is already in the balun models.
-
-The ifbw bench runs RF tones at 59.5 and 63 GHz with the LO at 29.5 GHz, so
-it gives the conversion gain at those two frequencies as well as the IF
-droop. The rows with drawn values come from single ``signoff sim``
-runs of ifbw at the same corners, not from ``make crossings``.
-
-==============  ===========  ==================  ==================  ====================
-Corner          Passives     Gain, 0.5 GHz IF    Gain, 4 GHz IF      Droop (at most 3 dB)
-==============  ===========  ==================  ==================  ====================
-slow_hot        drawn        8.16 dB             6.39 dB             1.77 dB
-slow_hot        10% high     8.82 dB             6.94 dB             1.87 dB
-slow_hot        10% low      7.07 dB             5.50 dB             1.57 dB
-slow_cold       drawn        7.80 dB             6.93 dB             0.87 dB
-slow_cold       10% high     8.44 dB             7.48 dB             0.96 dB
-slow_cold       10% low      6.89 dB             6.18 dB             0.70 dB
-==============  ===========  ==================  ==================  ====================
-
-Every passive 10% high raises the gain by 0.55 to 0.66 dB, and 10% low
-lowers it by 0.75 to 1.09 dB. The droop moves by 0.2 dB at most. The lowest
-gain, 5.50 dB at 63 GHz, is well inside the gain rows (4 dB at 60 GHz, 3 dB
-at 64 GHz), and the largest droop, 1.87 dB, inside the 3 dB limit.
-
-2LO leakage at the band edges
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The leak bench takes the LO frequency as ``lo_freq``. The benches leak_28
-and leak_31p5 run it with the LO at 28 and 31.5 GHz and read the 2LO tone
-at 56 and 63 GHz over 4 to 6 ns, a whole number of periods of both. Their
-rows (lo2_leakage_28 and lo2_leakage_31p5) hold it to -40 dBm over 10
-fixed-seed mismatch samples at slow_cold, in CI. From the ``make crossings`` run:
-
-========  ===========  ===========  ====================  ==================================
-LO        Worst        Median       Worst sample          Common-mode 2LO base current, peak
-========  ===========  ===========  ====================  ==================================
-28 GHz    -47.5 dBm    -55.5 dBm    10                    0.83 to 0.85 mA
-31.5 GHz  -46.4 dBm    -51.9 dBm    10                    1.17 to 1.21 mA
-========  ===========  ===========  ====================  ==================================
-
-The upper edge is worse, as the design review of the first whole circuit
-found (R16), and the common-mode 2LO current in the RF bases is 40% larger
-there. Both edges meet the limit by more than 6 dB, and miss the plan's -50
-dBm target in their worst samples.
-
-Not run at the crossings: conv (57 and 64 GHz), leak at 29.5 GHz and ifbw
-at the three crossings of process, supply and temperature, and lodrive,
-vce, wake and pd with the passives moved.
-=======
 Layout
 ------
 
@@ -502,7 +404,7 @@ picture is made by ``make picture``.
 .. image:: core_layout.png
    :width: 60%
 
-The core is 106.8 by 196.9 um. From the bottom up it holds the 0.5 pF MIM on
+The core is 97.6 by 196.9 um. From the bottom up it holds the 0.5 pF MIM on
 vb_lo, the VBE-mirror reference unit with its rhigh and the 600 ohm rppd, the
 push-push pair, the c_lo and e_rf pins side by side on the centre line, the
 RF pair with two IF loads on each side (A B on the left, B A on the right),
@@ -532,33 +434,32 @@ halves identical all the way and crossed the centre line in a band far from
 e_rf and c_lo. It put 27 fF on rf_p and 41 fF on lo_p (see the design
 failures).
 
-The unit's emitter nets of the push-push pair and the tails, and the nodes
-of the tail reference chain, are labelled with their schematic names. The
+The emitter nets of the push-push units and the tails, and the nodes of the
+tail reference chain, are labelled with their schematic names. The
 extracted netlist then keeps the names of XQ3_*, XQ4_*, XQ7_*, XQ8_* and both
 reference units, so that @q.xdut.xcore.xq3_1.qnpn13g2[ic] can be probed. The
-RF pair's and the followers' units are parallel on the same nets, and
-extraction merges them, so @q.xdut.xcore.xq1_1.qnpn13g2[ic] does not exist
-in the extracted netlist.
+RF pair's and the followers' units are parallel on the same nets, and the
+extracted netlist keeps them without their schematic names, so the benches
+read them through other branches.
 
 Figures of the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/core.toml --only drc,lvs,pex`` found no DRC error in the
-kit's KLayout deck and matched LVS. The coupling figures are from the
-coupling bench (``layout/coupling.py`` on the extracted netlist, through
-``signoff sim signoff/core.toml coupling``), which has one project row:
-the largest p-n difference at most 0.5 fF.
+The sign-off run found no DRC error in the kit's KLayout deck and matched
+LVS (``signoff/core.toml``). The coupling figures are from its coupling
+bench (``layout/coupling.py`` on the extracted netlist), whose project row
+holds the largest p-n difference to 0.5 fF (L1).
 
-==========================================  ==================  ====================
-Figure                                      Value               Run
-==========================================  ==================  ====================
-Area (core.area_um2)                        21,027 um2          drc, lvs, pex run
-Wiring capacitance (core.wiring_fF)         657 fF              drc, lvs, pex run
-e_rf to rf_p, rf_n                          3.102, 3.153 fF     coupling bench
-c_lo to lo_p, lo_n                          1.069, 1.081 fF     coupling bench
-e_rf to lo_p, lo_n and c_lo to rf_p, rf_n   0 fF                coupling bench
-Largest p-n difference                      0.051 fF            coupling bench
-==========================================  ==================  ====================
+==========================================  ==================
+Figure                                      Value
+==========================================  ==================
+Area (core.area_um2)                        19,219 um2
+Wiring capacitance (core.wiring_fF)         641 fF
+e_rf to rf_p, rf_n                          3.102, 3.153 fF
+c_lo to lo_p, lo_n                          1.069, 1.081 fF
+e_rf to lo_p, lo_n and c_lo to rf_p, rf_n   0 fF
+Largest p-n difference                      0.051 fF
+==========================================  ==================
 
 The 0.051 fF comes from the RF pair's twist, 1.2 um from the upper row's
 emitter strap. It is a tenth of the 0.5 fF allowed.
@@ -571,12 +472,12 @@ bars inside each unit.
 ==========  ================  ===============
 Net         Former estimate   Extracted
 ==========  ================  ===============
-rf_p, rf_n  4 fF              12.5, 12.6 fF
+rf_p, rf_n  4 fF              12.2, 12.3 fF
 lo_p, lo_n  4 fF              14.4, 14.5 fF
-e_rf        6 fF              22.8 fF
+e_rf        6 fF              22.2 fF
 c_lo        6 fF              21.0 fF
-col_p       8 fF              35.4 fF
-col_n       8 fF              36.2 fF
+col_p       8 fF              32.1 fF
+col_n       8 fF              32.2 fF
 if_p        15 fF             27.5 fF
 if_n        15 fF             26.4 fF
 ==========  ================  ===============
@@ -584,37 +485,202 @@ if_n        15 fF             26.4 fF
 Of these, 1.5 fF lies between rf_p and rf_n, 3.6 fF between lo_p and lo_n
 and 4.6 fF between col_p and col_n, with their tracks at least 1.6 um apart.
 
-Conversion gain, extracted against schematic, conv bench at tt:
+The wiring changed the circuit in two places. The extra capacitance on
+lo_p and lo_n, with the LO balun's secondary, raised the LO swing at the
+bases, so a push-push unit reached 1.54 mA with a +2 dBm LO at fast_hot on
+the first extracted core, against 1.39 mA on the schematic (lodrive bench,
+design-time runs). The LO balun halves went from 95 to 88 pH for it. The
+collector wiring, about 32 fF a side, took over the job of the 30 fF
+collector bypass, and with both the 4 GHz droop reached 2.73 dB at slow_hot
+in a first sign-off run on the extracted core, so the bypass was removed
+(see the design failures).
 
-==========  ==================================  ================
-Frequency   Schematic, with the wire estimates  Extracted core
-==========  ==================================  ================
-57 GHz      9.43 dB                             10.41 dB
-60 GHz      9.86 dB                             10.55 dB
-64 GHz      10.16 dB                            10.57 dB
-==========  ==================================  ================
+Conversion gain at tt, extracted against schematic (conv bench):
 
-The schematic figures are from ``signoff sim signoff/strathmix.toml conv
---corner tt``. On the extracted core, ``signoff sim signoff/core.toml conv
---corner tt`` gave no judged figure: the bench measures the peak current of
-XQ1_1, which the extracted netlist does not have, so ngspice returned exactly
-0 and signoff voided the run. The extracted figures above come from the
-bench's own post command (``benches/tone.py``) run on the waveforms that
-this run wrote, so they are not a sign-off value. The same run measured a
-push-push unit peak of 0.91 mA (XQ3_1) against 0.84 mA on the schematic. The
-gain rose by 0.7 dB, and the design failures record that 2LO leakage has so
-far risen with the gain dB for dB. The leak bench was not run on the
-extracted core.
+==========  ===================================  ====================
+Frequency   Schematic, no wiring and no bypass   Extracted core
+==========  ===================================  ====================
+57 GHz      7.56 dB                              9.44 dB
+60 GHz      8.13 dB                              9.67 dB
+64 GHz      8.65 dB                              9.80 dB
+==========  ===================================  ====================
+
+The schematic column is a design-time run (``signoff sim
+signoff/strathmix.toml conv --schematic --corner tt``), the extracted one
+the sign-off run. The extracted core gains 1.2 to 1.9 dB, which we read as
+the two effects above: more LO swing on the drawn base nets, and the drawn
+collector capacitance shunting the RF and 2LO off the collectors, as the
+bypass did. The schematic no longer carries wire estimates, so it is the
+pessimistic view of the core.
 
 A planted layout fault, ``tests/faults/rf_riser_track.patch``, makes the RF
 pair's lower-row base risers ignore the twist, so two pairs right of the
-centre line land on the other base net. ``signoff run signoff/core.toml
---only faults`` found it caught by LVS.
+centre line land on the other base net. The faults check of the sign-off
+run found it caught by LVS.
+
+Range crossings
+---------------
+
+The four sign-off corners pair slow process with low supply and fast
+process with high supply. The specification's ranges also allow the other
+pairings, so ``make crossings`` runs each block's shortest bench once where
+the ranges cross, on the extracted core:
+
+==================  =======  ========  ======  ======
+Crossing            Process  avdd      dvdd    Temp
+==================  =======  ========  ======  ======
+slow and cold       ss       2.375 V   1.08 V  -40 C
+fast, hot, low      ff       2.375 V   1.08 V  85 C
+fast, cold, high    ff       2.625 V   1.32 V  -40 C
+==================  =======  ========  ======  ======
+
+Slow and cold is the slow_cold corner itself. The other two are fast_hot
+with vdd and temp moved. signoff leaves dvdd at the corner's value when only
+vdd is moved, so the target sets dvdd to 1.08 V at fast, hot and low, and
+both supplies are at the bottom of their ranges there. Every case gives vdd
+and temp, because the vce row (2.625 V at -40 and 85 C) and the pd row
+(85 C) would otherwise move them. lodrive runs with a 0 dBm LO, and at fast,
+cold and high once more at +2 dBm for the unit peak. The wake bench runs its
+3 mismatch samples as well as the nominal run.
+
+Every figure below is from one crossings run. Its three wake cases were run
+again with the same flags after the wake bench gained its clamp figures, and
+those are the ones shown. Each limit is the specification's, or the
+project's for the unit peak, the VCE and the clamp share. The pd limit binds
+at 85 C, so it holds only the fast, hot and low case, and the two cold cases
+are shown for scale.
+
+===========================  ====================  ================  ==============  ================
+Bench, figure                Limit                 slow and cold     fast, hot, low  fast, cold, high
+===========================  ====================  ================  ==============  ================
+lodrive, 60 GHz gain         at least 4 dB         7.61 dB           11.18 dB        9.87 dB
+lodrive, push-push peak      at most 1.5 mA        0.70 mA           1.05 mA         1.06 mA
+lodrive, RF pair mean peak                         0.56 mA           0.82 mA         0.84 mA
+lodrive +2 dBm, gain                                                                 10.42 dB
+lodrive +2 dBm, unit peak    at most 1.5 mA                                          1.39 mA
+vce, largest VCE, LO off     at most 1.6 V         1.26 V            1.18 V          1.41 V
+vce, vb_rf                                         1.89 V            1.89 V          2.09 V
+wake, en to ready            at most 100 ns        90.17 ns          90.13 ns        90.11 ns
+wake, branch error           at most 2 %           0.004 %           0.005 %         0.008 %
+wake, clamp share            at least 0.1          0.24 to 0.33      0.39 to 0.42    0.43 to 0.55
+wake, step left at ready                           2.3 to 3.4 %      3.4 to 3.7 %    4.1 to 5.3 %
+pd, power-down current       at most 5 uA at 85 C  1.10 uA           1.41 uA         1.43 uA
+pd, with clk stopped                               0.11 uA           0.38 uA         0.12 uA
+pd, enabled current                                11.64 mA          12.17 mA        13.38 mA
+===========================  ====================  ================  ==============  ================
+
+Every block worked and met its rows at every crossing. At ff, 2.625 V and
+-40 C the review of the first whole circuit saw a push-push unit at 1.9 mA
+(R14), on the pair as it was before its emitter resistors. With them the
+unit peaks at 1.06 mA with a 0 dBm LO and 1.39 mA at +2 dBm. The largest
+VCE at fast, cold and high is the same 1.41 V that the vce row reaches at
+fast_hot and -40 C. The power-down current is the clock gate on dvdd with
+clk running, as at the corners.
+
+Passives against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lumped passives take two global parameters, ``inductance_scale`` and
+``capacitance_scale`` (1 by default), set at the top of the analog top and
+passed to every balun, the shunt inductor and the tuning line. Each
+inductance and capacitance is multiplied by its factor, and the series
+resistors follow the inductance, so Q stays 10. A row or ``--at`` sets them.
+signoff writes its value on a .param line both before and after the deck, so
+the default line sits between two of signoff's, and ngspice keeps the last.
+To confirm it, the run.sp of the slow_hot case with every passive 10% high
+was run again with ``show`` in place of the transient. ngspice listed every
+inductor at 1.1 times its drawn value (the tuning line at 11 pH, the shunt
+inductor halves at 275 pH, the RF balun primary at 88 pH) and every winding
+and line capacitor at 1.1 times its own. The balun imbalance itself (0.5 dB
+and 5 degrees at band centre) is already in both balun models.
+
+The ifbw bench runs RF tones at 59.5 and 63 GHz with the LO at 29.5 GHz, so
+it gives the conversion gain at those two frequencies as well as the IF
+droop. The rows with drawn values are from the sign-off run.
+
+==============  ===========  ==================  ==================  ====================
+Corner          Passives     Gain, 0.5 GHz IF    Gain, 4 GHz IF      Droop (at most 3 dB)
+==============  ===========  ==================  ==================  ====================
+slow_hot        drawn        7.72 dB             5.86 dB             1.86 dB
+slow_hot        10% high     8.31 dB             6.41 dB             1.90 dB
+slow_hot        10% low      6.81 dB             5.06 dB             1.75 dB
+slow_cold       drawn        7.68 dB             6.68 dB             0.99 dB
+slow_cold       10% high     8.20 dB             7.16 dB             1.04 dB
+slow_cold       10% low      6.96 dB             6.07 dB             0.89 dB
+==============  ===========  ==================  ==================  ====================
+
+Every passive 10% high raises the gain by 0.5 to 0.6 dB, and 10% low
+lowers it by 0.6 to 0.9 dB. The droop moves by 0.1 dB at most. The lowest
+gain, 5.06 dB at 63 GHz, is well inside the gain rows (4 dB at 60 GHz, 3 dB
+at 64 GHz), and the largest droop, 1.90 dB, inside the 3 dB limit.
+
+2LO leakage at the band edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The leak bench takes the LO frequency as ``lo_freq``. The benches leak_28
+and leak_31p5 run it with the LO at 28 and 31.5 GHz and read the 2LO tone
+at 56 and 63 GHz over 4 to 6 ns, a whole number of periods of both. Their
+rows (lo2_leakage_28 and lo2_leakage_31p5) hold it to -40 dBm over 10
+fixed-seed mismatch samples at slow_cold, in CI. The crossings run gave the
+same figures as the sign-off run:
+
+========  ===========  ===========  ============  ==================================
+LO        Worst        Median       Worst sample  Common-mode 2LO base current, peak
+========  ===========  ===========  ============  ==================================
+28 GHz    -46.9 dBm    -53.5 dBm    6             0.99 to 1.05 mA
+31.5 GHz  -43.5 dBm    -48.9 dBm    6             1.44 to 1.53 mA
+========  ===========  ===========  ============  ==================================
+
+The upper edge is worse, as the review of the first whole circuit found
+(R16), and the common-mode 2LO current in the RF bases is larger there.
+Both edges meet the limit, by 3.5 dB at the upper one, and miss the plan's
+-50 dBm target in their worst samples.
+
+Not run at the crossings: conv (57 and 64 GHz), leak at 29.5 GHz and ifbw
+at the three crossings of process, supply and temperature, and lodrive,
+vce, wake and pd with the passives moved.
+
+Long mismatch runs
+------------------
+
+``make mismatch`` runs two benches at slow_cold with more mismatch samples
+than sign-off does, and CI does not run it. It runs the branches bench over
+20 samples and the leak bench over 50. ``signoff sim`` prints each figure's
+range and sigma over the samples, and judges the 2LO leakage row over the
+50.
+
+The branches bench over 20 samples at slow_cold, extracted core, against
+the run without mismatch:
+
+=============================  ==============  ===================  ========
+Figure                         no mismatch     20 samples           sigma
+=============================  ==============  ===================  ========
+tail current, if_p side        4.86 mA         4.70 to 5.09 mA      0.11 mA
+tail current, if_n side        4.86 mA         4.66 to 5.07 mA      0.12 mA
+push-push unit, LO off         46.9 uA         40.3 to 53.9 uA      4.1 uA
+VBE-mirror reference unit      48.1 uA         46.6 to 50.2 uA      0.95 uA
+tail reference unit            100.1 uA        97.7 to 103.7 uA     1.9 uA
+i_lo                           49.5 uA         48.1 to 51.8 uA      0.99 uA
+i_ef                           114.2 uA        111.5 to 118.5 uA    2.3 uA
+vb_rf                          1.889 V         1.887 to 1.890 V     0.8 mV
+=============================  ==============  ===================  ========
+
+The push-push unit is the widest, because one unit's VBE is set against the
+single reference unit. Its emitter resistor narrows the spread: before the
+resistors the same run on the schematic gave 40.5 to 64.2 uA with a sigma of
+7.0 uA.
+
+The leak bench over 50 samples at slow_cold, extracted core, LO at
+29.5 GHz: the worst sample gave -45.4 dBm (sample 6) and the next -46.2 dBm,
+the median -53.5 dBm, with a sigma of 3.6 dB. 9 of the 50 samples are above
+the plan's -50 dBm target, and every one is at least 4.6 dB inside the
+-40 dBm limit. The first 10 samples are the sign-off run's own.
 
 What was not run
 ----------------
 
 The model, the sequencer's self-checking bench, its reset test and its flow
-are not built, nor is the drawn core or its extraction. Noise was not
-simulated. These stand in signoff/pending. The crossings of the ranges were
-run as listed under "Range crossings".
+are not built, and stand in signoff/pending. Noise was not simulated. The
+crossings not run are listed under "Range crossings". The figures of the
+stages bench, the balun bench and the branches bench come from single runs
+outside CI, named where they are given.

@@ -37,14 +37,14 @@ tuning line are lumped models with a Q of 10.
 ## Results
 
 Every figure below comes from the whole sign-off, `make test` run as
-`.ci/run` on a clean clone of commit 21fe936. The core is simulated from its
-extracted layout (capacitance only), and every other analog block from its
-transistor schematic. signoff's table marks these rows "met on the
-schematic", because the blocks that stay schematic by design have no layout.
-Its run notes list those blocks, and the core is not among them. Nothing
-comes from the model yet, since it is not built. The worst value over the
-four corners is given, and the leakage over 10 mismatch samples at each
-corner.
+`.ci/run` on a clean clone of the commit that brought these figures. The
+core is simulated from its extracted layout (capacitance only), and every
+other analog block from its transistor schematic. signoff's table marks
+these rows "met on the schematic", because the blocks that stay schematic by
+design have no layout. Its run notes list those blocks, and the core is not
+among them. Nothing comes from the model yet, since it is not built. The
+worst value over the four corners is given, and the leakage over 10
+mismatch samples at each corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
