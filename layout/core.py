@@ -404,10 +404,10 @@ rect("M3", -43.5, COL["col_p"] - 0.4, 43.5, COL["col_p"] + 0.4)
 rect("M3", -40.5, COL["col_n"] - 0.4, 40.5, COL["col_n"] + 0.4)
 
 # avdd rails from beside the RF pair up to the load heads
-Y_CCOL = Y_R2 + 1.0
+Y_AVDD_RAIL = Y_R2 + 1.0
 for side in (-1, 1):
-    rect("M5", side * (X_AVDD - 0.75), Y_CCOL, side * (X_AVDD + 0.75), Y_AVDD_TOP)
-pin("avdd", "M5", X_AVDD - 0.75, Y_CCOL + 8.0, X_AVDD + 0.75, Y_CCOL + 9.0)
+    rect("M5", side * (X_AVDD - 0.75), Y_AVDD_RAIL, side * (X_AVDD + 0.75), Y_AVDD_TOP)
+pin("avdd", "M5", X_AVDD - 0.75, Y_AVDD_RAIL + 8.0, X_AVDD + 0.75, Y_AVDD_RAIL + 9.0)
 
 # ---------------------------------------------------------------- emitter followers
 # F2 (lower) B B A A B B A A, F1 (upper) A A B B A A B B, both upright: the
