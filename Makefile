@@ -19,9 +19,10 @@ GATES_JSON := $(BUILD)/wake_seq_gates.json
 GATES_SPICE := $(BUILD)/wake_seq_gates.sp
 CORE_GDS := build/gds/core.gds
 
-.PHONY: all rtl gates layout picture clean deps mixer stages mismatch crossings test
+.PHONY: all rtl gates layout picture clean deps mixer stages mismatch crossings test seq
 
 all: rtl gates layout
+all: seq
 
 # Python packages that the benches and tests import
 deps:
@@ -149,4 +150,17 @@ $(GATES_SPICE): $(SEQ_SOURCES) rtl/gates_to_spice.py
 	  --top wake_seq --name wake_seq_gates --ports 'en clk rst_n bias_en clamp ready'
 
 clean:
-	rm -rf $(BUILD) build/gds
+	rm -rf $(BUILD) build/gds build/seq
+
+# Sequencer testbench around the model
+SEQ_BENCH := build/seq/Vseq_tb
+SEQ_BENCH_SOURCES := model/strathmix_pkg.sv model/strathmix_model.sv $(SEQ_SOURCES) tests/logic/seq_tb.sv
+
+seq: $(SEQ_BENCH)
+
+$(SEQ_BENCH): $(SEQ_BENCH_SOURCES)
+	rm -rf build/seq/obj
+	mkdir -p build/seq/obj
+	verilator --binary --timing --timescale 1ps/1fs -Wno-ZERODLY --top-module seq_tb \
+	  --Mdir build/seq/obj -o ../Vseq_tb --build-jobs 1 $(SEQ_BENCH_SOURCES)
+
