@@ -19,7 +19,7 @@ GATES_JSON := $(BUILD)/wake_seq_gates.json
 GATES_SPICE := $(BUILD)/wake_seq_gates.sp
 CORE_GDS := build/gds/core.gds
 
-.PHONY: all rtl gates layout picture clean deps mixer stages mismatch crossings test seq
+.PHONY: all rtl gates layout picture clean deps mixer stages mismatch crossings test seq flow
 
 all: rtl gates layout
 all: seq
@@ -164,3 +164,7 @@ $(SEQ_BENCH): $(SEQ_BENCH_SOURCES)
 	verilator --binary --timing --timescale 1ps/1fs -Wno-ZERODLY --top-module seq_tb \
 	  --Mdir build/seq/obj -o ../Vseq_tb --build-jobs 1 $(SEQ_BENCH_SOURCES)
 
+# The sequencer through the stock flow, outside signoff, into build/flow
+flow:
+	rm -rf build/flow
+	SIGNOFF_DIR=build/flow bash flow/run.sh
