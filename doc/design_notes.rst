@@ -684,3 +684,166 @@ are not built, and stand in signoff/pending. Noise was not simulated. The
 crossings not run are listed under "Range crossings". The figures of the
 stages bench, the balun bench and the branches bench come from single runs
 outside CI, named where they are given.
+
+Sequencer verification
+----------------------
+
+The sequencer (``rtl/wake_seq.sv``) is checked three ways: by a
+self-checking testbench around the model, by a reset test in Icarus and by
+the stock OpenROAD flow. Each one is a command bench of
+``signoff/strathmix.toml`` with its row at tt alone, since no process corner
+applies to RTL and the flow reads its own Liberty corners. Every figure in
+this section is from a design-time run (``signoff sim
+signoff/strathmix.toml BENCH --corner tt``) on the RTL as committed. None of
+them comes from a whole sign-off run yet.
+
+Wake-up timing
+~~~~~~~~~~~~~~
+
+The testbench counts rising clk edges from the moment that en and rst_n are
+both high, and expects each output to move on a given edge:
+
+==================  ==========  ===================================
+Output              clk edge    en to output, worst phase, 100 MHz
+==================  ==========  ===================================
+bias_en rises       2nd         20 ns
+clamp released      8th         80 ns
+ready rises         9th         90 ns
+==================  ==========  ===================================
+
+en or rst_n going low must power the sequencer down (bias_en and ready low,
+clamp asserted) with no clock edge. The first edge comes at most one period
+after en, so en to ready lies between 80 and 90 ns plus the clock-to-output
+delay. The RTL has no delays, so the testbench allows 0.5 ns of
+clock-to-output and samples every output 0.5 ns after each edge. An en edge
+at the very instant of a clk edge would be metastable on silicon, and there
+either edge may count as the first.
+
+Self-checking testbench
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/logic/seq_tb.sv`` instantiates the model (``model/strathmix_model.sv``)
+with a -30 dBm RF tone at 60 GHz and a 0 dBm LO at 29.5 GHz, and reads
+bias_en and clamp through the sequencer instance inside it. Its reference
+model is the edge count above, written without reference to the RTL's
+flops. ``make seq`` builds it with Verilator (``--binary --timing``) into
+``build/seq/Vseq_tb``, which the seq bench runs.
+
+On every clk edge the three outputs are compared with the reference, and
+1 ps after every falling edge of en or rst_n they must show power-down. On
+every wake, the clamp must be released exactly one period before ready, en
+to ready must be at most 9 periods plus 0.5 ns and at least 8 periods, and
+bias_en must rise one period after the first edge. Over each clk cycle in
+which the outputs stayed clamped and enabled, the model's differential IF
+must stay under 1 uV, and over each cycle in which they stayed released it
+must swing by more than 1 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 80 20
+
+   * - Case
+     - Runs
+   * - en rising at 0, 1 ps, 0.25 to 9.75 ns in 0.25 ns steps and 9.999 ns
+       after a clk edge
+     - 42
+   * - en falling 2.5 or 7.5 ns after each of edges 1 to 10, then a new
+       wake
+     - 20
+   * - en low for 3 ns after each of edges 1 to 10
+     - 10
+   * - en falling after each of edges 3 to 11 with clk stopped high or low
+       in the same cycle, before or after it stops, then 5 cycles without
+       clock and a new wake
+     - 36
+   * - clk running for 50 cycles with en low, then with en high and rst_n
+       low
+     - 1
+   * - rst_n low for 1 ns, 6.5 ns or 3 cycles after each of edges 0 to 10,
+       and a rst_n pulse in power-down
+     - 34
+   * - en high for 1 to 9.9 ns from four phases of clk, none of which may
+       wake, each followed by a full wake
+     - 20
+
+Each failed check adds one to ``failures`` and prints a line with the case,
+what failed and the time. The binary stops with an error if fewer than 4000
+checks ran. From the design-time run: failures = 0 over 6,947 checks and
+186 rises of ready, in 1.1 s of CPU time (2.6 s with signoff).
+
+The planted fault ``tests/faults/ready_with_release.patch`` decodes ready
+from the release count, the slip of DR7. Applied to a scratch copy and
+rebuilt with ``make seq``, the same bench gave failures = 586, every wake
+failing the check that the clamp leads ready by one cycle.
+
+Reset test
+~~~~~~~~~~
+
+``tests/logic/reset_tb.sv`` runs ``rtl/wake_seq.sv`` alone in Icarus
+(``iverilog -g2012``), where every flop and input starts at x. It applies
+rst_n low, en low or both:
+
+* at time zero, with en and clk still unknown,
+* with every state flop forced to x, and clk low, high or unknown,
+* after 0 to 12 clk edges of a wake, with clk high or low.
+
+After each reset, every output is checked 1 ps later, on the two clk edges
+while it is held, and on 12 edges of the wake that follows its release.
+Each unknown output bit counts in ``unknown_outputs``, and each output
+that is known but not in power-down while the reset is held counts in
+``wrong_outputs`` (printed, judged by no row). From the design-time run:
+unknown_outputs = 0 and wrong_outputs = 0 over 1,320 checks, in under
+0.1 s (1.0 s with signoff).
+
+Place and route
+~~~~~~~~~~~~~~~
+
+``flow/run.sh`` runs the stock OpenROAD flow of ``$FLOW_HOME`` on wake_seq
+for ihp-sg13g2 (sg13g2_stdcell) through routing and final reports, with
+every file under the bench's run folder. Synthesis reads the RTL with
+SYNTHESIS defined, so the clock gate is the kit's sg13g2_lgcp_1. The
+constraints (``flow/wake_seq.sdc``) are:
+
+* clk at 100 MHz with 0.1 ns of uncertainty.
+* False paths from en and rst_n. en reaches the flops only through the
+  synchroniser and the clock gate, and en low and rst_n are asynchronous
+  clears. On release every flop's D equals its cleared value for a cycle,
+  except the synchroniser's first stage, which the second one resolves.
+* bias_en, clamp and ready with 2 ns of output delay and 10 fF of load.
+* A derate of 0.95 early and 1.05 late.
+
+The flow repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners
+together, with 0.1 ns of setup and hold margin. ``flow/corner.tcl`` then
+reads the routed design with one corner's Liberty at a time, its extracted
+SPEF and the same derate. ``flow/figures.py`` reads the detailed router's
+last violation count, the antenna check, the slew, capacitance and fanout
+violation counts, the worst slacks and the leakage from the flow's own
+power report. Its tests are in ``tests/test_flow_figures.py``.
+
+Following the kit's known traps, the routing tracks are set on the cells'
+grid (0.48 um in x, 0.42 um in y on Metal1 to Metal5) with a layer
+adjustment of 0.3, clock tree clusters hold at most 8 sinks because the
+Liberty fanout limit of 8 binds the tree too, and filling uses filler cells
+only, since decap cells placed after detailed routing are not clean. The
+core is 65 by 65 um inside a 100 by 100 um die, which is set by the power
+ring and a pair of TopMetal stripes, not by the cells.
+
+From the design-time run of the flow bench:
+
+===============================================  ==========  ==========
+Figure                                           slow        fast
+===============================================  ==========  ==========
+Worst setup slack                                6.968 ns    7.508 ns
+Worst hold slack                                 0.403 ns    0.109 ns
+Leakage, flow's power report                     38.1 nW     26.3 nW
+===============================================  ==========  ==========
+
+There are no routing DRC, antenna, slew, capacitance or fanout violations
+(violations = 0). The routed block has 34 cells and 620.5 um2 of cell area,
+without filler: 7 flops, the clock gate, 13 gates from synthesis, 4 hold
+delay cells (sg13g2_dlygate4sd3_1), 3 clock tree buffers with one load
+inverter, and 5 port buffers. The worst setup path is bias_en to its port,
+where the 2 ns of output delay leaves 7.9 ns for a 0.93 ns path at the slow
+corner. The worst hold path is
+the count's lowest bit back to itself at the fast corner. The run took 67 s
+of wall time and 75 s of CPU time with two threads.

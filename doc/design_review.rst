@@ -26,7 +26,9 @@ schematic.
      - pd bench, which reaches power-down from the enabled state with clk
        stopped in the cycle that en falls, at 85 C at every corner
        (pd_current). The wake bench does the same before it wakes. The seq
-       bench is not built yet and stands in signoff/pending.
+       bench (seq_bench) stops clk high or low in the cycle that en falls,
+       after each of clk edges 3 to 11 of a wake, and requires power-down
+       1 ps after en falls and with no clock edge for 5 cycles after.
    * - DR2
      - With 2 units a side the RF pair's re outweighs 1/gm at the 2LO peak,
        and the chain came to about -5 to -1 dB.
@@ -79,7 +81,12 @@ schematic.
      - minor
      - Clamp released at count 6, ready at count 7.
      - wake bench prints clamp_lead_ns, the clamp release to ready on
-       transistors (9.9 ns at tt). The seq bench is not built yet.
+       transistors (9.9 ns at tt). The seq bench (seq_bench) requires on
+       every wake that the clamp is released exactly one clk period before
+       ready and that en to ready is at most 9 periods plus 0.5 ns. The
+       planted fault ``tests/faults/ready_with_release.patch`` puts ready on
+       the release edge, and a design-time run of the seq bench on a patched
+       copy gave 586 failures.
    * - DR8
      - 2LO leakage near -41 dBm at slow_cold, 1 dB from the limit.
      - minor
