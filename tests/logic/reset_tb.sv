@@ -51,7 +51,8 @@ module reset_tb;
 
   task automatic check_off(string when);
     check_known(when);
-    if (bias_en !== 1'b0 || clamp !== 1'b1 || ready !== 1'b0) begin
+    if (unknown(bias_en) + unknown(clamp) + unknown(ready) == 0
+        && (bias_en !== 1'b0 || clamp !== 1'b1 || ready !== 1'b0)) begin
       wrong_outputs++;
       $display("reset: WRONG %s, %s: bias_en %b clamp %b ready %b at %0.3f ns", case_name, when,
                bias_en, clamp, ready, $realtime);
