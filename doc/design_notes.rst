@@ -750,8 +750,9 @@ must swing by more than 1 mV.
    * - en falling 2.5 or 7.5 ns after each of edges 1 to 10, then a new
        wake
      - 20
-   * - en low for 3 ns after each of edges 1 to 10
-     - 10
+   * - en low for 2 ns from 1 ns (inside clk's high phase) or 4 ns (across
+       its falling edge) after each of edges 1 to 10, restarting the count
+     - 20
    * - en falling after each of edges 3 to 11 with clk stopped high or low
        in the same cycle, before or after it stops, then 5 cycles without
        clock and a new wake
@@ -768,13 +769,14 @@ must swing by more than 1 mV.
 
 Each failed check adds one to ``failures`` and prints a line with the case,
 what failed and the time. The binary stops with an error if fewer than 4000
-checks ran. From the design-time run: failures = 0 over 6,947 checks and
-186 rises of ready, in 1.1 s of CPU time (2.6 s with signoff).
+checks ran. From the design-time run: failures = 0 over 7,330 checks and
+198 rises of ready, in 1.5 s of CPU time (2.6 s with signoff).
 
 The planted fault ``tests/faults/ready_with_release.patch`` decodes ready
 from the release count, the slip of DR7. Applied to a scratch copy and
-rebuilt with ``make seq``, the same bench gave failures = 586, every wake
-failing the check that the clamp leads ready by one cycle.
+rebuilt with ``make seq``, the same bench gave failures = 625, and each of
+its 209 rises of ready failed the check that the clamp leads ready by one
+cycle.
 
 Reset test
 ~~~~~~~~~~

@@ -86,7 +86,7 @@ schematic.
        ready and that en to ready is at most 9 periods plus 0.5 ns. The
        planted fault ``tests/faults/ready_with_release.patch`` puts ready on
        the release edge, and a design-time run of the seq bench on a patched
-       copy gave 586 failures.
+       copy gave 625 failures.
    * - DR8
      - 2LO leakage near -41 dBm at slow_cold, 1 dB from the limit.
      - minor

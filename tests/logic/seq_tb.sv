@@ -257,17 +257,21 @@ module seq_tb;
     end
 
     // en low for less than a cycle during the count restarts it
+    // The low pulse sits inside clk's high phase or spans its falling edge.
     for (int wake_edge = 1; wake_edge <= ReadyEdge + 1; wake_edge++) begin
-      case_name = $sformatf("en low for 3 ns after edge %0d of the count", wake_edge);
-      power_down_settled();
-      enable_at(3000.0);
-      cycles(wake_edge);
-      #(4000.0);
-      en = 1'b0;
-      #(3000.0);
-      en = 1'b1;
-      cycles(ReadyEdge + 1);
-      expect_ready("10 edges after en rose again");
+      for (int late = 0; late < 2; late++) begin
+        case_name = $sformatf("en low for 2 ns from %0d ns after edge %0d of the count",
+                              late == 1 ? 4 : 1, wake_edge);
+        power_down_settled();
+        enable_at(3000.0);
+        cycles(wake_edge);
+        #(late == 1 ? 4000.0 : 1000.0);
+        en = 1'b0;
+        #(2000.0);
+        en = 1'b1;
+        cycles(ReadyEdge + 1);
+        expect_ready("10 edges after en rose again");
+      end
     end
 
     // en falling with clk stopped in the same cycle
