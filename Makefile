@@ -78,6 +78,16 @@ crossings: deps all
 	run slow_cold_passives_low ifbw --corner slow_cold $(PASSIVES_LOW); \
 	run leak_28 leak_28; \
 	run leak_31p5 leak_31p5; \
+	run fast_hot_low_conv conv $(FAST_HOT_LOW); \
+	run fast_hot_low_ifbw ifbw $(FAST_HOT_LOW); \
+	run fast_hot_low_leak leak $(FAST_HOT_LOW) --samples 10; \
+	run fast_cold_high_conv conv $(FAST_COLD_HIGH); \
+	run fast_cold_high_ifbw ifbw $(FAST_COLD_HIGH); \
+	run fast_cold_high_leak leak $(FAST_COLD_HIGH) --samples 10; \
+	run slow_hot_passives_high_lodrive_weak lodrive --corner slow_hot --at lo_dbm=-2 $(PASSIVES_HIGH); \
+	run slow_hot_passives_low_lodrive_weak lodrive --corner slow_hot --at lo_dbm=-2 $(PASSIVES_LOW); \
+	run fast_hot_passives_high_lodrive_strong lodrive --corner fast_hot --at lo_dbm=2 $(PASSIVES_HIGH); \
+	run fast_hot_passives_low_lodrive_strong lodrive --corner fast_hot --at lo_dbm=2 $(PASSIVES_LOW); \
 	if [ -n "$$failed" ]; then echo "Crossings that failed or missed a row:$$failed"; exit 1; fi; \
 	echo "Every crossing ran and met its rows."
 

@@ -636,9 +636,63 @@ The upper edge is worse, as the review of the first whole circuit found
 Both edges meet the limit, by 3.5 dB at the upper one, and miss the plan's
 -50 dBm target in their worst samples.
 
-Not run at the crossings: conv (57 and 64 GHz), leak at 29.5 GHz and ifbw
-at the three crossings of process, supply and temperature, and lodrive,
-vce, wake and pd with the passives moved.
+Gain, IF response and leakage at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The conversion, IF response and leakage benches were run at the two
+crossings that no sign-off corner covers, with the same flags as
+``make crossings`` (conv and ifbw without mismatch, leak over the row's 10
+fixed-seed samples), on the extracted core. slow and cold is the slow_cold
+corner itself and is in the sign-off run.
+
+==============================  ================  ================  ================
+Figure                          Limit             fast, hot, low    fast, cold, high
+==============================  ================  ================  ================
+Conversion gain, 57 GHz         at least 3 dB     10.92 dB          9.56 dB
+Conversion gain, 60 GHz         at least 4 dB     11.18 dB          9.87 dB
+Conversion gain, 64 GHz         at least 3 dB     11.26 dB          10.16 dB
+IF droop, 4 against 0.5 GHz     within 3 dB       1.01 dB           0.52 dB
+2LO at rf_in, worst sample      at most -40 dBm   -42.5 dBm (6)     -44.1 dBm (6)
+2LO at rf_in, median                              -49.0 dBm         -50.2 dBm
+==============================  ================  ================  ================
+
+Each run took 224 to 284 s (conv), 66 to 88 s (ifbw) and 590 to 616 s
+(leak, 10 samples) of CPU time. Every figure meets its row, and the gain at
+fast, cold and high (9.9 dB at 60 GHz) is the lowest of the fast cases,
+because the cold HBTs need more LO swing for the same pulse current.
+
+LO drive with the passives moved
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two LO-drive rows hold the window between a weak LO at slow_hot and a
+strong one at fast_hot. The LO balun's swing follows its inductance and
+capacitance, so the lodrive bench was run at both ends of the window with
+every passive 10 % high and 10 % low, on the extracted core:
+
+=========================  ==========  ===============  ===============  ===============
+Case                       Limit       drawn (sign-off) 10 % high        10 % low
+=========================  ==========  ===============  ===============  ===============
+slow_hot, LO -2 dBm, gain  at least    5.60 dB          6.41 dB          4.44 dB
+                           4 dB
+fast_hot, LO +2 dBm, peak  at most     1.43 mA          **1.70 mA**      1.18 mA
+                           1.5 mA
+=========================  ==========  ===============  ===============  ===============
+
+With every passive 10 % high, a push-push unit at fast_hot peaks at
+1.70 mA with a +2 dBm LO, over the project's 1.5 mA rule. The same case gave
+1.26 mA at 0 dBm and 1.47 mA at +1 dBm, so the window there ends about 1 dB
+above the nominal LO instead of 2 dB. The p side's unit carries more than the
+n side's (1.70 against 1.21 mA), because the balun's imbalance grows as its
+resonance moves. With every passive 10 % low the weak-LO gain at slow_hot
+keeps 0.44 dB above its row. Moving the LO balun's swing down to cure the
+high case would take that margin, so the window cannot hold both rows
+against 10 % on every passive together with 2 dB on the LO. The case stands
+in signoff/pending as an unmet figure of the crossings, with the reason. It
+stays inside the kit's 3 mA model limit and under ikf (2.25 mA).
+
+Not run at the crossings: vce, wake and pd with the passives moved. They
+run with the LO and RF off, where the passives carry only DC through their
+series resistors.
 
 Long mismatch runs
 ------------------

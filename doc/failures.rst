@@ -237,3 +237,17 @@ than the offset that a DC-coupled next stage must take anyway. The row now
 asks that the clamp holds back at least a tenth of the offset, which is
 what shows it working, and the design notes state the share and the step
 that the next stage sees.
+
+LO drive window against the passives' tolerance
+-----------------------------------------------
+
+The crossings run with every lumped passive 10 % high gave a push-push unit
+peak of 1.70 mA at fast_hot with a +2 dBm LO (lodrive bench, extracted
+core), over the 1.5 mA rule that unit_peak_lo_strong holds with the drawn
+values (1.43 mA). The LO balun's swing rises with its inductance and
+capacitance, and its imbalance grows, so the p side's units carry the
+peak. The other end of the window, the gain at slow_hot with a -2 dBm LO,
+keeps only 0.44 dB of margin with every passive 10 % low, so lowering the
+swing would move the miss there. Not fixed. The case is listed in
+signoff/pending with its figure, and the design notes give the LO power at
+which the high case still holds (+1 dBm, 1.47 mA).
