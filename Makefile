@@ -19,9 +19,13 @@ GATES_JSON := $(BUILD)/wake_seq_gates.json
 GATES_SPICE := $(BUILD)/wake_seq_gates.sp
 CORE_GDS := build/gds/core.gds
 
-.PHONY: all rtl gates layout picture clean deps mixer stages mismatch crossings test
+MODEL_SOURCES := model/strathmix_pkg.sv $(SEQ_SOURCES) model/strathmix_model.sv model/strathmix_model_tb.sv
+MODEL_BUILD := build/model
+MODEL_TB := $(MODEL_BUILD)/strathmix_model_tb
 
-all: rtl gates layout
+.PHONY: all rtl gates layout model picture clean deps mixer stages mismatch crossings test
+
+all: rtl gates layout model
 
 # Python packages that the benches and tests import
 deps:
@@ -125,6 +129,17 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 	g++ -shared -o $@ $(COSIM_OBJ)/verilator_shim.o $(COSIM_OBJ)/verilated.o \
 	  $(COSIM_OBJ)/verilated_threads.o $(COSIM_OBJ)/Vlng__ALL.a -pthread
 
+# Model testbench for the model bench, which passes each corner's fitted
+# parameters as plusargs
+model: $(MODEL_TB)
+
+$(MODEL_TB): $(MODEL_SOURCES)
+	rm -rf $(MODEL_BUILD)/obj
+	mkdir -p $(MODEL_BUILD)
+	verilator --binary --timing --timescale 1ps/1fs --build-jobs 1 --Mdir $(MODEL_BUILD)/obj \
+	  --top-module strathmix_model_tb -o strathmix_model_tb $(MODEL_SOURCES)
+	cp $(MODEL_BUILD)/obj/strathmix_model_tb $@
+
 # Gate-level netlist
 # The clock gate is instantiated as sg13g2_lgcp_1 under SYNTHESIS, so the
 # Liberty is read first to give Yosys its interface.
@@ -149,4 +164,4 @@ $(GATES_SPICE): $(SEQ_SOURCES) rtl/gates_to_spice.py
 	  --top wake_seq --name wake_seq_gates --ports 'en clk rst_n bias_en clamp ready'
 
 clean:
-	rm -rf $(BUILD) build/gds
+	rm -rf $(BUILD) build/gds $(MODEL_BUILD)

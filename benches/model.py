@@ -1,0 +1,628 @@
+#!/usr/bin/env python3
+"""Model bench: block simulations, parameter fit, the model in Verilator,
+and the whole chain on transistors for the comparison."""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+import time
+
+import model_fit as fit
+from op_check import check as op_problem
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOP = os.path.join(ROOT, "cells", "strathmix.sp")
+FIXTURE = os.path.join(ROOT, "benches", "fixture.inc")
+ENABLED = os.path.join(ROOT, "benches", "enabled.inc")
+MODEL_BINARY = os.path.join(ROOT, "build", "model", "strathmix_model_tb")
+
+# acceptance stimulus
+RF_HZ = 60e9
+LO_HZ = 29.5e9
+IF_HZ = RF_HZ - 2 * LO_HZ
+RF_DBM = -30.0
+LO_DBM = 0.0
+
+# front end tones at the band edges, 10 dB under the acceptance level
+EDGE_HZ = (57e9, 64e9)
+EDGE_DBM = -40.0
+
+# core run: two IFs for the pole, as the ifbw bench has them, and two drive
+# levels for the compression, as available power at rf_in
+POLE_RF_HZ = (59.5e9, 63e9)
+POLE_DBM = -40.0
+DRIVE_DBM = (-20.0, -12.0)
+
+# 0.5 ps steps, 3 ns to settle from the LO's start and a 2 ns window of
+# whole periods. The chain keeps a nanosecond more as the reference.
+STEP = "0.5p"
+SETTLE = 3e-9
+CHAIN_SETTLE = 4e-9
+WINDOW = 2e-9
+
+# the IF load of the fixture, differential
+LOAD_OHMS = 50.0
+
+# model sweep of RF power for the compression point
+SWEEP_START_DBM = -40.0
+SWEEP_STEP_DBM = 0.5
+SWEEP_COUNT = 101
+
+
+class BenchError(Exception):
+    pass
+
+
+def source_amplitude(dbm):
+    """Open-circuit amplitude of a 50 ohm source that has dbm available."""
+    return 2 * fit.dbm_amplitude(dbm)
+
+
+# Netlist pieces
+
+def statements(path):
+    """Lines of a SPICE file with '+' continuations joined."""
+    joined = []
+    with open(path) as handle:
+        for line in handle:
+            line = line.rstrip("\n")
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:].strip()
+            else:
+                joined.append(line)
+    return joined
+
+
+def top_pieces():
+    """Parameter lines and instances of the analog top, without its includes."""
+    params, instances, header = [], [], None
+    inside = False
+    for line in statements(TOP):
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".subckt" and line.split()[1] == "strathmix":
+            inside, header = True, line
+        elif word == ".ends":
+            inside = False
+        elif inside and word and not word.startswith("*"):
+            instances.append(line)
+        elif not inside and word == ".param":
+            params.append(line)
+    if header is None or not instances:
+        raise BenchError(f"{TOP}: no strathmix subcircuit found")
+    return params, header, instances
+
+
+def instance(instances, name):
+    found = [line for line in instances if line.split()[0].lower() == name.lower()]
+    if len(found) != 1:
+        raise BenchError(f"{TOP}: instance {name} found {len(found)} times")
+    return found[0]
+
+
+def top_subckt():
+    params, header, instances = top_pieces()
+    return "\n".join(params + [header] + instances + [".ends strathmix"])
+
+
+def core_stage_subckt():
+    """The analog top without its RF balun, so that the bases and vb_rf are
+    ports. The shunt inductor stays with the core."""
+    params, _, instances = top_pieces()
+    kept = [line for line in instances if line.split()[0].lower() != "xbalun_rf"]
+    if len(kept) != len(instances) - 1:
+        raise BenchError(f"{TOP}: the RF balun was not found")
+    header = (".subckt core_stage rf_p rf_n vb_rf lo_in if_p if_n iref bias_en "
+              "clamp avdd dvdd gnd")
+    return "\n".join(params + [header] + kept + [".ends core_stage"])
+
+
+def rf_network_subckt():
+    params, _, instances = top_pieces()
+    lines = [".subckt rf_network rf_in rf_p rf_n vb_rf gnd",
+             instance(instances, "Xbalun_rf"), instance(instances, "Xlshunt"),
+             ".ends rf_network"]
+    return "\n".join(params + lines)
+
+
+def fixture_text():
+    """benches/fixture.inc with the analog top written out in place."""
+    lines = []
+    for line in statements(FIXTURE):
+        if line.lower().startswith(".include") and "strathmix.sp" in line:
+            lines.append(top_subckt())
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def enabled_text(core_stage=False):
+    text = "\n".join(statements(ENABLED))
+    if core_stage:
+        text = text.replace("v(xdut.vb_rf)", "v(vb_rf)")
+    return text
+
+
+def preamble(title):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    pdk = os.environ.get("PDK_ROOT")
+    if not header or not netlist or not pdk:
+        raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and PDK_ROOT must be set")
+    stdcell = os.path.join(pdk, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
+                           "spice", "sg13g2_stdcell.spice")
+    for path in (header, netlist, stdcell):
+        if not os.path.isfile(path):
+            raise BenchError(f"{path}: no such file")
+    return (f"* {title}\n"
+            f".include {header}\n"
+            f".include {netlist}\n"
+            f".include {stdcell}\n")
+
+
+def lo_source():
+    return (f"vlo lo_src 0 dc 0 sin(0 {source_amplitude(LO_DBM):.6g} {LO_HZ:g})\n"
+            "rlo lo_src lo_in 50\n")
+
+
+def tone_chain(prefix, first, last, tones):
+    """Sine sources in series from node first to node last. Each tone is
+    (amplitude, frequency, delay)."""
+    lines = []
+    nodes = [first] + [f"{prefix}{index}" for index in range(1, len(tones))] + [last]
+    for index, (amplitude, freq, delay) in enumerate(tones):
+        lines.append(f"v{prefix}{index} {nodes[index + 1]} {nodes[index]} dc 0 "
+                     f"sin(0 {amplitude:.6g} {freq:g} {delay:g})")
+    return "\n".join(lines) + "\n"
+
+
+def transient(stop, record, vectors):
+    return (".options reltol=1e-3\n"
+            f".save {' '.join(vectors)}\n"
+            ".control\n"
+            f"tran {STEP} {stop:g} 0 {STEP}\n"
+            f"wrdata {record} {' '.join(vectors)}\n"
+            ".endc\n.end\n")
+
+
+# Decks
+
+def network_deck():
+    """Impedances of the RF input network at the bases, rf_in in 50 ohm and
+    vb_rf grounded: differential at the RF frequency and common mode at
+    2LO, for the whole network and for the shunt inductor alone, and the
+    open-circuit differential voltage for 1 V of source at rf_in."""
+    params, _, instances = top_pieces()
+    shunt = "\n".join([".subckt shunt_network rf_p rf_n vb_rf",
+                       instance(instances, "Xlshunt"), ".ends shunt_network"])
+    lines = [preamble("model: RF input network seen from the bases"),
+             rf_network_subckt(), shunt,
+             "Xdiff diff_in diff_p diff_n 0 0 rf_network", "rdiff diff_in 0 50",
+             "idiff diff_n diff_p dc 0 ac 1",
+             "Xcm cm_in cm_p cm_n 0 0 rf_network", "rcm cm_in 0 50",
+             "icm_p 0 cm_p dc 0 ac 0.5", "icm_n 0 cm_n dc 0 ac 0.5",
+             "Xshunt_diff shunt_p shunt_n 0 shunt_network",
+             "ishunt shunt_n shunt_p dc 0 ac 1",
+             "Xshunt_cm shunt_cm_p shunt_cm_n 0 shunt_network",
+             "ishunt_cm_p 0 shunt_cm_p dc 0 ac 0.5", "ishunt_cm_n 0 shunt_cm_n dc 0 ac 0.5",
+             "Xopen open_in open_p open_n 0 0 rf_network",
+             "vopen open_src 0 dc 0 ac 1", "ropen open_src open_in 50",
+             ".control"]
+    # one frequency an analysis, since the echo reads the current plot
+    for freq, names in ((2 * LO_HZ, (("cm", "zcm"), ("shunt_cm", "zshunt_cm"))),
+                        (RF_HZ, (("diff", "zdiff"), ("shunt", "zshunt")))):
+        lines += [f"ac lin 1 {freq:g} {freq:g}",
+                  "let zdiff = v(diff_p) - v(diff_n)",
+                  "let zcm = (v(cm_p) + v(cm_n)) / 2",
+                  "let zshunt = v(shunt_p) - v(shunt_n)",
+                  "let zshunt_cm = (v(shunt_cm_p) + v(shunt_cm_n)) / 2"]
+        for name, vector in names:
+            lines += [f"let {name}_real = real({vector})",
+                      f"let {name}_imag = imag({vector})",
+                      f"echo \"{name}_real_ohm = $&{name}_real\"",
+                      f"echo \"{name}_imag_ohm = $&{name}_imag\""]
+    lines += ["let open_gain = mag(v(open_p) - v(open_n))",
+              "echo \"open_voltage_gain = $&open_gain\"", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def source_elements(text):
+    """Elements of the source that stands for the RF balun and the 50 ohm
+    behind it: a resistor across the bases, and two coupled inductors from
+    the source voltages. Together with the shunt inductor they give the
+    network's differential impedance at the RF frequency and its
+    common-mode reactance at 2LO."""
+    def impedance(name):
+        return complex(fit.echoed(text, f"{name}_real_ohm"),
+                       fit.echoed(text, f"{name}_imag_ohm"))
+
+    balun_diff = 1 / (1 / impedance("diff") - 1 / impedance("shunt"))
+    balun_cm = 1 / (1 / impedance("cm") - 1 / impedance("shunt_cm"))
+    admittance = 1 / balun_diff
+    if not admittance.real > 0 or not admittance.imag < 0:
+        raise BenchError(f"the balun side is {balun_diff:.4g} ohm, not a resistor "
+                         "in parallel with an inductor")
+    resistance = 1 / admittance.real
+    inductance = -1 / (2 * math.pi * RF_HZ * admittance.imag)
+    common = 2 * balun_cm.imag / (2 * math.pi * 2 * LO_HZ)
+    if not common > 0:
+        raise BenchError(f"the balun side's common mode is {balun_cm:.4g} ohm, "
+                         "not inductive")
+    half = (common + inductance / 2) / 2
+    coupling = (common - inductance / 2) / (common + inductance / 2)
+    return resistance, half, coupling, impedance("diff"), fit.echoed(text, "open_voltage_gain")
+
+
+def source_lines(resistance, half, coupling):
+    return (f"rsrc rf_p rf_n {resistance:.6g}\n"
+            f"lsrc_p src_p rf_p {half:.6g}\n"
+            f"lsrc_n src_n rf_n {half:.6g}\n"
+            f"ksrc lsrc_p lsrc_n {coupling:.6g}\n")
+
+
+def source_check_deck(resistance, half, coupling):
+    """The source with the shunt inductor, no core: its open-circuit voltage
+    for 1 V across the two source voltages, and its impedance."""
+    params, _, instances = top_pieces()
+    network = "\n".join([".subckt source_network rf_p rf_n src_p src_n vb_rf",
+                         instance(instances, "Xlshunt"),
+                         source_lines(resistance, half, coupling).rstrip(),
+                         ".ends source_network"])
+    return "\n".join([
+        preamble("model: source for the core stage, checked").rstrip()] + params + [network,
+        "Xopen open_p open_n open_sp open_sn 0 source_network",
+        "vopen_p open_sp 0 dc 0 ac 0.5", "vopen_n open_sn 0 dc 0 ac -0.5",
+        "Xquiet quiet_p quiet_n 0 0 0 source_network",
+        "iquiet quiet_n quiet_p dc 0 ac 1",
+        ".control",
+        f"ac lin 1 {RF_HZ:g} {RF_HZ:g}",
+        "let open_gain = mag(v(open_p) - v(open_n))",
+        "let zsource = v(quiet_p) - v(quiet_n)",
+        "let source_real = real(zsource)", "let source_imag = imag(zsource)",
+        "echo \"source_open_gain = $&open_gain\"",
+        "echo \"source_real_ohm = $&source_real\"",
+        "echo \"source_imag_ohm = $&source_imag\"",
+        ".endc", ".end", ""])
+
+
+def front_end_deck():
+    """The macro with the LO on, read at the RF pair's bases."""
+    tones = [(source_amplitude(RF_DBM), RF_HZ, 0)]
+    tones += [(source_amplitude(EDGE_DBM), freq, 0) for freq in EDGE_HZ]
+    return (preamble("model: RF input network into the core, LO on")
+            + fixture_text() + "\n" + enabled_text() + "\n"
+            + tone_chain("rf", "0", "rf_src", tones)
+            + "rrf rf_src rf_in 50\n" + lo_source()
+            + transient(SETTLE + WINDOW, "front_end.txt",
+                        ["v(xdut.rf_p)", "v(xdut.rf_n)"]))
+
+
+def core_timing():
+    """Start of each window of the core run: small signal, then each drive.
+    The first step must fall on whole periods of the pole tones (2 ns for
+    59.5 GHz), so the core run settles a nanosecond longer."""
+    small = CORE_SETTLE
+    steps = []
+    start = CORE_SETTLE + WINDOW
+    for _ in DRIVE_DBM:
+        steps.append(start)
+        start += CORE_STEP_SETTLE + CORE_STEP_WINDOW
+    return small, steps, start
+
+
+CORE_SETTLE = 4e-9
+CORE_STEP_SETTLE = 0.5e-9
+CORE_STEP_WINDOW = 1e-9
+
+
+def core_deck(source, scale):
+    """The core stage from the source that stands for the RF balun. scale is
+    the source voltage for 1 V of source at rf_in, so that each drive level
+    is given as available power at rf_in."""
+    small, steps, stop = core_timing()
+    on_periods = [(steps[0], freq) for freq in POLE_RF_HZ] + [(start, RF_HZ) for start in steps]
+    for start, freq in on_periods:
+        if abs(start * freq - round(start * freq)) > 1e-6:
+            raise BenchError(f"a step at {start:g} s is not on a whole period of {freq:g} Hz")
+
+    # Each side's source is half the differential voltage. Both pole tones
+    # stop at the first drive step and the 60 GHz tone rises at each step.
+    # The steps fall on whole periods of every tone, so the phase holds.
+    def amplitude(dbm):
+        return source_amplitude(dbm) * scale / 2
+
+    tones = [(amplitude(RF_DBM), RF_HZ, 0)]
+    for freq in POLE_RF_HZ:
+        tones.append((amplitude(POLE_DBM), freq, 0))
+        tones.append((-amplitude(POLE_DBM), freq, steps[0]))
+    level = amplitude(RF_DBM)
+    for dbm, start in zip(DRIVE_DBM, steps):
+        tones.append((amplitude(dbm) - level, RF_HZ, start))
+        level = amplitude(dbm)
+    negative = [(-value, freq, delay) for value, freq, delay in tones]
+
+    fixture = fixture_text().replace(
+        "Xdut rf_in lo_in if_p if_n iref bias_en clamp avdd dvdd 0 strathmix",
+        "Xdut rf_p rf_n vb_rf lo_in if_p if_n iref bias_en clamp avdd dvdd 0 core_stage")
+    if "core_stage" not in fixture:
+        raise BenchError(f"{FIXTURE}: the macro instance was not found")
+    return (preamble("model: core stage and shunt inductor from the RF balun's source, LO on")
+            + core_stage_subckt() + "\n" + fixture + "\n"
+            + enabled_text(core_stage=True) + "\n"
+            + tone_chain("sp", "vb_rf", "src_p", tones)
+            + tone_chain("sn", "vb_rf", "src_n", negative)
+            + source_lines(*source)
+            + lo_source()
+            + transient(stop, "core.txt", ["v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)"]))
+
+
+LEAK_STEP_DBM = 2.0
+LEAK_SETTLE = 2e-9
+LEAK_STEP_SETTLE = 1e-9
+
+
+def leak_deck():
+    """LO only, as the leak bench, with the LO raised by LEAK_STEP_DBM after
+    the first window."""
+    step_at = LEAK_SETTLE + WINDOW
+    stop = step_at + LEAK_STEP_SETTLE + WINDOW
+    if abs(step_at * LO_HZ - round(step_at * LO_HZ)) > 1e-6:
+        raise BenchError(f"the LO step at {step_at:g} s is not on a whole LO period")
+    low = source_amplitude(LO_DBM)
+    high = source_amplitude(LO_DBM + LEAK_STEP_DBM)
+    return (preamble("model: 2LO at the RF port and supply current, LO only")
+            + fixture_text() + "\n" + enabled_text() + "\n"
+            "rrf rf_in rf_sense 50\n"
+            "vrf_sense rf_sense 0 0\n"
+            + tone_chain("lo", "0", "lo_src", [(low, LO_HZ, 0), (high - low, LO_HZ, step_at)])
+            + "rlo lo_src lo_in 50\n"
+            + transient(stop, "leak.txt", ["i(vrf_sense)", "i(vdd)", "i(viref)", "i(vdvdd)"]))
+
+
+PD_FALL = 20e-9
+PD_ENABLED = (10e-9, 19e-9)
+PD_WINDOW = (100e-9, 150e-9)
+
+
+def power_down_deck():
+    """Enabled with the LO and RF off, then bias_en low and clamp high by
+    transient, as the sequencer leaves them in power-down."""
+    enabled = enabled_text().replace(
+        "vbias_en bias_en_src 0 {dvdd}",
+        f"vbias_en bias_en_src 0 pwl(0 {{dvdd}} {PD_FALL:g} {{dvdd}} {PD_FALL + 0.1e-9:g} 0)"
+    ).replace(
+        "vclamp clamp_src 0 0",
+        f"vclamp clamp_src 0 pwl(0 0 {PD_FALL:g} 0 {PD_FALL + 0.1e-9:g} {{dvdd}})")
+    if "pwl" not in enabled or enabled.count("pwl") != 2:
+        raise BenchError(f"{ENABLED}: the enable and clamp sources were not found")
+    vectors = ["i(vdd)", "i(viref)", "i(vdvdd)"]
+    return (preamble("model: supply current enabled and in power-down")
+            + fixture_text() + "\n" + enabled + "\n"
+            "rrf rf_in 0 50\nrlo lo_in 0 50\n"
+            ".options reltol=1e-4\n"
+            f".save {' '.join(vectors)}\n"
+            ".control\n"
+            f"tran 0.1n {PD_WINDOW[1]:g} 0 1n\n"
+            f"wrdata power_down.txt {' '.join(vectors)}\n"
+            ".endc\n.end\n")
+
+
+def chain_deck():
+    """The whole macro with the acceptance stimulus, as the conv bench."""
+    return (preamble("model: whole chain at 60 GHz, acceptance stimulus")
+            + fixture_text() + "\n" + enabled_text() + "\n"
+            f"vrf rf_src 0 dc 0 sin(0 {source_amplitude(RF_DBM):.6g} {RF_HZ:g})\n"
+            "rrf rf_src rf_in 50\n" + lo_source()
+            + transient(CHAIN_SETTLE + WINDOW, "chain.txt", ["v(if_p)", "v(if_n)"]))
+
+
+# Running
+
+def run_ngspice(folder, name, deck, transient_run=True):
+    path = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    started = time.process_time()
+    wall = time.time()
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    seconds = time.time() - wall
+    print(f"# {name}: ngspice {seconds:.0f} s", file=sys.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    for marker in ("Error", "error:", "Fatal", "aborted", "simulation(s) aborted"):
+        if marker in text:
+            raise BenchError(f"{name}: ngspice reported '{marker}', see {log}")
+    if transient_run:
+        problem = op_problem(text)
+        if problem:
+            raise BenchError(f"{name}: {problem}, see {log}")
+    return text, seconds
+
+
+def figure(name, value):
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--model", default=MODEL_BINARY, help="built model testbench")
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        print("model.py: error: SIGNOFF_DIR is not a folder", file=sys.stderr)
+        return 1
+    try:
+        figures = measure(folder)
+        run_model(folder, args.model, figures)
+    except (BenchError, fit.FitError, OSError) as error:
+        print(f"model.py: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def measure(folder):
+    params = {}
+    record = lambda name: fit.read_record(os.path.join(folder, name))
+
+    # source for the core stage, from the RF input network
+    text, _ = run_ngspice(folder, "network", network_deck(), transient_run=False)
+    resistance, half, coupling, zout, open_gain = source_elements(text)
+    text, _ = run_ngspice(folder, "source", source_check_deck(resistance, half, coupling),
+                          transient_run=False)
+    source_z = complex(fit.echoed(text, "source_real_ohm"), fit.echoed(text, "source_imag_ohm"))
+    if abs(source_z - zout) > 0.01 * abs(zout):
+        raise BenchError(f"the core stage's source is {source_z:.4g} ohm, "
+                         f"the network's {zout:.4g} ohm")
+    scale = open_gain / fit.echoed(text, "source_open_gain")
+    figure("source_resistance_ohm", zout.real)
+    figure("source_reactance_ohm", zout.imag)
+
+    # front end: available power at rf_in to the bases
+    run_ngspice(folder, "front_end", front_end_deck())
+    time_s, values = record("front_end.txt")
+    bases = fit.differential(values, 1, 2)
+    freqs = [RF_HZ] + list(EDGE_HZ)
+    levels = fit.tone_dbm(time_s, bases, SETTLE, SETTLE + WINDOW, freqs)
+    front_end = {RF_HZ: levels[0] - RF_DBM}
+    for freq, level in zip(EDGE_HZ, levels[1:]):
+        front_end[freq] = level - EDGE_DBM
+    figure("front_end_gain_60_db", front_end[RF_HZ])
+
+    # core stage: bases to the IF load
+    run_ngspice(folder, "core", core_deck((resistance, half, coupling), scale))
+    time_s, values = record("core.txt")
+    bases = fit.differential(values, 1, 2)
+    output = fit.differential(values, 3, 4)
+    small, steps, _ = core_timing()
+    window = (small, small + WINDOW)
+    base_levels = fit.tone_dbm(time_s, bases, *window, [RF_HZ] + list(POLE_RF_HZ))
+    if_levels = fit.tone_dbm(time_s, output, *window,
+                             [IF_HZ] + [freq - 2 * LO_HZ for freq in POLE_RF_HZ],
+                             ohms=LOAD_OHMS)
+    core_gain = if_levels[0] - base_levels[0]
+    pole_gains = [out - base for out, base in zip(if_levels[1:], base_levels[1:])]
+    pole_ifs = [freq - 2 * LO_HZ for freq in POLE_RF_HZ]
+    pole = fit.if_pole_hz(pole_gains[0], pole_gains[1], *pole_ifs)
+    figure("core_gain_db", core_gain)
+    figure("core_droop_db", pole_gains[0] - pole_gains[1])
+
+    # compression of the core, referred to rf_in through the front end
+    points = []
+    for dbm, start in zip(DRIVE_DBM, steps):
+        window = (start + CORE_STEP_SETTLE, start + CORE_STEP_SETTLE + CORE_STEP_WINDOW)
+        base = fit.tone_dbm(time_s, bases, *window, [RF_HZ])[0]
+        out = fit.tone_dbm(time_s, output, *window, [IF_HZ], ohms=LOAD_OHMS)[0]
+        compression = (out - base) - core_gain
+        figure(f"core_compression_{abs(dbm):g}_db", compression)
+        points.append((fit.dbm_amplitude(base - front_end[RF_HZ]), compression))
+    reference = fit.dbm_amplitude(RF_DBM)
+    saturation, smoothness = fit.rapp_fit(points, reference)
+    params["input_p1db_dbm"] = fit.amplitude_dbm(fit.p1db_amplitude(saturation, smoothness))
+    params["rapp_smoothness"] = smoothness
+
+    # Conversion gain at 1 GHz IF, the core taken as flat over the band. The
+    # gains were measured at the acceptance level, so the model's own
+    # compression there is added back.
+    small_signal = core_gain - fit.rapp_compression_db(reference, saturation, smoothness)
+    params["conversion_gain_60_db"] = front_end[RF_HZ] + small_signal
+    params["conversion_gain_57_db"] = front_end[57e9] + small_signal
+    params["conversion_gain_64_db"] = front_end[64e9] + small_signal
+    params["if_pole_hz"] = pole
+
+    # 2LO leakage and supply current with the LO on
+    run_ngspice(folder, "leak", leak_deck())
+    time_s, values = record("leak.txt")
+    low = (LEAK_SETTLE, LEAK_SETTLE + WINDOW)
+    high_start = LEAK_SETTLE + 2 * WINDOW + LEAK_STEP_SETTLE
+    high = (high_start - WINDOW, high_start)
+    leak_low = fit.tone_dbm(time_s, values[:, 0], *low, [2 * LO_HZ], current=True)[0]
+    leak_high = fit.tone_dbm(time_s, values[:, 0], *high, [2 * LO_HZ], current=True)[0]
+    params["lo2_leakage_dbm"] = leak_low
+    params["lo2_leakage_slope_db_per_db"] = fit.slope_db_per_db(
+        LO_DBM, leak_low, LO_DBM + LEAK_STEP_DBM, leak_high)
+    supply = -(values[:, 1] + values[:, 2] + values[:, 3])
+    params["supply_current_enabled_ma"] = 1e3 * fit.window_mean(time_s, supply, *low)
+
+    # supply current with the LO off and in power-down
+    run_ngspice(folder, "power_down", power_down_deck())
+    time_s, values = record("power_down.txt")
+    supply = -(values[:, 0] + values[:, 1] + values[:, 2])
+    params["supply_current_lo_off_ma"] = 1e3 * fit.window_mean(time_s, supply, *PD_ENABLED)
+    params["supply_current_power_down_ua"] = 1e6 * fit.window_mean(time_s, supply, *PD_WINDOW)
+
+    for name, value in params.items():
+        shown = value / 1e9 if name == "if_pole_hz" else value
+        figure("" + ("if_pole_ghz" if name == "if_pole_hz" else name), shown)
+    return params
+
+
+def run_model(folder, binary, params):
+    # the whole chain on transistors
+    run_ngspice(folder, "chain", chain_deck())
+    time_s, values = fit.read_record(os.path.join(folder, "chain.txt"))
+    output = fit.differential(values, 1, 2)
+    transistor_gain = fit.tone_dbm(time_s, output, CHAIN_SETTLE, CHAIN_SETTLE + WINDOW, [IF_HZ],
+                                   ohms=LOAD_OHMS)[0] - RF_DBM
+    figure("transistor_gain_60_db", transistor_gain)
+
+    # the model over RF power
+    if not os.access(binary, os.X_OK):
+        raise BenchError(f"{binary}: not built, run make model")
+    record = os.path.join(folder, "model_if.txt")
+    segments = os.path.join(folder, "model_segments.txt")
+    plusargs = [f"+{name}={value:.9g}" for name, value in params.items()]
+    plusargs += [f"+record={record}", f"+segments={segments}",
+                 f"+rf_hz={RF_HZ:g}", f"+lo_hz={LO_HZ:g}", f"+lo_dbm={LO_DBM:g}",
+                 f"+accept_dbm={RF_DBM:g}",
+                 f"+sweep_start_dbm={SWEEP_START_DBM:g}",
+                 f"+sweep_step_dbm={SWEEP_STEP_DBM:g}",
+                 f"+sweep_count={SWEEP_COUNT}"]
+    log = os.path.join(folder, "model.log")
+    with open(log, "w") as handle:
+        result = subprocess.run([binary] + plusargs, cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    if result.returncode != 0 or "%Error" in text or "FAIL" in text:
+        raise BenchError(f"the model run failed, see {log}")
+
+    time_s, values = fit.read_record(record)
+    output = fit.differential(values, 1, 2)
+    rows = read_segments(segments)
+    if len(rows) != SWEEP_COUNT + 1:
+        raise BenchError(f"{segments}: {len(rows)} segments, expected {SWEEP_COUNT + 1}")
+    gains = []
+    for start, stop, dbm in rows:
+        middle = start + (stop - start) / 2
+        window = (middle - WINDOW / 2, middle + WINDOW / 2)
+        gains.append(fit.tone_dbm(time_s, output, *window, [IF_HZ], ohms=LOAD_OHMS)[0] - dbm)
+    model_gain = gains[0]
+    figure("model_gain_60_db", model_gain)
+    figure("gain_error_db", model_gain - transistor_gain)
+    figure("ip1db_dbm", fit.p1db_from_sweep([row[2] for row in rows[1:]], gains[1:]))
+
+
+def read_segments(path):
+    rows = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                fields = line.split()
+                if len(fields) != 3:
+                    raise BenchError(f"{path}: line {number} is not 'start stop dBm'")
+                rows.append(tuple(float(field) for field in fields))
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    return rows
+
+
+if __name__ == "__main__":
+    sys.exit(main())
