@@ -1,0 +1,185 @@
+"""Tests of the model bench's fit and measurement, benches/model_fit.py and benches/model.py."""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(BENCHES))
+
+import model  # noqa: E402
+import model_fit as fit  # noqa: E402
+
+
+# Tones and averages in a record
+
+def test_if_tone_known():
+    # 100 mV peak differential into 50 ohm is -10 dBm
+    time, values = fit.read_record(str(CASES / "model_if_known.txt"))
+    output = fit.differential(values, 1, 2)
+    power = fit.tone_dbm(time, output, 10e-9, 12e-9, [1e9])[0]
+    assert power == pytest.approx(-10.0, abs=0.01)
+    assert fit.window_mean(time, values[:, 0], 10e-9, 12e-9) == pytest.approx(1.4, abs=1e-4)
+
+
+def test_if_tone_sign_of_difference():
+    # if_n less if_p is the same tone, so its power is unchanged
+    time, values = fit.read_record(str(CASES / "model_if_known.txt"))
+    forward = fit.tone_dbm(time, fit.differential(values, 1, 2), 10e-9, 12e-9, [1e9])[0]
+    reverse = fit.tone_dbm(time, fit.differential(values, 2, 1), 10e-9, 12e-9, [1e9])[0]
+    assert forward == pytest.approx(reverse, abs=1e-9)
+    single = fit.tone_dbm(time, values[:, 0], 10e-9, 12e-9, [1e9])[0]
+    assert single == pytest.approx(forward - 20 * math.log10(2), abs=0.01)
+
+
+def test_record_missing_fails(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.read_record(str(tmp_path / "core.txt"))
+
+
+def test_window_outside_record_fails():
+    time, values = fit.read_record(str(CASES / "model_if_known.txt"))
+    with pytest.raises(fit.FitError):
+        fit.window_mean(time, values[:, 0], 11e-9, 13e-9)
+
+
+# IF pole
+
+def test_if_pole_known():
+    pole = 10e9
+    low = fit.pole_response_db(0.5e9, pole, 1e9)
+    high = fit.pole_response_db(4e9, pole, 1e9)
+    assert fit.if_pole_hz(low, high, 0.5e9, 4e9) == pytest.approx(pole, rel=1e-9)
+
+
+def test_if_pole_rising_gain_fails():
+    low = fit.pole_response_db(0.5e9, 10e9, 1e9)
+    high = fit.pole_response_db(4e9, 10e9, 1e9)
+    with pytest.raises(fit.FitError):
+        fit.if_pole_hz(high, low, 0.5e9, 4e9)
+
+
+def test_if_pole_droop_beyond_one_pole_fails():
+    with pytest.raises(fit.FitError):
+        fit.if_pole_hz(0.0, -20.0, 0.5e9, 4e9)
+
+
+# Compression
+
+def compression_points(saturation, smoothness, reference, levels_dbm):
+    points = []
+    for level in levels_dbm:
+        amplitude = fit.dbm_amplitude(level)
+        change = (fit.rapp_compression_db(amplitude, saturation, smoothness)
+                  - fit.rapp_compression_db(reference, saturation, smoothness))
+        points.append((amplitude, change))
+    return points
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rapp_fit_known_in_both_orders(order):
+    saturation, smoothness = fit.dbm_amplitude(-12.0), 1.6
+    reference = fit.dbm_amplitude(-30.0)
+    points = compression_points(saturation, smoothness, reference, (-20.0, -12.0))[::order]
+    found_saturation, found_smoothness = fit.rapp_fit(points, reference)
+    assert found_saturation == pytest.approx(saturation, rel=1e-6)
+    assert found_smoothness == pytest.approx(smoothness, rel=1e-6)
+
+
+def test_p1db_of_rapp_law():
+    saturation, smoothness = 0.2, 1.3
+    amplitude = fit.p1db_amplitude(saturation, smoothness)
+    assert fit.rapp_compression_db(amplitude, saturation, smoothness) == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_rapp_fit_expansion_fails():
+    with pytest.raises(fit.FitError):
+        fit.rapp_fit([(0.03, 0.2), (0.08, -1.0)], 0.01)
+
+
+# Compression point of a sweep
+
+def sweep(start, step, count, saturation=fit.dbm_amplitude(-15.0), smoothness=1.0):
+    levels = [start + index * step for index in range(count)]
+    gains = [9.7 + fit.rapp_compression_db(fit.dbm_amplitude(level), saturation, smoothness)
+             for level in levels]
+    return levels, gains
+
+
+def test_sweep_p1db_known():
+    levels, gains = sweep(-60.0, 0.25, 241)
+    expected = fit.amplitude_dbm(fit.p1db_amplitude(fit.dbm_amplitude(-15.0), 1.0))
+    assert fit.p1db_from_sweep(levels, gains) == pytest.approx(expected, abs=0.01)
+
+
+def test_sweep_p1db_in_both_orders():
+    levels, gains = sweep(-40.0, 0.5, 81)
+    forward = fit.p1db_from_sweep(levels, gains)
+    assert fit.p1db_from_sweep(levels[::-1], gains[::-1]) == pytest.approx(forward, abs=1e-12)
+
+
+def test_sweep_takes_first_crossing():
+    # a gain that falls by 1 dB, recovers, and falls again
+    levels = [-30.0, -20.0, -10.0, 0.0]
+    gains = [10.0, 8.0, 10.0, 5.0]
+    assert fit.p1db_from_sweep(levels, gains) == pytest.approx(-25.0)
+    assert fit.p1db_from_sweep(levels[::-1], gains[::-1]) == pytest.approx(-25.0)
+
+
+def test_sweep_without_compression_fails():
+    levels, gains = sweep(-60.0, 1.0, 10)
+    with pytest.raises(fit.FitError):
+        fit.p1db_from_sweep(levels, gains)
+
+
+def test_sweep_with_repeated_level_fails():
+    with pytest.raises(fit.FitError):
+        fit.p1db_from_sweep([-30.0, -30.0, -20.0], [9.0, 9.0, 7.0])
+
+
+# 2LO slope
+
+def test_slope_sign_and_order():
+    assert fit.slope_db_per_db(0.0, -55.0, 2.0, -51.0) == pytest.approx(2.0)
+    assert fit.slope_db_per_db(2.0, -51.0, 0.0, -55.0) == pytest.approx(2.0)
+    assert fit.slope_db_per_db(0.0, -55.0, 2.0, -57.0) == pytest.approx(-1.0)
+
+
+# Source for the core stage
+
+def test_source_from_network_log():
+    text = (CASES / "model_network.log").read_text()
+    resistance, half, coupling, zout, open_gain = model.source_elements(text)
+    assert zout == pytest.approx(complex(35.3708, 103.38))
+    assert open_gain == pytest.approx(0.726355)
+
+    # the source in parallel with the shunt inductor gives the network back
+    omega = 2 * math.pi * model.RF_HZ
+    inductor = 1j * omega * 2 * half * (1 - coupling)
+    balun = 1 / (1 / resistance + 1 / inductor)
+    shunt = complex(18.8496, 339.292)
+    assert 1 / (1 / balun + 1 / shunt) == pytest.approx(zout, rel=1e-6)
+
+    # and its common mode, with the shunt inductor's, the network's reactance
+    common = 1j * 2 * math.pi * 2 * model.LO_HZ * half * (1 + coupling) / 2
+    network = 1 / (1 / complex(1.48184, 2.85741) - 1 / complex(4.71239, 9.2677))
+    assert common.imag == pytest.approx(network.imag, rel=1e-6)
+
+
+def test_source_from_garbled_log_fails():
+    text = (CASES / "model_network_garbled.log").read_text()
+    with pytest.raises(fit.FitError):
+        model.source_elements(text)
+
+
+def test_value_printed_twice_fails():
+    with pytest.raises(fit.FitError):
+        fit.echoed("zout = 1\nzout = 2\n", "zout")
+
+
+def test_segments_garbled_fails():
+    with pytest.raises(model.BenchError):
+        model.read_segments(str(CASES / "model_segments_garbled.txt"))
