@@ -684,3 +684,202 @@ are not built, and stand in signoff/pending. Noise was not simulated. The
 crossings not run are listed under "Range crossings". The figures of the
 stages bench, the balun bench and the branches bench come from single runs
 outside CI, named where they are given.
+
+Real-number model
+-----------------
+
+The model (``model/strathmix_model.sv``) carries each RF and LO tone as an
+amplitude and a frequency, and writes the IF as a waveform at
+f_RF - 2 f_LO on if_p and if_n every 10 ps. The wake-up sequencer inside is
+the product RTL, so ready follows en, clk and rst_n exactly as on silicon.
+The IF is zero while the clamp is on and in power-down. With P_RF the
+available power at rf_in and the IF power taken into the 50 ohm
+differential load, the model computes
+
+.. code-block:: text
+
+   P_IF  = P_RF + G(f_RF) + H(f_IF) + C(P_RF)                       (dB)
+   G     straight lines through conversion_gain_57_db, _60_db and _64_db,
+         each with the LO at (f_RF - 1 GHz) / 2
+   H     = 10 log10[(1 + (1 GHz / if_pole_hz)^2) / (1 + (f_IF / if_pole_hz)^2)]
+   C     Rapp law on the input amplitude, a_out = a / (1 + (a / a_sat)^2p)^(1/2p),
+         with p = rapp_smoothness and a_sat set so that C = -1 dB at input_p1db_dbm
+   P_2LO = lo2_leakage_dbm + lo2_leakage_slope_db_per_db * P_LO     (at rf_in)
+   I     = supply_current_lo_off_ma
+           + (supply_current_enabled_ma - supply_current_lo_off_ma) * a_LO / a_LO(0 dBm)
+         and supply_current_power_down_ua in power-down
+
+The enabled current follows the LO amplitude in a straight line because the
+push-push pair's degenerated pulse current does. Every supply current
+counts avdd, dvdd and the iref pin together. Each parameter can be set at
+run time by a plusarg of the same name (``+conversion_gain_60_db=7.65``),
+so that one build of a chip testbench serves every corner. ``make model``
+builds the model's own testbench, ``build/model/strathmix_model_tb``.
+
+Fitting
+~~~~~~~
+
+The model bench (``benches/model.py``, bench ``model``) runs six small
+ngspice decks one after another at the corner it is given, fits the
+parameters from them, runs the built model with those parameters, and only
+then runs the whole chain for the comparison. No parameter comes from the
+chain run. Every deck includes signoff's header and cell netlist, so the
+core is the extracted one, and takes the analog top from
+``cells/strathmix.sp`` and the fixture from ``benches/fixture.inc``. The
+transients use 0.5 ps steps, and every tone is read by benches/tone.py's
+single-bin DFT over whole common periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit and stimulus
+     - Gives
+   * - network, source
+     - .ac of the RF balun and shunt inductor, rf_in in 50 ohm: impedance
+       at the bases (differential at 60 GHz, common mode at 59 GHz) and the
+       open-circuit voltage, then a check of the core stage's source
+     - the source for the core run
+   * - front end
+     - the whole macro with the LO on, -30 dBm at 60 GHz and -40 dBm at 57
+       and 64 GHz, 2 ns window after 3 ns
+     - available power at rf_in to the differential base voltage at each
+       frequency
+   * - core
+     - the analog top without its RF balun, driven from a source that
+       stands for the balun, LO on. -30 dBm at 60 GHz with -40 dBm at 59.5
+       and 63 GHz (window 4 to 6 ns), then 60 GHz alone at -20 dBm (6.5 to
+       7.5 ns) and -12 dBm (8 to 9 ns)
+     - gain from the bases to the IF load at 0.5, 1 and 4 GHz IF, and the
+       compression at two drive levels
+   * - leak
+     - the whole macro with the LO only, 0 dBm (window 2 to 4 ns), then
+       +2 dBm (5 to 7 ns), RF port in 50 ohm as the leak bench
+     - 2LO power into the RF termination at both levels, supply current
+       with the LO on
+   * - power down
+     - the whole macro with LO and RF off, bias_en falling and clamp rising
+       at 20 ns through the kit's buffers, 150 ns
+     - supply current enabled (10 to 19 ns) and in power-down (100 to
+       150 ns)
+   * - chain
+     - the whole macro with the acceptance stimulus of the conv bench,
+       window 4 to 6 ns
+     - transistor_gain_60_db, for the comparison only
+
+The source of the core run keeps the real shunt inductor and stands in for
+the balun with a resistor across the bases and two inductors coupled in
+antiphase from the source voltages to the bases. Together they give the
+input network's differential impedance at 60 GHz (35.4 + j103.4 ohm) and
+its common-mode reactance at 59 GHz, and the bench checks the first by an
+.ac run before it uses the source. The common mode matters because the RF
+pair's bases carry a large 2LO current in common mode. A source right only
+in differential mode put the core 3.6 dB high (see the design failures).
+The source voltage is scaled to the network's open-circuit voltage, so the
+core run's drive levels are those of rf_in.
+
+The parameters follow from the runs as below. Powers at the bases are
+read as the power that the differential voltage would put into 50 ohm, so
+the front end and core gains add.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Fitted as
+   * - conversion_gain_60_db
+     - front end gain at 60 GHz plus core gain at 1 GHz IF, with the model's
+       own compression at -30 dBm added back
+   * - conversion_gain_57_db, _64_db
+     - front end gain at 57 and 64 GHz plus the same core gain, the core
+       taken as flat over the band
+   * - if_pole_hz
+     - the one pole that gives the core's droop between 0.5 and 4 GHz IF,
+       each gain taken against its own base level
+   * - input_p1db_dbm, rapp_smoothness
+     - the Rapp law through the core's compression at -20 and -12 dBm,
+       relative to its gain at -30 dBm, referred to rf_in through the front
+       end gain
+   * - lo2_leakage_dbm, lo2_leakage_slope_db_per_db
+     - 2LO power at 0 dBm LO, and its change to +2 dBm over 2 dB
+   * - supply_current_enabled_ma
+     - average over the leak run's first window
+   * - supply_current_lo_off_ma, supply_current_power_down_ua
+     - averages over the power-down run's two windows
+
+The bench then runs the model with the acceptance stimulus and over RF
+power from -40 to +10 dBm in 0.5 dB steps. Each level is held for 3 ns and
+benches/model.py reads the IF tone over the middle 2 ns of the record.
+gain_error_db is the model's gain at -30 dBm less transistor_gain_60_db,
+and ip1db_dbm is the input power where the model's gain has fallen 1 dB
+below its gain at -40 dBm. The bench fails if any ngspice run fails or
+reports an error, falls back to a transient operating point, or leaves a
+record missing, and if the model fails to build or to run.
+
+Model figures at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From design-time runs of the model bench at each corner (``signoff sim
+signoff/strathmix.toml model --corner CORNER``), extracted core, no
+mismatch:
+
+=====================================  ========  =========  ========  ========
+Figure                                 tt        slow_cold  slow_hot  fast_hot
+=====================================  ========  =========  ========  ========
+front end gain, 60 GHz                 4.07 dB   3.77 dB    4.28 dB   4.36 dB
+core gain, bases to IF load            5.61 dB   3.87 dB    3.37 dB   6.90 dB
+conversion_gain_57_db                  10.05     8.00       8.16      11.60
+conversion_gain_60_db                  9.71      7.65       7.68      11.31
+conversion_gain_64_db                  9.14      7.09       6.94      10.78
+if_pole_ghz                            10.8      11.7       7.08      11.2
+input_p1db_dbm                         -17.1     -16.2      -16.3     -17.8
+rapp_smoothness                        1.20      1.37       1.13      1.11
+lo2_leakage_dbm                        -55.3     -56.1      -55.6     -54.4
+lo2_leakage_slope_db_per_db            1.41      1.25       1.42      1.65
+supply_current_enabled_ma              15.89     14.99      12.96     17.29
+supply_current_lo_off_ma               11.89     11.64      9.87      12.56
+supply_current_power_down_ua           0.32      0.23       0.38      0.43
+transistor_gain_60_db                  9.68      7.62       7.63      11.27
+model gain, 60 GHz, -30 dBm            9.68      7.64       7.64      11.25
+gain_error_db (within 1 dB)            -0.002    +0.015     +0.016    -0.015
+ip1db_dbm (stretch, at least -20)      -17.1     -16.2      -16.3     -17.8
+CPU time of the bench                  212 s     272 s      279 s     284 s
+=====================================  ========  =========  ========  ========
+
+The transistor gains agree with the conv bench's at 60 GHz in the sign-off
+run (9.7, 7.6, 7.6 and 11.3 dB). The CPU times are from runs with two
+benches of the model at once on a shared machine. The core run is the
+longest, 71 to 99 s, then the leak, chain and front end runs at 46 to 69 s
+each.
+
+The band edges are not compared with a row. Against the conv bench in the
+sign-off run, the model's 57 GHz entry is 0.6 dB high at tt (10.05 against
+9.4 dB) and its 64 GHz entry 0.7 dB low (9.14 against 9.8 dB). The front end
+run holds the LO at 29.5 GHz, while conv moves it to 28 and 31.5 GHz, and
+the core's gain moves with 2LO through the tuning line. The leakage is that
+of the circuit without mismatch, which leaves the baluns' imbalance alone.
+It lies 10 to 12 dB under the worst of the leak row's 10 samples at each
+corner and about 5 dB under their median.
+
+A planted circuit fault, ``tests/faults/iref_switch_on.patch``, ties the
+iref switch's gate to avdd, as for a bring-up with the switch held closed.
+Enabled operation does not change, but in power-down the reference current
+keeps flowing. On a scratch copy with the patch applied, ``signoff sim``
+of the pd bench at fast_hot missed pd_current with 102 uA against the 5 uA
+limit, and the model bench at tt fitted supply_current_power_down_ua at
+100.5 uA against 0.32 uA without the fault. Every other parameter and the
+gain error stayed within 0.001 dB or 0.1 % of the clean run.
+
+What the model leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model has no gain against LO power or LO frequency apart from the IF
+that they set, and no image response, so a second tone or an LO off the
+(f_RF - 1 GHz) / 2 line is only as right as the gain table and the IF pole
+make it. It carries one tone at each port, so it has no intermodulation,
+harmonics or noise, and the compression is that of the core alone, fitted
+at 60 GHz and used over the band. The RF port's match, the IF offset and
+the clamp's release step, the wake-up transient of the bias and the
+current during the clamped phase are not modelled, and supply, temperature
+and mismatch enter only through the corner at which the parameters were
+fitted.

@@ -237,3 +237,42 @@ than the offset that a DC-coupled next stage must take anyway. The row now
 asks that the clamp holds back at least a tenth of the offset, which is
 what shows it working, and the design notes state the share and the step
 that the next stage sees.
+
+Core stage driven from a series source
+--------------------------------------
+
+The model bench first drove the core stage (the analog top without the RF
+balun and the shunt inductor) from a differential source with the input
+network's output impedance at 60 GHz, 35.4 + j103.4 ohm, as a series
+resistor and inductor on each side from vb_rf. The bases then carried the
+same 60 GHz level as in the whole macro within 0.8 dB, but the core gave
+9.2 dB from the bases to the IF load against the 5.6 dB that the macro's
+stages show, so the block product overshot the whole chain by 3.6 dB. These
+were runs of the bench's own decks with signoff's tt header and the
+extracted core, before the bench took its present form.
+
+The source matched the network only in differential mode at 60 GHz. Its
+common-mode impedance at 2LO was 8.8 + j25 ohm, where the shunt inductor's
+centre tap and the balun's give 1.5 + j2.9 ohm. The RF pair's bases carry a
+large 2LO current in common mode, the charge that the push-push pulses on
+e_rf pull through them, and a base that can move at 2LO changes the pair's
+switching. Keeping the real shunt inductor in the core stage, with a series
+source for the balun side only, brought the core to 6.2 dB (0.6 dB over).
+A series source with a separate common-mode choke across the bases gave
+5.7 dB. The bench now keeps the shunt inductor and stands in for the balun
+with a resistor across the bases and two inductors coupled in antiphase,
+which together give the network's differential impedance at 60 GHz and its
+common-mode reactance at 2LO. The gain error at tt fell to 0.002 dB.
+
+LO step off a whole period in the model's leakage run
+-----------------------------------------------------
+
+The 2LO leakage slope is fitted from a single LO-only run in which a second
+LO source, delayed to the end of the first window, adds 2 dB of LO. The
+first version stepped at 5 ns, which is 147.5 LO periods, so the added tone
+started in antiphase and lowered the LO by 2.6 dB instead of raising
+it. The supply current fell from 15.9 to 14.5 mA over the step and the
+slope came out as -1.9 dB/dB. The step now falls at 4 ns, 118 LO periods,
+and the bench refuses any step off a whole period of the tones it adds to.
+The same rule holds for the drive steps and the pole tones of the core run,
+whose first step waits until 6 ns for the 59.5 GHz tone.
