@@ -42,6 +42,23 @@ SETTLE = 3e-9
 CHAIN_SETTLE = 4e-9
 WINDOW = 2e-9
 
+# core run: the first drive step waits for a whole period of 59.5 GHz
+CORE_SETTLE = 4e-9
+CORE_STEP_SETTLE = 0.5e-9
+CORE_STEP_WINDOW = 1e-9
+
+# leak run: 0 dBm, then 2 dB more after the first window
+LEAK_SETTLE = 2e-9
+LEAK_STEP_DBM = 2.0
+LEAK_STEP_SETTLE = 1e-9
+
+# power-down run: bias_en falls at 20 ns. The supply current still falls
+# slowly for hundreds of nanoseconds as the bias lines discharge, so it is
+# read over the pd bench's last window.
+PD_FALL = 20e-9
+PD_ENABLED = (10e-9, 19e-9)
+PD_WINDOW = (400e-9, 500e-9)
+
 # the IF load of the fixture, differential
 LOAD_OHMS = 50.0
 
@@ -299,9 +316,8 @@ def front_end_deck():
 
 
 def core_timing():
-    """Start of each window of the core run: small signal, then each drive.
-    The first step must fall on whole periods of the pole tones (2 ns for
-    59.5 GHz), so the core run settles a nanosecond longer."""
+    """Start of the core run's small-signal window, of each drive step, and
+    the end of the run."""
     small = CORE_SETTLE
     steps = []
     start = CORE_SETTLE + WINDOW
@@ -309,11 +325,6 @@ def core_timing():
         steps.append(start)
         start += CORE_STEP_SETTLE + CORE_STEP_WINDOW
     return small, steps, start
-
-
-CORE_SETTLE = 4e-9
-CORE_STEP_SETTLE = 0.5e-9
-CORE_STEP_WINDOW = 1e-9
 
 
 def core_deck(source, scale):
@@ -357,11 +368,6 @@ def core_deck(source, scale):
             + transient(stop, "core.txt", ["v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)"]))
 
 
-LEAK_STEP_DBM = 2.0
-LEAK_SETTLE = 2e-9
-LEAK_STEP_SETTLE = 1e-9
-
-
 def leak_deck():
     """LO only, as the leak bench, with the LO raised by LEAK_STEP_DBM after
     the first window."""
@@ -378,11 +384,6 @@ def leak_deck():
             + tone_chain("lo", "0", "lo_src", [(low, LO_HZ, 0), (high - low, LO_HZ, step_at)])
             + "rlo lo_src lo_in 50\n"
             + transient(stop, "leak.txt", ["i(vrf_sense)", "i(vdd)", "i(viref)", "i(vdvdd)"]))
-
-
-PD_FALL = 20e-9
-PD_ENABLED = (10e-9, 19e-9)
-PD_WINDOW = (100e-9, 150e-9)
 
 
 def power_down_deck():
@@ -424,7 +425,6 @@ def run_ngspice(folder, name, deck, transient_run=True):
     log = os.path.join(folder, f"{name}.log")
     with open(path, "w") as handle:
         handle.write(deck)
-    started = time.process_time()
     wall = time.time()
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder,

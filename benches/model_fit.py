@@ -75,18 +75,6 @@ def echoed(text, name):
     return value
 
 
-# Source impedance
-
-def series_elements(resistance, reactance, freq):
-    """Series R and L (or C) that give resistance + j reactance at freq."""
-    if not resistance > 0:
-        raise FitError(f"source resistance {resistance:g} ohm is not positive")
-    omega = 2 * math.pi * freq
-    if reactance >= 0:
-        return resistance, reactance / omega, None
-    return resistance, None, -1 / (omega * reactance)
-
-
 # IF pole
 
 def if_pole_hz(gain_low_db, gain_high_db, freq_low, freq_high):
