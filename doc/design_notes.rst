@@ -759,9 +759,9 @@ single-bin DFT over whole common periods.
        with the LO on
    * - power down
      - the whole macro with LO and RF off, bias_en falling and clamp rising
-       at 20 ns through the kit's buffers, 150 ns
-     - supply current enabled (10 to 19 ns) and in power-down (100 to
-       150 ns)
+       at 20 ns through the kit's buffers, 500 ns
+     - supply current enabled (10 to 19 ns) and in power-down (400 to
+       500 ns)
    * - chain
      - the whole macro with the acceptance stimulus of the conv bench,
        window 4 to 6 ns
@@ -838,25 +838,31 @@ lo2_leakage_dbm                        -55.3     -56.1      -55.6     -54.4
 lo2_leakage_slope_db_per_db            1.41      1.25       1.42      1.65
 supply_current_enabled_ma              15.89     14.99      12.96     17.29
 supply_current_lo_off_ma               11.89     11.64      9.87      12.56
-supply_current_power_down_ua           0.32      0.23       0.38      0.43
+supply_current_power_down_ua           0.077     0.057      0.090     0.128
 transistor_gain_60_db                  9.68      7.62       7.63      11.27
 model gain, 60 GHz, -30 dBm            9.68      7.64       7.64      11.25
 gain_error_db (within 1 dB)            -0.002    +0.015     +0.016    -0.015
 ip1db_dbm (stretch, at least -20)      -17.1     -16.2      -16.3     -17.8
-CPU time of the bench                  212 s     272 s      279 s     284 s
+CPU time of the bench                  199 s     251 s      241 s     235 s
 =====================================  ========  =========  ========  ========
 
 The transistor gains agree with the conv bench's at 60 GHz in the sign-off
-run (9.7, 7.6, 7.6 and 11.3 dB). The CPU times are from runs with two
+run (9.7, 7.6, 7.6 and 11.3 dB). The power-down current is read at the
+corner's own temperature and without the sequencer, whose gates the pd row
+counts as well, and at 27 C and -40 C it is still falling slowly at 500 ns. The CPU times are from runs with two
 benches of the model at once on a shared machine. The core run is the
-longest, 71 to 99 s, then the leak, chain and front end runs at 46 to 69 s
-each.
+longest, 67 to 83 s, then the leak, chain and front end runs at 32 to 64 s
+each, and the power-down run takes 3 s.
 
 The band edges are not compared with a row. Against the conv bench in the
 sign-off run, the model's 57 GHz entry is 0.6 dB high at tt (10.05 against
 9.4 dB) and its 64 GHz entry 0.7 dB low (9.14 against 9.8 dB). The front end
-run holds the LO at 29.5 GHz, while conv moves it to 28 and 31.5 GHz, and
-the core's gain moves with 2LO through the tuning line. The leakage is that
+run holds the LO at 29.5 GHz, while conv moves it to 28 and 31.5 GHz. The
+same front end run with the LO at 31.5 GHz put the bases 0.35 dB lower at
+every tone (a run of the bench's deck at tt, extracted core), which would
+widen the miss at 64 GHz, so the difference lies in the core. Its gain
+moves with 2LO through the tuning line and e_rf, and the model takes it as
+flat over the band. The leakage is that
 of the circuit without mismatch, which leaves the baluns' imbalance alone.
 It lies 10 to 12 dB under the worst of the leak row's 10 samples at each
 corner and about 5 dB under their median.
@@ -865,9 +871,10 @@ A planted circuit fault, ``tests/faults/iref_switch_on.patch``, ties the
 iref switch's gate to avdd, as for a bring-up with the switch held closed.
 Enabled operation does not change, but in power-down the reference current
 keeps flowing. On a scratch copy with the patch applied, ``signoff sim``
-of the pd bench at fast_hot missed pd_current with 102 uA against the 5 uA
-limit, and the model bench at tt fitted supply_current_power_down_ua at
-100.5 uA against 0.32 uA without the fault. Every other parameter and the
+of the pd bench missed pd_current with 101.4 uA at tt and 102.0 uA at
+fast_hot against the 5 uA limit, and the model bench at tt fitted
+supply_current_power_down_ua at 100.2 uA against 0.077 uA without the
+fault. Every other parameter and the
 gain error stayed within 0.001 dB or 0.1 % of the clean run.
 
 What the model leaves out
