@@ -33,12 +33,14 @@ abridge_command [clamp_digital] [clamp_command] seq_out
 .save v(dvdd) v(en) v(ready_out) v(clamp) v(clamp_command) v(if_p) v(if_n) i(vdd) i(viref)
 + v(avdd) v(xdut.bias_on) v(xdut.bias_off) @n.xdut.xbias.xmref_pulldown.nsg13_hv_nmos[ids]
 + @n.xdut.xbias.xmlo_pulldown.nsg13_hv_nmos[ids] @n.xdut.xbias.xmef_pulldown.nsg13_hv_nmos[ids]
-+ v(xdut.xcore.col_p) v(xdut.xcore.col_n)
++ v(xdut.xcore.col_p) v(xdut.xcore.col_n) v(bias_en)
 + @q.xdut.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xq4_1.qnpn13g2[ic] @q.xdut.xcore.xq7_1.qnpn13g2[ic]
 + @q.xdut.xcore.xq8_1.qnpn13g2[ic] @q.xdut.xcore.xqref_lo.qnpn13g2[ic] @q.xdut.xcore.xqref_ef.qnpn13g2[ic]
 
 .control
 tran 0.1n 600n 0 1n
+* waveforms for the datasheet's wake-up curve
+wrdata wake.txt v(en) v(bias_en) v(clamp) v(ready_out) @q.xdut.xcore.xq7_1.qnpn13g2[ic]
 let dvdd_half = v(dvdd)[0]/2
 
 * enable edge to ready, and the clamp release a cycle before
