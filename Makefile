@@ -19,7 +19,8 @@ GATES_JSON := $(BUILD)/wake_seq_gates.json
 GATES_SPICE := $(BUILD)/wake_seq_gates.sp
 CORE_GDS := build/gds/core.gds
 
-.PHONY: all rtl gates layout picture clean deps mixer stages mismatch crossings test
+.PHONY: all rtl gates layout picture clean deps mixer stages mismatch crossings test \
+  plot-deps curve-runs curves noise datasheet-table
 
 all: rtl gates layout
 
@@ -79,6 +80,69 @@ crossings: deps all
 	run leak_31p5 leak_31p5; \
 	if [ -n "$$failed" ]; then echo "Crossings that failed or missed a row:$$failed"; exit 1; fi; \
 	echo "Every crossing ran and met its rows."
+
+# Datasheet curves, not part of CI
+# Each sweep is one signoff sim with its own folder in build/curves, and its
+# printed figures and CPU time are kept beside it. The collect script turns
+# them into the CSV files in doc/curves, and the plot script draws those.
+# Every gain point gives lo_freq, if_freq, lo_dbm and rf_dbm, which the
+# gain bench's post needs. The RF is at 2 lo_freq + if_freq.
+CURVES := build/curves
+CORNERS := tt slow_cold slow_hot fast_hot
+LO_BAND := 28e9,28.5e9,29e9,29.5e9,30e9,30.5e9,31e9,31.5e9
+GAIN_AT := --at if_freq=1e9 --at lo_dbm=0 --at rf_dbm=-30
+
+plot-deps: deps
+	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+
+# Each sweep writes its command, the tree it ran on, its printed figures
+# and its CPU time beside its folder.
+SWEEP = sweep() { out=$$1; shift; echo "== $$out"; \
+	  echo "signoff sim signoff/strathmix.toml $$* -j 2 --out $(CURVES)/$$out" > $(CURVES)/$$out.cmd; \
+	  git describe --always --dirty >> $(CURVES)/$$out.cmd; \
+	  /usr/bin/time -f '%U %S' -o $(CURVES)/$$out.cpu \
+	    signoff sim signoff/strathmix.toml "$$@" -j 2 --out $(CURVES)/$$out > $(CURVES)/$$out.log \
+	    || failed="$$failed $$out"; }
+
+curve-runs: deps all
+	@mkdir -p $(CURVES)
+	@failed=""; $(SWEEP); \
+	for corner in $(CORNERS); do \
+	  sweep gain_$$corner gain --corner $$corner --at lo_freq=$(LO_BAND) $(GAIN_AT); \
+	done; \
+	sweep lodrive_tt gain --corner tt --at lo_freq=29.5e9 --at if_freq=1e9 \
+	  --at lo_dbm=-6,-4,-2,0,2,4 --at rf_dbm=-30; \
+	sweep ifresponse_tt gain --corner tt --at lo_freq=29.5e9 \
+	  --at if_freq=0.5e9,1e9,2e9,3e9,4e9,5e9,6e9 --at lo_dbm=0 --at rf_dbm=-30; \
+	sweep compression_tt gain --corner tt --at lo_freq=29.5e9 --at if_freq=1e9 --at lo_dbm=0 \
+	  --at rf_dbm=-35,-30,-25,-20,-17.5,-15,-12.5,-10; \
+	sweep wake_slow_cold wake --corner slow_cold; \
+	if grep -q '^name = "model"' signoff/strathmix.toml; then sweep model_tt model --corner tt; \
+	else echo "== model_tt: no model bench in signoff/strathmix.toml yet"; fi; \
+	if [ -n "$$failed" ]; then echo "Sweeps that failed:$$failed"; exit 1; fi
+
+curves: plot-deps curve-runs
+	$(PYTHON) doc/curves/collect.py $(CURVES) doc/curves
+	$(PYTHON) doc/curves/plot.py doc/curves doc
+
+# Noise figure estimate at 60 GHz at each corner, from .noise at the pumped
+# pair's average current, which the gain sweep in doc/curves gives. Not in CI.
+noise: deps all
+	@mkdir -p $(CURVES)
+	@failed=""; $(SWEEP); \
+	for corner in $(CORNERS); do \
+	  settings=$$($(PYTHON) doc/curves/collect.py --noise-at $$corner $(CURVES) doc/curves) || exit 1; \
+	  sweep noise_$$corner noise --corner $$corner $$settings; \
+	done; \
+	if [ -n "$$failed" ]; then echo "Sweeps that failed:$$failed"; exit 1; fi
+	$(PYTHON) doc/curves/collect.py $(foreach corner,$(CORNERS),--sweep noise_$(corner)) $(CURVES) doc/curves
+
+# The datasheet's electrical table from the whole sign-off run that make test
+# leaves in build/signoff. RUN names that run in the table's caption.
+RUN ?= sign-off run of $(shell git describe --always --dirty)
+datasheet-table:
+	$(PYTHON) doc/electrical_table.py --values build/signoff/strathmix/spec/values.csv \
+	  build/signoff/core/spec/values.csv --run "$(RUN)" --out doc/electrical_table.rst
 
 # What CI runs: the measurement tests, then the whole sign-off
 # Every configuration runs whole, and the target fails if any of them did.

@@ -1,0 +1,2 @@
+signoff sim x
+abc1234
