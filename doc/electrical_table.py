@@ -37,8 +37,11 @@ def read_rows(root, name, limits, project):
 
 
 def has_layout(root, project, cell):
-    with open(root / project, "rb") as handle:
-        data = tomllib.load(handle)
+    try:
+        with open(root / project, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{project}: {error}") from None
     return any(entry.get("name") == cell and "layout" in entry for entry in data.get("cell", []))
 
 
@@ -106,32 +109,40 @@ def limit_text(row):
     return f"at most {number(row['max'])}{unit}"
 
 
-def netlist_text(row, found, core_drawn):
+def netlist_text(row, found, drawn):
     bench = row["figure"].split(".")[0]
     if bench in SOURCES:
         return SOURCES[bench]
-    if any(netlist == "schematic" for _, _, netlist in found):
-        return "schematic"
-    if row["configuration"] == "core" or core_drawn:
+    # signoff marks a row of the models configuration "schematic" when any of
+    # its blocks has no layout, and the bias, clamp, level shifters and
+    # passives have none by design. The core is extracted wherever its
+    # configuration gives it a layout, since a whole run never takes
+    # --schematic.
+    if drawn[row["configuration"]]:
         return "extracted core"
     return "schematic"
 
 
-def table_lines(rows, values, pending, core_drawn):
+def describe(row):
+    about = row.get("about", row["name"])
+    if row.get("stretch"):
+        about += " (stretch)"
+    if row["origin"] == "project":
+        about += " (project)"
+    return about
+
+
+def table_lines(rows, values, pending, drawn):
     lines = []
     for row in rows:
-        about = row.get("about", row["name"])
-        if row.get("stretch"):
-            about += " (stretch)"
-        if row["origin"] == "project":
-            about += " (project)"
+        about = describe(row)
         found = values.get((row["configuration"], row["name"]), [])
         bench = row["figure"].split(".")[0]
         if found:
             (worst_where, worst, _), (best_where, best, _) = worst_and_best(row, found)
             cells = [f"{number(worst)} ({worst_where})", typical(found),
                      f"{number(best)} ({best_where})", bench,
-                     netlist_text(row, found, core_drawn)]
+                     netlist_text(row, found, drawn)]
         elif f"{row['configuration']}:spec:{row['name']}" in pending:
             cells = ["not yet measured", "", "", bench, ""]
         else:
@@ -170,7 +181,7 @@ def main(argv=None):
         for name, limits, project in CONFIGURATIONS:
             rows += read_rows(args.root, name, limits, project)
         if args.limits_only:
-            lines = [[row.get("about", row["name"]), limit_text(row), "after the whole run",
+            lines = [[describe(row), limit_text(row), "after the whole run",
                       "", "", row["figure"].split(".")[0], ""] for row in rows]
             sources = ["the limits alone, before a whole sign-off run"]
         else:
@@ -178,8 +189,9 @@ def main(argv=None):
                 for row, found in read_values(path).items():
                     values[(name, row)] = found
             pending = read_pending(args.root / "signoff" / "pending")
-            core_drawn = has_layout(args.root, "signoff/strathmix.toml", "core")
-            lines = table_lines(rows, values, pending, core_drawn)
+            drawn = {name: has_layout(args.root, project, "core")
+                     for name, _, project in CONFIGURATIONS}
+            lines = table_lines(rows, values, pending, drawn)
             sources = [str(path) for path in args.values]
     except TableError as error:
         print(f"electrical_table.py: error: {error}", file=sys.stderr)

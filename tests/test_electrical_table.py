@@ -120,3 +120,30 @@ def test_limits_only(root):
     rows = rows_of(out.read_text())
     assert rows["Conversion gain at 60 GHz"][1:3] == ["at least 4 dB", "after the whole run"]
     assert len(rows) == 7
+
+
+def test_core_without_layout_is_schematic(root):
+    (root / "signoff" / "strathmix.toml").write_text(
+        (CASES / "strathmix.toml").read_text().replace('layout = "build/gds/core.gds"\n', ""))
+    rows = rows_of(generate(root)[1])
+    assert rows["Conversion gain at 60 GHz"][6] == "schematic"
+    assert rows["Conversion gain, core drawn"][6] == "extracted core"
+
+
+def test_values_of_a_real_run():
+    # the wake sweep of make curves at slow_cold, with its 3 clamp samples
+    found = TABLE.read_values(CASES / "wake_values.csv")
+    assert found["wake_time"] == [("slow_cold", 90.1703, "schematic")]
+    shares = [value for _, value, _ in found["clamp_hold_share"]]
+    assert len(shares) == 3 and min(shares) == pytest.approx(0.2398, abs=1e-4)
+
+
+def test_project_rows_missing_from_a_real_run_fail(tmp_path, capsys):
+    # the project's own configurations, with one bench's values only
+    out = tmp_path / "table.rst"
+    root = Path(__file__).resolve().parent.parent
+    status = TABLE.main(["--root", str(root), "--values", str(CASES / "wake_values.csv"),
+                         str(CASES / "core_values.csv"), "--run", "wake only", "--out", str(out)])
+    assert status == 1
+    assert "has no value and is not pending" in capsys.readouterr().err
+    assert not out.exists()

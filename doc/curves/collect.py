@@ -38,13 +38,16 @@ def read_runs(log_path):
         if match:
             settings = dict(item.split("=", 1)
                             for item in match["settings"].split())
+            # A figure printed several times in one run comes as a range
+            # (a..b), which no curve reads, so it is kept out.
             figures = {}
             for item in match["figures"].split(", "):
                 name, _, value = item.partition("=")
                 try:
                     figures[name.strip()] = float(value)
                 except ValueError:
-                    raise SweepError(f"{log_path}: unread figure {item!r}") from None
+                    if ".." not in value:
+                        raise SweepError(f"{log_path}: unread figure {item!r}") from None
             runs.append((match["bench"], match["corner"], settings, figures))
         elif line.startswith("Not a sign-off."):
             netlists = line.removeprefix("Not a sign-off.").strip()
@@ -63,8 +66,14 @@ def header(folder, name, runs, netlists):
     else:
         raise SweepError(f"{command_file}: no command recorded for the sweep")
     cpu_seconds = read_cpu(folder / f"{name}.cpu")
+    # mismatch samples run beside the printed runs, and share the CPU time
+    count = len(list((folder / name / "spec").glob("*/*/run.log"))) or len(runs)
+    netlist_folder = folder / name / "netlists"
+    extracted = ((netlist_folder / "core.spice").is_file()
+                 and not (netlist_folder / "core.schematic.spice").is_file())
+    core = "core extracted" if extracted else "core from its schematic"
     return (f"# {command} (make curves), tree {tree.strip() or 'unknown'}, "
-            f"{len(runs)} runs, {cpu_seconds:.0f} s of CPU. {netlists}")
+            f"{count} runs, {cpu_seconds:.0f} s of CPU, {core}. {netlists.rstrip('.')}.")
 
 
 def read_cpu(path):
@@ -111,9 +120,11 @@ def noise_rows(runs):
 
 
 def wake_rows(folder, name):
-    records = sorted((folder / name / "spec" / "wake").glob("*/wake.txt"))
+    # the run without mismatch, not the clamp row's samples
+    records = [path for path in sorted((folder / name / "spec" / "wake").glob("*/wake.txt"))
+               if "_sample_" not in path.parent.name]
     if len(records) != 1:
-        raise SweepError(f"{folder / name}: {len(records)} wake records, 1 expected")
+        raise SweepError(f"{folder / name}: {len(records)} wake records without mismatch, 1 expected")
     table = np.loadtxt(records[0], comments=None, ndmin=2)
     if table.shape[1] != 2 * len(WAKE_NODES) or not np.isfinite(table).all():
         raise SweepError(f"{records[0]}: not the five wake vectors")

@@ -34,8 +34,10 @@ def column(rows, name):
 
 
 def finish(figure, out, sources, note=""):
+    if len(sources) > 2:
+        sources = [sources[0].split("_")[0] + "_<corner>.csv"]
     text = "Data: " + ", ".join(f"doc/curves/{source}" for source in sources)
-    text += " (make curves, each file's first line names its run)."
+    text += " (make curves). The first line of each file names its run."
     if note:
         text = note + "\n" + text
     figure.text(0.01, 0.01, text, fontsize=6, va="bottom", ha="left")
@@ -59,7 +61,7 @@ def gain_and_return_loss(folder, out):
     axes.set_ylabel("Conversion gain (dB)")
     axes.set_title("Conversion gain, -30 dBm RF, 1 GHz IF, extracted core")
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=8, loc="center right")
     finish(figure, out / "curve_gain_rf.png", sources)
 
     figure, axes = plt.subplots(figsize=SIZE)

@@ -1,0 +1,3 @@
+[[cell]]
+name = "core"
+layout = "build/gds/core.gds"
