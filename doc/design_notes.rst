@@ -684,3 +684,64 @@ are not built, and stand in signoff/pending. Noise was not simulated. The
 crossings not run are listed under "Range crossings". The figures of the
 stages bench, the balun bench and the branches bench come from single runs
 outside CI, named where they are given.
+
+Datasheet curves and noise estimate
+-----------------------------------
+
+``make curves`` runs the gain bench (``benches/gain.sp``) over the band, the
+LO power, the IF and the RF power, and the wake bench at slow_cold, all on
+the extracted core. The gain bench is one 8 ns transient of the whole macro
+with the RF at twice lo_freq plus if_freq, read over 6 to 8 ns. It prints
+the conversion gain, the RF input return loss from the incident and
+reflected waves at rf_in, and the RF pair's average current. The datasheet
+shows the curves, and ``doc/curves/`` keeps their figures. The run used the
+benches as committed in cba929f.
+
+=================  =====================================  ====  ===========
+Sweep              Points                                 Runs  CPU
+=================  =====================================  ====  ===========
+gain, tt           RF 57 to 64 GHz in 1 GHz steps         8     573 s
+gain, slow_cold    same                                   8     615 s
+gain, slow_hot     same                                   8     628 s
+gain, fast_hot     same                                   8     712 s
+LO power, tt       -6 to +4 dBm in 2 dB steps             6     389 s
+IF, tt             0.5, 1, 2, 3, 4, 5 and 6 GHz           7     471 s
+RF power, tt       -35 to -10 dBm                         8     485 s
+wake, slow_cold    nominal and the clamp row's 3 samples  4     50 s
+noise, 4 corners   one .noise set each (``make noise``)   4     79 s
+=================  =====================================  ====  ===========
+
+One gain run took 72 s of CPU at tt and 89 s at fast_hot, with two runs at
+a time. The whole set took 67 CPU minutes.
+
+The gain over the band agrees with the conv bench of the sign-off run to
+0.1 dB at 57, 60 and 64 GHz at every corner, and the 4 GHz droop at tt
+(1.07 dB) with the ifbw bench's 1.08 dB. The new figures are these:
+
+- RF input return loss with the LO on, 7.2 dB at worst (64 GHz, slow_hot)
+  and 11.7 dB at best (57 GHz, fast_hot). It falls with frequency at every
+  corner. The review of the first whole circuit read a reflection of -9 to
+  -20 dB (R17), so the drawn circuit reflects more at the top of the band.
+- The input 1 dB compression point on transistors at tt, -16.0 dBm,
+  interpolated between the points at -17.5 and -15 dBm against the gain
+  at -35 dBm (9.70 dB).
+- The gain at 60 GHz against LO power at tt, 3.9 dB at -6 dBm and 11.2 dB
+  at +4 dBm.
+- The gain at a 6 GHz IF at tt, 7.72 dB, 2.04 dB under the gain at 0.5 GHz.
+
+``make noise`` runs the noise bench at each corner with the RF pair held at
+the average current that the gain sweep printed at 60 GHz, and
+``benches/noise_estimate.py`` turns it into the noise figure estimate that
+the datasheet gives with its method (14.1 to 17.1 dB SSB, 11.1 to 14.1 dB
+DSB, worst at slow_hot). The IF side is 84 to 92 % of the referred noise.
+In the 1 GHz records of that run, the HBTs' base-side resistances (rbi, rb,
+re and rbp) give 57 to 71 % of the output noise and collector shot noise
+16 to 27 %. In the ngspice source, the VBIC noise routine puts the rbp
+source between the emitter's internal and external nodes, where rbp itself
+does not sit. That source alone is 8 to 25 % of the 1 GHz output noise. We
+kept the figures as ngspice gives them, so the estimate leans pessimistic,
+by about 0.6 dB at tt if rbp's share were dropped.
+
+Not run: the LO power sweep at slow_cold, slow_hot and fast_hot, the IF and
+RF power sweeps away from tt, and the model's compression curve, since no
+model run is recorded in this clone.

@@ -76,7 +76,13 @@ The project adds rows of its own, held in the same run:
 | Base coupling difference, p against n (core.toml) | at most 0.5 fF | 0.051 fF | extracted |
 
 The drawn core is 19,219 um2 (core.area_um2) with 641 fF of wiring
-capacitance (core.wiring_fF), from the same run. The full tables, with every
+capacitance (core.wiring_fF), from the same run.
+
+The datasheet (`doc/datasheet.rst`) carries every row in its electrical
+table, which `make datasheet-table` generates from the `values.csv` files of
+the same whole run. The run above came before that script, and its
+`values.csv` files were not kept, so the table holds the limits alone until
+the next whole run, which fills it and this table together. The full tables, with every
 corner, are written to `build/signoff/strathmix/spec/table.md` and
 `build/signoff/core/spec/table.md` by each run. `doc/design_notes.rst` holds
 the figures of each stage against the budget, the range crossings and the
@@ -104,6 +110,9 @@ make crossings   # each block's shortest bench at the crossings of the ranges, n
 make mismatch    # branch currents over 20 samples and 2LO leakage over 50, not in CI
 make stages      # stage levels and balun loss for the design notes, not in CI
 make picture     # doc/core_layout.png from the GDS
+make curves      # the datasheet's sweeps, their CSV files in doc/curves and the curves, not in CI
+make noise       # the noise figure estimate at 60 GHz at each corner, not in CI
+make datasheet-table  # doc/electrical_table.rst from the values.csv of a whole make test
 ```
 
 A whole `make test` took 19.1 minutes on 8 cores, run as `.ci/run` in a
@@ -114,7 +123,9 @@ clean clone with an empty HOME (commit 21fe936).
 Each bench is a plain ngspice deck in `benches/`. The RF benches use 0.5 ps
 steps and measure over whole common periods after 6 ns of settling. The time
 is for one run on the extracted core, from the run folders of the sign-off
-run above, where eight single-threaded runs shared 8 cores.
+run above, where eight single-threaded runs shared 8 cores. The times of
+gain and noise are CPU times from the `make curves` and `make noise` runs
+that the design notes record.
 
 | Bench | What it runs | Runs | Time, tt | Time, slowest corner |
 |---|---|---|---|---|
@@ -130,6 +141,8 @@ run above, where eight single-threaded runs shared 8 cores.
 | coupling | capacitance from e_rf and c_lo to each base net, read from the extracted core (`layout/coupling.py`) | 1 | | |
 | branches | bias branch currents with the LO off, for `make mismatch` | | | |
 | stages, balun | stage levels and balun loss for the design notes | | | |
+| gain | one 60 GHz-band transient at any LO frequency, IF, LO power and RF power, gain and RF return loss, for `make curves` | outside CI | 72 s | 89 s at fast_hot |
+| noise | .noise of the RF path at the pumped pair's average current, for `make noise` | outside CI | 17 s | 25 s at fast_hot |
 
 ## Files
 
@@ -142,4 +155,5 @@ run above, where eight single-threaded runs shared 8 cores.
 | `benches/` | the ngspice testbenches and the measurement scripts they call |
 | `tests/` | tests of the measurement scripts, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | design notes, design review table and design failures |
+| `doc/` | datasheet, design notes, design review table and design failures, the datasheet's curves and the scripts that make its table and curves |
+| `doc/curves/` | the datasheet sweeps' figures as CSV files, each naming the run that made it |
