@@ -110,8 +110,10 @@ curve-runs: deps all
 	for corner in $(CORNERS); do \
 	  sweep gain_$$corner gain --corner $$corner --at lo_freq=$(LO_BAND) $(GAIN_AT); \
 	done; \
-	sweep lodrive_tt gain --corner tt --at lo_freq=29.5e9 --at if_freq=1e9 \
-	  --at lo_dbm=-6,-4,-2,0,2,4 --at rf_dbm=-30; \
+	for corner in tt slow_hot; do \
+	  sweep lodrive_$$corner gain --corner $$corner --at lo_freq=29.5e9 --at if_freq=1e9 \
+	    --at lo_dbm=-6,-4,-2,0,2,4 --at rf_dbm=-30; \
+	done; \
 	sweep ifresponse_tt gain --corner tt --at lo_freq=29.5e9 \
 	  --at if_freq=0.5e9,1e9,2e9,3e9,4e9,5e9,6e9 --at lo_dbm=0 --at rf_dbm=-30; \
 	sweep compression_tt gain --corner tt --at lo_freq=29.5e9 --at if_freq=1e9 --at lo_dbm=0 \
