@@ -694,25 +694,28 @@ the extracted core. The gain bench is one 8 ns transient of the whole macro
 with the RF at twice lo_freq plus if_freq, read over 6 to 8 ns. It prints
 the conversion gain, the RF input return loss from the incident and
 reflected waves at rf_in, and the RF pair's average current. The datasheet
-shows the curves, and ``doc/curves/`` keeps their figures. The run used the
-benches as committed in cba929f.
+shows the curves, and ``doc/curves/`` keeps their figures. The curve runs
+used the benches as committed in cba929f, and the noise runs those of
+b3c0acf.
 
-=================  =====================================  ====  ===========
-Sweep              Points                                 Runs  CPU
-=================  =====================================  ====  ===========
-gain, tt           RF 57 to 64 GHz in 1 GHz steps         8     573 s
-gain, slow_cold    same                                   8     615 s
-gain, slow_hot     same                                   8     628 s
-gain, fast_hot     same                                   8     712 s
-LO power, tt       -6 to +4 dBm in 2 dB steps             6     389 s
-IF, tt             0.5, 1, 2, 3, 4, 5 and 6 GHz           7     471 s
-RF power, tt       -35 to -10 dBm                         8     485 s
-wake, slow_cold    nominal and the clamp row's 3 samples  4     50 s
-noise, 4 corners   one .noise set each (``make noise``)   4     79 s
-=================  =====================================  ====  ===========
+==================  =====================================  ====  =====
+Sweep               Points                                 Runs  CPU
+==================  =====================================  ====  =====
+gain, tt            RF 57 to 64 GHz in 1 GHz steps         8     573 s
+gain, slow_cold     same                                   8     615 s
+gain, slow_hot      same                                   8     628 s
+gain, fast_hot      same                                   8     712 s
+LO power, tt        -6 to +4 dBm in 2 dB steps             6     389 s
+LO power, slow_hot  same                                   6     388 s
+IF, tt              0.5, 1, 2, 3, 4, 5 and 6 GHz           7     471 s
+RF power, tt        -35 to -10 dBm                         8     485 s
+wake, slow_cold     nominal and the clamp row's 3 samples  4     50 s
+noise, 4 corners    one .noise set each (``make noise``)   4     79 s
+==================  =====================================  ====  =====
 
 One gain run took 72 s of CPU at tt and 89 s at fast_hot, with two runs at
-a time. The whole set took 67 CPU minutes.
+a time. The whole set took 73 CPU minutes. The LO power sweep at slow_hot
+was run after the others, on the benches of b64c6c1, which are the same.
 
 The gain over the band agrees with the conv bench of the sign-off run to
 0.1 dB at 57, 60 and 64 GHz at every corner, and the 4 GHz droop at tt
@@ -725,8 +728,10 @@ The gain over the band agrees with the conv bench of the sign-off run to
 - The input 1 dB compression point on transistors at tt, -16.0 dBm,
   interpolated between the points at -17.5 and -15 dBm against the gain
   at -35 dBm (9.70 dB).
-- The gain at 60 GHz against LO power at tt, 3.9 dB at -6 dBm and 11.2 dB
-  at +4 dBm.
+- The gain at 60 GHz against LO power, 3.9 dB at -6 dBm and 11.2 dB at
+  +4 dBm at tt. At slow_hot it is 3.1 dB at -4 dBm and 5.6 dB at -2 dBm,
+  so the gain reaches 4 dB at about -3.3 dBm of LO, 1.3 dB below the LO
+  level that gain_60_lo_weak holds.
 - The gain at a 6 GHz IF at tt, 7.72 dB, 2.04 dB under the gain at 0.5 GHz.
 
 ``make noise`` runs the noise bench at each corner with the RF pair held at
@@ -742,6 +747,6 @@ does not sit. That source alone is 8 to 25 % of the 1 GHz output noise. We
 kept the figures as ngspice gives them, so the estimate leans pessimistic,
 by about 0.6 dB at tt if rbp's share were dropped.
 
-Not run: the LO power sweep at slow_cold, slow_hot and fast_hot, the IF and
-RF power sweeps away from tt, and the model's compression curve, since no
+Not run: the LO power sweep at slow_cold and fast_hot, the IF and RF power
+sweeps away from tt, and the model's compression curve, since no
 model run is recorded in this clone.
