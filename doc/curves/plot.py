@@ -129,10 +129,12 @@ def compression(folder, out):
     model = folder / "model_tt.csv"
     note = ""
     if model.is_file():
-        figures = {row["figure"]: float(row["value"]) for row in read(model)}
-        gain = figures["model.conversion_gain_60_db"]
-        p1db = figures["model.input_p1db_dbm"]
-        smoothness = figures["model.rapp_smoothness"]
+        # signoff prints the bench's figures without the bench's name
+        figures = {row["figure"].removeprefix("model."): float(row["value"])
+                   for row in read(model)}
+        gain = figures["conversion_gain_60_db"]
+        p1db = figures["input_p1db_dbm"]
+        smoothness = figures["rapp_smoothness"]
         steps = 100
         line = [min(power) + (max(power) - min(power)) * step / steps for step in range(steps + 1)]
         axes.plot(line, [rapp_gain_db(level, gain, p1db, smoothness) for level in line], "b-",
