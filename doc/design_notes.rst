@@ -733,11 +733,14 @@ the plan's -50 dBm target, and every one is at least 4.6 dB inside the
 What was not run
 ----------------
 
-The model, the sequencer's self-checking bench, its reset test and its flow
-are not built, and stand in signoff/pending. Noise was not simulated. The
-crossings not run are listed under "Range crossings". The figures of the
-stages bench, the balun bench and the branches bench come from single runs
-outside CI, named where they are given.
+Noise was not simulated as such. ngspice has no periodic noise analysis, so
+the noise figure is an estimate from .noise (see "Datasheet curves and
+noise estimate"). The crossings not run are listed under "Range
+crossings", and the datasheet sweeps not run at the end of "Datasheet
+curves and noise estimate". The model's 57 and 64 GHz gain entries are not
+compared with the transistors by any row (see "Real-number model"). The
+figures of the stages bench, the balun bench and the branches bench come
+from single runs outside CI, named where they are given.
 
 Sequencer verification
 ----------------------
@@ -757,9 +760,7 @@ Wake-up timing
 The testbench counts rising clk edges from the moment that en and rst_n are
 both high, and expects each output to move on a given edge:
 
-==================  ==========  =====================
-
-
+==================  ==========  ===================================
 Output              clk edge    en to output, worst phase, 100 MHz
 ==================  ==========  ===================================
 bias_en rises       2nd         20 ns
@@ -905,7 +906,7 @@ where the 2 ns of output delay leaves 7.9 ns for a 0.93 ns path at the slow
 corner. The worst hold path is
 the count's lowest bit back to itself at the fast corner. The run took 67 s
 of wall time and 75 s of CPU time with two threads.
-=======
+
 Real-number model
 -----------------
 
@@ -1111,7 +1112,7 @@ the clamp's release step, the wake-up transient of the bias and the
 current during the clamped phase are not modelled, and supply, temperature
 and mismatch enter only through the corner at which the parameters were
 fitted.
-=======
+
 Datasheet curves and noise estimate
 -----------------------------------
 
@@ -1174,6 +1175,10 @@ does not sit. That source alone is 8 to 25 % of the 1 GHz output noise. We
 kept the figures as ngspice gives them, so the estimate leans pessimistic,
 by about 0.6 dB at tt if rbp's share were dropped.
 
-Not run: the LO power sweep at slow_cold and fast_hot, the IF and RF power
-sweeps away from tt, and the model's compression curve, since no
-model run is recorded in this clone.
+Not run: the LO power sweep at slow_cold and fast_hot, and the IF and RF
+power sweeps away from tt. The model's curve on the compression plot comes
+from a model run at tt on the merged tree (``doc/curves/model_tt.csv``,
+model bench, extracted core), which fitted an input P1dB of -17.1 dBm
+against the transistors' -16.0 dBm, so the model compresses about 1 dB
+early. It fits the Rapp law to the core alone at -20 and -12 dBm, while
+the transistor points hold the front end as well.

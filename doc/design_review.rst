@@ -5,8 +5,9 @@ Before design, concrete cases were worked through the plan by hand, with only
 the requirements and the plan to go on. A second reading of the plan and the
 specification added R11 and R12. The
 table keeps each finding that held, its fix, and the test or run that covers
-it now. Every run named here is a bench of ``signoff/strathmix.toml`` on the
-schematic.
+it now. Every run named here is a bench of ``signoff/strathmix.toml``. The
+analog benches run with the core extracted and the other blocks as
+schematics, and the seq bench runs the sequencer's RTL inside the model.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +100,11 @@ schematic.
      - Class-B peaks near ikf with 4 push-push units.
      - minor
      - Push-push 8 units a side, RF pair 8, at most 1.5 mA peak a unit.
-     - conv bench prints unit_peak_ma at every corner.
+     - lodrive bench prints the largest unit peak (unit_peak_ma) at every
+       corner, held under 1.5 mA with the LO at +2 dBm (unit_peak_lo_strong,
+       a project row). ``make crossings`` adds the fast, cold and high case
+       and the passives moved. With every passive 10 % high the peak is
+       1.70 mA at fast_hot and +2 dBm, listed in signoff/pending.
    * - DR10
      - CI time does not close at 0.3 ps steps and 25 ns of settling.
      - minor
@@ -148,7 +153,7 @@ RF inputs and with other draws of mismatch. These findings came out of it.
      - serious
      - Push-push pair of 12 units a side, each over its own rhigh emitter
        resistor (about 170 ohm at tt), with the VBE-mirror reference unit
-       over the same, and LO balun halves of 95 pH for the larger swing.
+       over the same, and LO balun halves of 88 pH for the larger swing.
        rhigh's resistance falls with temperature, which takes back most of
        the change of VT between -40 and 85 C. rsil resistors were tried
        first and failed (see the design failures).
@@ -193,8 +198,12 @@ RF inputs and with other draws of mismatch. These findings came out of it.
        the runs, worst when cold.
      - minor
      - None in the circuit.
-     - Covered by the datasheet's curve of RF input return loss over 57 to
-       64 GHz with the LO on, which is not built yet (open item datasheet).
+     - The datasheet's curve of RF input return loss over 57 to 64 GHz with
+       the LO on, at every corner (gain bench, extracted core, ``make
+       curves``). It gave 7.2 dB at 64 GHz (slow_hot) to 11.7 dB at 57 GHz
+       (fast_hot), so the top of the band reflects more than the runs of the
+       first circuit showed. No row holds it, since the specification has
+       none for the match.
 
 Review of the layout plan
 -------------------------

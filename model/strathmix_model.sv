@@ -48,8 +48,9 @@ module strathmix_model
   logic bias_en;
   logic clamp;
 
-  // figures that the model reports
-  real avdd_current_a;
+  // Figures that the model reports
+  // The supply current counts avdd, dvdd and the iref pin together.
+  real supply_current_a;
   real rf_in_2lo_dbm;
   real if_amplitude_v;
 
@@ -161,9 +162,9 @@ module strathmix_model
   //   I = I_lo_off + (I_enabled - I_lo_off) * a_lo / a_lo(0 dBm)
   //   P_2lo = lo2_leakage_dbm + slope * (P_lo - 0 dBm)
   always_comb begin
-    if (!bias_en) avdd_current_a = sheet.supply_current_power_down_ua * 1e-6;
+    if (!bias_en) supply_current_a = sheet.supply_current_power_down_ua * 1e-6;
     else
-      avdd_current_a = 1e-3 * (sheet.supply_current_lo_off_ma
+      supply_current_a = 1e-3 * (sheet.supply_current_lo_off_ma
           + (sheet.supply_current_enabled_ma - sheet.supply_current_lo_off_ma)
           * lo_in.amplitude_v / dbm_to_amplitude(LoReferenceDbm));
     if (bias_en && lo_in.amplitude_v > 0.0)
