@@ -3,8 +3,7 @@ Design notes
 
 These notes set the measured figures of strathmix beside the budgets of the
 plan. The run that made each figure is named with it. "Sign-off run" means
-``make test`` run as ``.ci/run`` on a clean clone of the commit that brought
-these notes, which runs ``signoff run`` on ``signoff/core.toml`` and
+``make test`` run as ``.ci/run`` on a clean clone of b00c3ff, which runs ``signoff run`` on ``signoff/core.toml`` and
 ``signoff/strathmix.toml``.
 In that run the core is simulated from its extracted layout (capacitance
 only), and the bias bank, level shifters, clamp and the kit's buffers from
@@ -669,14 +668,12 @@ strong one at fast_hot. The LO balun's swing follows its inductance and
 capacitance, so the lodrive bench was run at both ends of the window with
 every passive 10 % high and 10 % low, on the extracted core:
 
-=========================  ==========  ===============  ===============  ===============
-Case                       Limit       drawn (sign-off) 10 % high        10 % low
-=========================  ==========  ===============  ===============  ===============
-slow_hot, LO -2 dBm, gain  at least    5.60 dB          6.41 dB          4.44 dB
-                           4 dB
-fast_hot, LO +2 dBm, peak  at most     1.43 mA          **1.70 mA**      1.18 mA
-                           1.5 mA
-=========================  ==========  ===============  ===============  ===============
+=========================  ==============  ================  ===========  ===========
+Case                       Limit           drawn (sign-off)  10 % high    10 % low
+=========================  ==============  ================  ===========  ===========
+slow_hot, LO -2 dBm, gain  at least 4 dB   5.60 dB           6.41 dB      4.44 dB
+fast_hot, LO +2 dBm, peak  at most 1.5 mA  1.43 mA           **1.70 mA**  1.18 mA
+=========================  ==============  ================  ===========  ===========
 
 With every passive 10 % high, a push-push unit at fast_hot peaks at
 1.70 mA with a +2 dBm LO, over the project's 1.5 mA rule. The same case gave
@@ -751,8 +748,10 @@ the stock OpenROAD flow. Each one is a command bench of
 ``signoff/strathmix.toml`` with its row at tt alone, since no process corner
 applies to RTL and the flow reads its own Liberty corners. Every figure in
 this section is from a design-time run (``signoff sim
-signoff/strathmix.toml BENCH --corner tt``) on the RTL as committed. None of
-them comes from a whole sign-off run yet.
+signoff/strathmix.toml BENCH --corner tt``) on the RTL as committed, and
+the sign-off run gave the same figures (seq failures 0, reset unknown
+outputs 0, flow violations 0, setup slack 6.97 ns, hold slack 0.109 ns,
+leakage 38.1 and 26.3 nW).
 
 Wake-up timing
 ~~~~~~~~~~~~~~
@@ -1043,7 +1042,9 @@ Model figures at the corners
 
 From design-time runs of the model bench at each corner (``signoff sim
 signoff/strathmix.toml model --corner CORNER``), extracted core, no
-mismatch:
+mismatch. The sign-off run gave the same figures to the digits shown, and
+its model runs took 248 s (tt) to 313 s (slow_cold) of wall time with
+eight runs sharing 8 cores:
 
 =====================================  ========  =========  ========  ========
 Figure                                 tt        slow_cold  slow_hot  fast_hot

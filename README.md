@@ -37,14 +37,16 @@ tuning line are lumped models with a Q of 10.
 ## Results
 
 Every figure below comes from the whole sign-off, `make test` run as
-`.ci/run` on a clean clone of the commit that brought these figures. The
-core is simulated from its extracted layout (capacitance only), and every
-other analog block from its transistor schematic. signoff's table marks
-these rows "met on the schematic", because the blocks that stay schematic by
-design have no layout. Its run notes list those blocks, and the core is not
-among them. Nothing comes from the model yet, since it is not built. The
-worst value over the four corners is given, and the leakage over 10
-mismatch samples at each corner.
+`.ci/run` on a clean clone of b00c3ff (the sign-off run of b00c3ff). Later
+commits change only documents. The core is simulated from its extracted
+layout (capacitance only), and every other analog block from its transistor
+schematic. signoff's table marks these rows "met on the schematic", because
+the blocks that stay schematic by design have no layout. Its run notes list
+those blocks, and the core is not among them. The model rows come from the
+real-number model, fitted at each corner by the model bench, and the
+sequencer rows from its RTL and its routed gates. The worst value over the
+four corners is given, and the leakage over 10 mismatch samples at each
+corner. Both configurations ended in SIGNOFF PASS.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -59,9 +61,13 @@ mismatch samples at each corner.
 | Enable edge to ready, LO and RF off | at most 100 ns | 90.2 ns | slow_hot |
 | Branch current error at ready | at most 2 % | 0.007 % | fast_hot |
 | Conversion gain at 60 GHz, drawn core (core.toml) | at least 4 dB | 7.6 dB | slow_cold |
-| Model gain against transistors | within 1 dB | not built | |
-| Input 1 dB compression, from the model (stretch) | at least -20 dBm | not built | |
-| Sequencer bench, reset test and flow | | not built | |
+| Model gain against transistors, 60 GHz | within 1 dB | +0.016 dB | slow_hot |
+| Input 1 dB compression, from the model (stretch) | at least -20 dBm | -17.8 dBm | fast_hot |
+| Sequencer self-checking bench, failed checks | none | 0 | Verilator |
+| Sequencer reset test, unknown outputs | none | 0 | Icarus |
+| Sequencer routed with the stock flow, violations | none | 0 | OpenROAD |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 | 6.97 ns | slow |
+| Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.109 ns | fast |
 
 The project adds rows of its own, held in the same run:
 
@@ -76,13 +82,13 @@ The project adds rows of its own, held in the same run:
 | Base coupling difference, p against n (core.toml) | at most 0.5 fF | 0.051 fF | extracted |
 
 The drawn core is 19,219 um2 (core.area_um2) with 641 fF of wiring
-capacitance (core.wiring_fF), from the same run.
+capacitance (core.wiring_fF), from the same run. The routed sequencer has
+34 cells in 620.5 um2 and leaks 38.1 nW at the slow corner (1.08 V, 125 C)
+and 26.3 nW at the fast one, from the flow's power report.
 
 The datasheet (`doc/datasheet.rst`) carries every row in its electrical
-table, which `make datasheet-table` generates from the `values.csv` files of
-the same whole run. The run above came before that script, and its
-`values.csv` files were not kept, so the table holds the limits alone until
-the next whole run, which fills it and this table together. The full tables, with every
+table with its worst, typical and best figure, which `make datasheet-table`
+generated from the `values.csv` files of the same run. The full tables, with every
 corner, are written to `build/signoff/strathmix/spec/table.md` and
 `build/signoff/core/spec/table.md` by each run. `doc/design_notes.rst` holds
 the figures of each stage against the budget, the range crossings and the
@@ -91,17 +97,22 @@ long mismatch runs.
 ## Getting started
 
 The sign-off tool `signoff` is needed, together with ngspice, Verilator,
-Yosys, KLayout with its Python module, Magic, Netgen and the IHP SG13G2 kit
-under `$PDK_ROOT`. `signoff` runs every bench at every corner and judges
+Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME`, KLayout with its Python module, Magic, Netgen and the IHP
+SG13G2 kit under `$PDK_ROOT`. `signoff` runs every bench at every corner and judges
 each figure against the specification's limits, which are copied unchanged
 into `signoff/strathmix.limits.toml` and `signoff/core.limits.toml`. For the
 drawn core it also runs the kit's DRC, LVS and extraction. Its last line is
-the verdict, and only SIGNOFF PASS is signed off. Today `signoff/core.toml`
-ends in SIGNOFF PASS and `signoff/strathmix.toml` in SIGNOFF OPEN, and the
-open items are listed in `signoff/pending`.
+the verdict, and only SIGNOFF PASS is signed off. Today both
+`signoff/core.toml` and `signoff/strathmix.toml` end in SIGNOFF PASS. The
+project's own open items are listed in `signoff/pending`: a crossing of the
+ranges that misses the unit peak rule, and a note on how signoff labels
+rows whose core alone is extracted.
 
 Each of these commands does all of its own set-up (Python packages, the
-Verilator model, the gate netlist of the sequencer and the core's GDS):
+Verilator builds of the d_cosim wrapper, the model's testbench and the
+sequencer's testbench, the gate netlist of the sequencer and the core's
+GDS):
 
 ```
 make mixer       # the whole mixer at tt, printing the gain at 57, 60 and 64 GHz
@@ -110,39 +121,59 @@ make crossings   # each block's shortest bench at the crossings of the ranges, n
 make mismatch    # branch currents over 20 samples and 2LO leakage over 50, not in CI
 make stages      # stage levels and balun loss for the design notes, not in CI
 make picture     # doc/core_layout.png from the GDS
+make flow        # the sequencer through the stock OpenROAD flow into build/flow
 make curves      # the datasheet's sweeps, their CSV files in doc/curves and the curves, not in CI
 make noise       # the noise figure estimate at 60 GHz at each corner, not in CI
 make datasheet-table  # doc/electrical_table.rst from the values.csv of a whole make test
 ```
 
-A whole `make test` took 19.1 minutes on 8 cores, run as `.ci/run` in a
-clean clone with an empty HOME (commit 21fe936).
+A whole `make test` took 20.3 minutes on 8 cores, run as `.ci/run` in a
+clean clone with an empty HOME (commit b00c3ff).
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`. The RF benches use 0.5 ps
-steps and measure over whole common periods after 6 ns of settling. The time
-is for one run on the extracted core, from the run folders of the sign-off
-run above, where eight single-threaded runs shared 8 cores. The times of
+Most benches are plain ngspice decks in `benches/`. model, seq, reset,
+flow and coupling are commands that run their own simulations or tools. The
+RF benches use 0.5 ps steps and measure over whole common periods after
+6 ns of settling. The time is the wall time of one run on the extracted
+core, read from the run folders of the sign-off run above, where eight
+single-threaded runs shared 8 cores (the flow runs on two threads). The times of
 gain and noise are CPU times from the `make curves` and `make noise` runs
 that the design notes record.
 
 | Bench | What it runs | Runs | Time, tt | Time, slowest corner |
 |---|---|---|---|---|
-| conv | whole macro, LO at 28, 29.5 and 31.5 GHz, gain at 57, 60 and 64 GHz, three transients in one deck | 4, and 4 more in core.toml | 194 s | 262 s at fast_hot |
-| lodrive | one 60 GHz transient with the LO at -2 and at +2 dBm, gain and unit peaks | 8 | 67 s | 102 s at fast_hot |
-| ifbw | LO at 29.5 GHz, RF tones at 59.5 and 63 GHz together, gain at 0.5 and 4 GHz IF | 4 | 79 s | 91 s at slow_cold |
-| leak | LO only, 2LO into the 50 ohm RF termination, 10 mismatch samples | 40 | 45 s | 76 s at slow_cold |
-| leak_28, leak_31p5 | the leak deck with the LO at 28 and 31.5 GHz, 10 samples at slow_cold | 20 | | 83 s |
-| power | acceptance stimulus, average of avdd, dvdd and the iref pin | 1 | 75 s | tt only |
-| pd | enabled, en low with clk stopped, then clk running, at 85 C, sequencer as kit transistors | 4 | 46 s | 47 s at fast_hot |
-| wake | power-down by transient, wake through d_cosim and Verilator, every branch at ready, the clamp's share and step over 3 mismatch samples | 16 | 12 s | 21 s at slow_cold |
-| vce | LO off at 2.625 V, -40 C and 85 C, largest VCE | 8 | 2 s | 3 s |
+| conv | whole macro, LO at 28, 29.5 and 31.5 GHz, gain at 57, 60 and 64 GHz, three transients in one deck | 4, and 4 more in core.toml | 194 s | 252 s at fast_hot |
+| lodrive | one 60 GHz transient with the LO at -2 and at +2 dBm, gain and unit peaks | 8 | 54 to 58 s | 78 s at fast_hot |
+| ifbw | LO at 29.5 GHz, RF tones at 59.5 and 63 GHz together, gain at 0.5 and 4 GHz IF | 4 | 62 s | 86 s at slow_cold |
+| leak | LO only, 2LO into the 50 ohm RF termination, 10 mismatch samples | 40 | 50 to 53 s | 68 s at slow_cold |
+| leak_28, leak_31p5 | the leak deck with the LO at 28 and 31.5 GHz, 10 samples at slow_cold | 20 | | 74 s |
+| power | acceptance stimulus, average of avdd, dvdd and the iref pin | 1 | 68 s | tt only |
+| pd | enabled, en low with clk stopped, then clk running, at 85 C, sequencer as kit transistors | 4 | 47 s | 47 s |
+| wake | power-down by transient, wake through d_cosim and Verilator, every branch at ready, the clamp's share and step over 3 mismatch samples | 16 | 9 to 16 s | 16 s |
+| vce | LO off at 2.625 V, -40 C and 85 C, largest VCE | 8 | 2 s | 2 s |
 | coupling | capacitance from e_rf and c_lo to each base net, read from the extracted core (`layout/coupling.py`) | 1 | | |
 | branches | bias branch currents with the LO off, for `make mismatch` | | | |
 | stages, balun | stage levels and balun loss for the design notes | | | |
+| model | front end, core stage, LO-only, power-down and whole-chain runs, the fit, the model in Verilator (`benches/model.py`) | 4 | 248 s | 313 s at slow_cold |
+| seq | the sequencer's self-checking testbench around the model, 7,330 checks (`tests/logic/seq_tb.sv`) | 1 | 1 s | no corner |
+| reset | the reset test of wake_seq in Icarus (`tests/logic/reset_tb.sv`) | 1 | under 1 s | no corner |
+| flow | the stock OpenROAD flow on wake_seq, then timing at the slow and fast Liberty corners (`flow/run.sh`) | 1 | 65 s | no corner |
 | gain | one 60 GHz-band transient at any LO frequency, IF, LO power and RF power, gain and RF return loss, for `make curves` | outside CI | 72 s | 89 s at fast_hot |
 | noise | .noise of the RF path at the pumped pair's average current, for `make noise` | outside CI | 17 s | 25 s at fast_hot |
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and
+each must turn a passing row into a failing one. All four were caught in
+the sign-off run above.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `tests/faults/divider_top_long.patch` | the vb_rf divider's top leg at twice its length, so vb_rf sits a third of a volt low and the RF pair's VCE passes 1.6 V | vce_lo_off (strathmix.toml) |
+| `tests/faults/iref_switch_on.patch` | iref switch's gate tied to avdd, so the reference keeps flowing in power-down; the model's fitted power-down current moves from 0.08 to 100 uA | pd_current (strathmix.toml) |
+| `tests/faults/ready_with_release.patch` | ready decoded from the release count, on the clamp's release edge | seq_bench (strathmix.toml) |
+| `tests/faults/rf_riser_track.patch` | the RF pair's lower-row base risers ignore the track twist, so two pairs land on the other base net | LVS (core.toml) |
 
 ## Files
 
@@ -152,8 +183,10 @@ that the design notes record.
 | `layout/` | the core's layout script, the base coupling reader and the layout picture script |
 | `passives/` | lumped balun, shunt inductor and tuning line, Q of 10 |
 | `rtl/` | wake_seq, its d_cosim wrapper, and the converter of its gate netlist to SPICE |
+| `model/` | the real-number model of the macro, its tone type and the model bench's driver testbench |
+| `flow/` | the sequencer's stock OpenROAD flow: configuration, constraints, corner script and report reader |
 | `benches/` | the ngspice testbenches and the measurement scripts they call |
-| `tests/` | tests of the measurement scripts, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement and fitting scripts, their inputs in `tests/cases/`, the sequencer's testbench and reset test in `tests/logic/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design notes, design review table and design failures, the datasheet's curves and the scripts that make its table and curves |
 | `doc/curves/` | the datasheet sweeps' figures as CSV files, each naming the run that made it |
