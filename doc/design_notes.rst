@@ -906,6 +906,11 @@ corner. The worst hold path is
 the count's lowest bit back to itself at the fast corner. The run took 67 s
 of wall time and 75 s of CPU time with two threads.
 
+OpenROAD's fanout violation count (``sta::max_fanout_violation_count``)
+crashed in a fresh session on the routed block. It runs cleanly once a
+check report has been made, so ``flow/corner.tcl`` runs
+``report_check_types`` first.
+
 Real-number model
 -----------------
 

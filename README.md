@@ -37,8 +37,10 @@ tuning line are lumped models with a Q of 10.
 ## Results
 
 Every figure below comes from the whole sign-off, `make test` run as
-`.ci/run` on a clean clone of b00c3ff (the sign-off run of b00c3ff). Later
-commits change only documents. The core is simulated from its extracted
+`.ci/run` on a clean clone of b00c3ff (the sign-off run of b00c3ff). The
+commit after it changed only documents and the list of open items, and
+`.ci/run` on a clean clone of that commit (9c1455b) gave the same figures
+in 20.3 minutes. The core is simulated from its extracted
 layout (capacitance only), and every other analog block from its transistor
 schematic. signoff's table marks these rows "met on the schematic", because
 the blocks that stay schematic by design have no layout. Its run notes list
