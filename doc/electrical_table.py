@@ -109,7 +109,7 @@ def limit_text(row):
     return f"at most {number(row['max'])}{unit}"
 
 
-def netlist_text(row, found, drawn):
+def netlist_text(row, drawn):
     bench = row["figure"].split(".")[0]
     if bench in SOURCES:
         return SOURCES[bench]
@@ -142,7 +142,7 @@ def table_lines(rows, values, pending, drawn):
             (worst_where, worst, _), (best_where, best, _) = worst_and_best(row, found)
             cells = [f"{number(worst)} ({worst_where})", typical(found),
                      f"{number(best)} ({best_where})", bench,
-                     netlist_text(row, found, drawn)]
+                     netlist_text(row, drawn)]
         elif f"{row['configuration']}:spec:{row['name']}" in pending:
             cells = ["not yet measured", "", "", bench, ""]
         else:
