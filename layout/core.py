@@ -1,20 +1,8 @@
 """Layout of the strathmix core, written to the GDS file named on the command line."""
 
-import os
-import sys
-
 import klayout.db as db
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-PCELLS = os.path.join(KIT, "libs.tech", "klayout", "python")
-sys.path += [PCELLS, os.path.join(PCELLS, "pycell4klayout-api", "source", "python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
-
-LAYERS = {"M1": 8, "M2": 10, "M3": 30, "M4": 50, "M5": 67, "TM1": 126,
-          "V1": 19, "V2": 29, "V3": 49, "V4": 66, "TV1": 125}
-METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
-CUTS = {"M1": ("V1", 0.19, 0.29), "M2": ("V2", 0.19, 0.29), "M3": ("V3", 0.19, 0.29),
-        "M4": ("V4", 0.19, 0.29), "M5": ("TV1", 0.42, 0.42)}
+from draw import METALS, Drawing, snap
 
 # npn13G2 unit: pitch when abutted, and its bars about the cell's origin
 PITCH = 6.7
@@ -24,88 +12,11 @@ BAR = 0.12
 EMITTER = 0.77
 RING = 0.78
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("core")
-kit = db.Layout()
-kit.read(os.path.join(KIT, "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds"))
-unit = layout.create_cell("npn13G2")
-unit.copy_tree(kit.cell("npn13G2"))
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2, datatype=0):
-    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(layout.layer(LAYERS[layer], datatype)).insert(box)
-
-
-def pin(net, layer, x1, y1, x2, y2):
-    rect(layer, x1, y1, x2, y2)
-    rect(layer, x1, y1, x2, y2, 2)
-    where = db.DTrans(db.DVector(snap((x1 + x2) / 2), snap((y1 + y2) / 2)))
-    top.shapes(layout.layer(LAYERS[layer], 25)).insert(db.DText(net, where))
-
-
-def label(net, layer, x, y):
-    """Name an inner net where it lies on metal, as the schematic names it."""
-    where = db.DTrans(db.DVector(snap(x), snap(y)))
-    top.shapes(layout.layer(LAYERS[layer], 25)).insert(db.DText(net, where))
-
-
-def cuts(metal, x1, y1, x2, y2):
-    """Fill a box with cuts from metal to the metal above."""
-    layer, size, space = CUTS[metal]
-    places = []
-    for low, high in ((x1, x2), (y1, y2)):
-        count = max(1, int((high - low - size) / (size + space) + 1e-6) + 1)
-        start = (low + high) / 2 - (count - 1) * (size + space) / 2
-        places.append([start + k * (size + space) for k in range(count)])
-    for x in places[0]:
-        for y in places[1]:
-            rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def stack(x1, y1, x2, y2, low, high):
-    """Pads on every metal from low to high over one box, with cuts between."""
-    first, last = METALS.index(low), METALS.index(high)
-    for metal in METALS[first:min(last + 1, 5)]:
-        rect(metal, x1, y1, x2, y2)
-    for metal in METALS[first:last]:
-        inset = 0.16 if metal == "M5" else 0.06
-        cuts(metal, x1 + inset, y1 + inset, x2 - inset, y2 - inset)
-    if high == "TM1":
-        rect("TM1", x1 - 0.5, y1 - 0.5, x2 + 0.5, y2 + 0.5)
-
-
-def bar_via(x, y, toward, end, layer="M3", width=0.8):
-    """Two Via1 cuts on a 0.24 um bar or head at (x, y), a Metal2 stub toward
-    +1 (up) or -1 (down) as far as end, and a stack there up to layer."""
-    for dx in (-0.24, 0.24):
-        rect("V1", x + dx - 0.095, y - 0.095, x + dx + 0.095, y + 0.095)
-    rect("M2", x - width / 2, y - toward * 0.1, x + width / 2, end + toward * 0.4)
-    if layer != "M2":
-        stack(x - width / 2, end - 0.4, x + width / 2, end + 0.4, "M2", layer)
-
-
-def column_via(x, y, layer):
-    """A stack from a 0.26 um wide vertical resistor head at (x, y) to layer."""
-    rect("V1", x - 0.095, y - 0.335, x + 0.095, y - 0.145)
-    rect("V1", x - 0.095, y + 0.145, x + 0.095, y + 0.335)
-    stack(x - 0.3, y - 0.4, x + 0.3, y + 0.4, "M2", layer)
-
-
-def place(cell, x, y, rotation=0, mirror=False):
-    trans = db.DTrans(rotation, False, db.DVector(snap(x), snap(y)))
-    if mirror:
-        trans = db.DTrans(db.DTrans.M90) * trans
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
-
-
-def pcell(name, **values):
-    return layout.create_cell(name, "SG13_dev", {key: f"{value:g}u" for key, value in values.items()})
+drawing = Drawing("core")
+top = drawing.top
+unit = drawing.kit_cell("npn13G2")
+rect, pin, label, stack, place, pcell = drawing.rect, drawing.pin, drawing.label, drawing.stack, drawing.place, drawing.pcell
+bar_via, column_via = drawing.bar_via, drawing.column_via
 
 
 def put_unit(x, y, flip=False):
@@ -570,6 +481,4 @@ stack(2.9, Y_FT_TOP + 0.09, 3.8, Y_FT_TOP + 0.69, "M1", "M3")
 ring(RF_RING, Y_RF_TOP + RING, Y_FT_TOP, bottom=False)
 
 if __name__ == "__main__":
-    path = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
+    drawing.write("build/gds/core.gds")
