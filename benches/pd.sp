@@ -22,7 +22,7 @@ Xseq en clk rst_n seq_bias_en seq_clamp seq_ready dvdd 0 wake_seq_gates
 
 .options reltol=1e-4
 .save i(vdd) i(vdvdd) i(viref) v(if_p) v(if_n) v(bias_en) v(seq_bias_en) v(seq_clamp)
-.save @n.xdut.xbias.xmiref_switch.nsg13_hv_nmos[ids] @n.xdut.xbias.xmref_pulldown.nsg13_hv_nmos[ids] @n.xdut.xbias.xmgate_pullup.nsg13_hv_pmos[ids] @n.xdut.xbias.xmlo_switch.nsg13_hv_pmos[ids] @n.xdut.xbias.xmlo_pulldown.nsg13_hv_nmos[ids] @n.xdut.xbias.xmef_switch.nsg13_hv_pmos[ids] @n.xdut.xbias.xmef_pulldown.nsg13_hv_nmos[ids] @n.xdut.xbias.xmdivider_switch.nsg13_hv_pmos[ids]
+.save @n.xdut.xanalog.xbias.xmiref_switch.nsg13_hv_nmos[ids] @n.xdut.xanalog.xbias.xmref_pulldown.nsg13_hv_nmos[ids] @n.xdut.xanalog.xbias.xmgate_pullup.nsg13_hv_pmos[ids] @n.xdut.xanalog.xbias.xmlo_switch.nsg13_hv_pmos[ids] @n.xdut.xanalog.xbias.xmlo_pulldown.nsg13_hv_nmos[ids] @n.xdut.xanalog.xbias.xmef_switch.nsg13_hv_pmos[ids] @n.xdut.xanalog.xbias.xmef_pulldown.nsg13_hv_nmos[ids] @n.xdut.xanalog.xbias.xmdivider_switch.nsg13_hv_pmos[ids]
 .tran 0.1n 500n 0 1n
 
 * enabled state before en falls
@@ -42,14 +42,14 @@ Xseq en clk rst_n seq_bias_en seq_clamp seq_ready dvdd 0 wake_seq_gates
 .meas tran ipd_ua param='max(ipd_stopped_ua, ipd_running_ua)'
 
 * each power-down switch and pull-down of the bias bank
-.meas tran switch_iref_switch_a avg @n.xdut.xbias.xmiref_switch.nsg13_hv_nmos[ids] from=400n to=500n
-.meas tran switch_ref_pulldown_a avg @n.xdut.xbias.xmref_pulldown.nsg13_hv_nmos[ids] from=400n to=500n
-.meas tran switch_gate_pullup_a avg @n.xdut.xbias.xmgate_pullup.nsg13_hv_pmos[ids] from=400n to=500n
-.meas tran switch_lo_switch_a avg @n.xdut.xbias.xmlo_switch.nsg13_hv_pmos[ids] from=400n to=500n
-.meas tran switch_lo_pulldown_a avg @n.xdut.xbias.xmlo_pulldown.nsg13_hv_nmos[ids] from=400n to=500n
-.meas tran switch_ef_switch_a avg @n.xdut.xbias.xmef_switch.nsg13_hv_pmos[ids] from=400n to=500n
-.meas tran switch_ef_pulldown_a avg @n.xdut.xbias.xmef_pulldown.nsg13_hv_nmos[ids] from=400n to=500n
-.meas tran switch_divider_switch_a avg @n.xdut.xbias.xmdivider_switch.nsg13_hv_pmos[ids] from=400n to=500n
+.meas tran switch_iref_switch_a avg @n.xdut.xanalog.xbias.xmiref_switch.nsg13_hv_nmos[ids] from=400n to=500n
+.meas tran switch_ref_pulldown_a avg @n.xdut.xanalog.xbias.xmref_pulldown.nsg13_hv_nmos[ids] from=400n to=500n
+.meas tran switch_gate_pullup_a avg @n.xdut.xanalog.xbias.xmgate_pullup.nsg13_hv_pmos[ids] from=400n to=500n
+.meas tran switch_lo_switch_a avg @n.xdut.xanalog.xbias.xmlo_switch.nsg13_hv_pmos[ids] from=400n to=500n
+.meas tran switch_lo_pulldown_a avg @n.xdut.xanalog.xbias.xmlo_pulldown.nsg13_hv_nmos[ids] from=400n to=500n
+.meas tran switch_ef_switch_a avg @n.xdut.xanalog.xbias.xmef_switch.nsg13_hv_pmos[ids] from=400n to=500n
+.meas tran switch_ef_pulldown_a avg @n.xdut.xanalog.xbias.xmef_pulldown.nsg13_hv_nmos[ids] from=400n to=500n
+.meas tran switch_divider_switch_a avg @n.xdut.xanalog.xbias.xmdivider_switch.nsg13_hv_pmos[ids] from=400n to=500n
 
 * output state and sequencer outputs in power-down
 .meas tran if_p_pd avg v(if_p) from=400n to=500n

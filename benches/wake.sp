@@ -31,16 +31,16 @@ abridge_command [clamp_digital] [clamp_command] seq_out
 
 .options reltol=1e-4
 .save v(dvdd) v(en) v(ready_out) v(clamp) v(clamp_command) v(if_p) v(if_n) i(vdd) i(viref)
-+ v(avdd) v(xdut.bias_on) v(xdut.bias_off) @n.xdut.xbias.xmref_pulldown.nsg13_hv_nmos[ids]
-+ @n.xdut.xbias.xmlo_pulldown.nsg13_hv_nmos[ids] @n.xdut.xbias.xmef_pulldown.nsg13_hv_nmos[ids]
-+ v(xdut.xcore.col_p) v(xdut.xcore.col_n) v(bias_en)
-+ @q.xdut.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xq4_1.qnpn13g2[ic] @q.xdut.xcore.xq7_1.qnpn13g2[ic]
-+ @q.xdut.xcore.xq8_1.qnpn13g2[ic] @q.xdut.xcore.xqref_lo.qnpn13g2[ic] @q.xdut.xcore.xqref_ef.qnpn13g2[ic]
++ v(avdd) v(xdut.xanalog.bias_on) v(xdut.xanalog.bias_off) @n.xdut.xanalog.xbias.xmref_pulldown.nsg13_hv_nmos[ids]
++ @n.xdut.xanalog.xbias.xmlo_pulldown.nsg13_hv_nmos[ids] @n.xdut.xanalog.xbias.xmef_pulldown.nsg13_hv_nmos[ids]
++ v(xdut.xanalog.xcore.col_p) v(xdut.xanalog.xcore.col_n) v(bias_en)
++ @q.xdut.xanalog.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq4_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq7_1.qnpn13g2[ic]
++ @q.xdut.xanalog.xcore.xq8_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xqref_lo.qnpn13g2[ic] @q.xdut.xanalog.xcore.xqref_ef.qnpn13g2[ic]
 
 .control
 tran 0.1n 600n 0 1n
 * waveforms for the datasheet's wake-up curve
-wrdata wake.txt v(en) v(bias_en) v(clamp) v(ready_out) @q.xdut.xcore.xq7_1.qnpn13g2[ic]
+wrdata wake.txt v(en) v(bias_en) v(clamp) v(ready_out) @q.xdut.xanalog.xcore.xq7_1.qnpn13g2[ic]
 let dvdd_half = v(dvdd)[0]/2
 
 * enable edge to ready, and the clamp release a cycle before
@@ -86,10 +86,10 @@ print if_step_mv if_offset_mv if_step_share if_ready_error_pct
 * other entering its own, positive when the pull-downs and the sources are
 * never on together.
 let avdd_half = v(avdd)[0]/2
-meas tran on_fall when v(xdut.bias_on)=$&avdd_half fall=1
-meas tran off_rise when v(xdut.bias_off)=$&avdd_half rise=1
-meas tran off_fall when v(xdut.bias_off)=$&avdd_half fall=1
-meas tran on_rise when v(xdut.bias_on)=$&avdd_half rise=1
+meas tran on_fall when v(xdut.xanalog.bias_on)=$&avdd_half fall=1
+meas tran off_rise when v(xdut.xanalog.bias_off)=$&avdd_half rise=1
+meas tran off_fall when v(xdut.xanalog.bias_off)=$&avdd_half fall=1
+meas tran on_rise when v(xdut.xanalog.bias_on)=$&avdd_half rise=1
 let bias_switch_gap_ns = 1e9*(off_rise - on_fall)
 if on_rise - off_fall < off_rise - on_fall
   let bias_switch_gap_ns = 1e9*(on_rise - off_fall)
@@ -98,7 +98,7 @@ print bias_switch_gap_ns
 
 * pull-down current while the bias turns on, when the lines are already at
 * their off rails and a pull-down can only fight its source
-let pulldowns = abs(@n.xdut.xbias.xmref_pulldown.nsg13_hv_nmos[ids]) + abs(@n.xdut.xbias.xmlo_pulldown.nsg13_hv_nmos[ids]) + abs(@n.xdut.xbias.xmef_pulldown.nsg13_hv_nmos[ids])
+let pulldowns = abs(@n.xdut.xanalog.xbias.xmref_pulldown.nsg13_hv_nmos[ids]) + abs(@n.xdut.xanalog.xbias.xmlo_pulldown.nsg13_hv_nmos[ids]) + abs(@n.xdut.xanalog.xbias.xmef_pulldown.nsg13_hv_nmos[ids])
 meas tran pulldown_peak max pulldowns from=$&ten to=$&tready
 let pulldown_peak_ua = 1e6*pulldown_peak
 print pulldown_peak_ua
@@ -107,10 +107,10 @@ print pulldown_peak_ua
 * The RF pair's and followers' units have no names in the extracted core.
 * The RF pair is read from the drop across its loads, and the followers
 * through the tails that they feed.
-let load_drop_p = v(avdd) - v(xdut.xcore.col_p)
-let load_drop_n = v(avdd) - v(xdut.xcore.col_n)
+let load_drop_p = v(avdd) - v(xdut.xanalog.xcore.col_p)
+let load_drop_n = v(avdd) - v(xdut.xanalog.xcore.col_n)
 let settle_pct = 0
-foreach branch i(vdd) i(viref) load_drop_p load_drop_n @q.xdut.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xq4_1.qnpn13g2[ic] @q.xdut.xcore.xq7_1.qnpn13g2[ic] @q.xdut.xcore.xq8_1.qnpn13g2[ic] @q.xdut.xcore.xqref_lo.qnpn13g2[ic] @q.xdut.xcore.xqref_ef.qnpn13g2[ic]
+foreach branch i(vdd) i(viref) load_drop_p load_drop_n @q.xdut.xanalog.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq4_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq7_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq8_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xqref_lo.qnpn13g2[ic] @q.xdut.xanalog.xcore.xqref_ef.qnpn13g2[ic]
   meas tran at_ready find $branch at=$&tready
   meas tran final avg $branch from=550n to=600n
   let error = 100*abs(at_ready - final)/abs(final)

@@ -27,7 +27,7 @@ XMef3 drain_ef gate_p avdd avdd sg13_hv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps
 XMef_switch i_ef en_b drain_ef avdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMef_pulldown i_ef en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* vb_rf divider
+* vb_rf divider, decoupled beside the RF pair
 * The ratio is held near 0.796 because vb_rf must stay at 1.85 V or more at
 * 2.375 V with 40 uA of base current, and at 2.1 V or less at 2.625 V with
 * none. That leaves under 10 mV each side, so the legs are 4 um wide for
@@ -42,7 +42,6 @@ XRbottom1 vb_rf divider_1 gnd rppd w=4u l=13.5u
 XRbottom2 divider_1 divider_2 gnd rppd w=4u l=13.5u
 XRbottom3 divider_2 divider_3 gnd rppd w=4u l=13.5u
 XRbottom4 divider_3 gnd gnd rppd w=4u l=13.5u
-XCdecouple vb_rf gnd cap_cmim w=32u l=32u
 
 * wire estimates
 Cwref_n ref_n gnd 3f

@@ -1,11 +1,8 @@
-* strathmix analog top: passives, core, bias, level shifters and IF clamp
+* strathmix analog top: the lumped passives around the drawn block
 .include ../passives/balun.sp
 .include ../passives/lshunt.sp
 .include ../passives/tline.sp
-.include core.sp
-.include bias.sp
-.include level_shifter.sp
-.include if_clamp.sp
+.include strathmix_analog.sp
 
 * tolerance of the lumped passives, 1 for their drawn values
 * A bench's row or --at sets these, and ngspice keeps the last .param of a
@@ -34,11 +31,6 @@ Xbalun_lo lo_in lo_p lo_n vb_lo gnd balun lp=100p ls=88p k=0.8 kn=0.672 kh=0.3 f
 * common-mode base current that mismatch turns into 2LO leakage at rf_in.
 Xtline c_lo e_rf gnd tline l=10p c=10f f0=60e9 lscale={inductance_scale} cscale={capacitance_scale}
 
-Xcore rf_p rf_n lo_p lo_n vb_lo e_rf c_lo if_p if_n i_lo i_ef avdd gnd core
-Xbias iref i_lo i_ef vb_rf bias_on bias_off avdd gnd bias
-
-* enable and clamp commands, 1.2 V to avdd
-Xshift_bias bias_en bias_on bias_off dvdd avdd gnd level_shifter
-Xshift_clamp clamp clamp_on clamp_off dvdd avdd gnd level_shifter
-Xclamp if_p if_n clamp_on clamp_off avdd gnd if_clamp
+Xanalog rf_p rf_n vb_rf lo_p lo_n vb_lo e_rf c_lo if_p if_n iref bias_en clamp avdd dvdd gnd
++ strathmix_analog
 .ends strathmix

@@ -1,0 +1,21 @@
+* strathmix_analog: the drawn hard block, core, bias bank, level shifters and IF clamp
+.include core.sp
+.include bias.sp
+.include level_shifter.sp
+.include if_clamp.sp
+
+.subckt strathmix_analog rf_p rf_n vb_rf lo_p lo_n vb_lo e_rf c_lo if_p if_n iref bias_en clamp
++ avdd dvdd gnd
+
+Xcore rf_p rf_n lo_p lo_n vb_lo e_rf c_lo if_p if_n i_lo i_ef avdd gnd core
+Xbias iref i_lo i_ef vb_rf bias_on bias_off avdd gnd bias
+
+* vb_rf decoupling, beside the RF pair so that the base current's 2LO
+* returns there and not through a long strap from the bias bank
+XCvb_rf vb_rf gnd cap_cmim w=32u l=32u
+
+* enable and clamp commands, 1.2 V to avdd
+Xshift_bias bias_en bias_on bias_off dvdd avdd gnd level_shifter
+Xshift_clamp clamp clamp_on clamp_off dvdd avdd gnd level_shifter
+Xclamp if_p if_n clamp_on clamp_off avdd gnd if_clamp
+.ends strathmix_analog
