@@ -6,7 +6,7 @@
 rrf rf_in 0 50
 rlo lo_in 0 50
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 .save v(xdut.vb_rf)
 + @n.xdut.xanalog.xbias.xmlo_switch.nsg13_hv_pmos[ids] @n.xdut.xanalog.xbias.xmef_switch.nsg13_hv_pmos[ids]
 + @q.xdut.xanalog.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xqref_lo.qnpn13g2[ic] @q.xdut.xanalog.xcore.xqref_ef.qnpn13g2[ic]

@@ -10,7 +10,7 @@ rrf rf_src rf_in 50
 vlo lo_src 0 dc 0 sin(0 {alo} {flo})
 rlo lo_src lo_in 50
 
-.options reltol=1e-3
+.options reltol=1e-3 klu
 .save v(if_p) v(if_n)
 
 .control

@@ -12,7 +12,7 @@ rrf rf_src rf_in 50
 vlo lo_src 0 dc 0 sin(0 {2*sqrt(2*50*1e-3*10**(lo_dbm/10))} {lo_freq})
 rlo lo_src lo_in 50
 
-.options reltol=1e-3
+.options reltol=1e-3 klu
 .save v(if_p) v(if_n) v(rf_in) i(vrf) i(l.xdut.xtline.l1)
 
 .control

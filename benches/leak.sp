@@ -11,7 +11,7 @@ vrf_sense rf_sense 0 0
 vlo lo_src 0 dc 0 sin(0 632.5m {lo_freq})
 rlo lo_src lo_in 50
 
-.options reltol=1e-3
+.options reltol=1e-3 klu
 .save i(vrf_sense) i(l.xdut.xlshunt.l1) i(l.xdut.xlshunt.l2) i(l.xdut.xbalun_rf.ls1) i(l.xdut.xbalun_rf.ls2)
 
 .control

@@ -11,7 +11,7 @@ rrf rf_src rf_in 50
 vlo lo_src 0 dc 0 sin(0 {alo} 29.5e9)
 rlo lo_src lo_in 50
 
-.options reltol=1e-3
+.options reltol=1e-3 klu
 .save v(if_p) v(if_n) i(l.xdut.xtline.l1)
 + @q.xdut.xanalog.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq4_1.qnpn13g2[ic]
 

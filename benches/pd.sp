@@ -20,7 +20,7 @@ Xseq en clk rst_n seq_bias_en seq_clamp seq_ready dvdd 0 wake_seq_gates
 * there while the operating point is found.
 .ic v(xseq.xreg_sync_first.net5)={dvdd} v(xseq.xreg_sync_first.net2)=0 v(xseq.xreg_bias_en.net5)={dvdd} v(xseq.xreg_bias_en.net2)=0 v(xseq.xreg_count_0.net5)={dvdd} v(xseq.xreg_count_0.net2)=0 v(xseq.xreg_count_1.net5)={dvdd} v(xseq.xreg_count_1.net2)=0 v(xseq.xreg_count_2.net5)={dvdd} v(xseq.xreg_count_2.net2)=0 v(xseq.xreg_released.net5)={dvdd} v(xseq.xreg_released.net2)=0 v(xseq.xreg_ready.net5)={dvdd} v(xseq.xreg_ready.net2)=0
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 .save i(vdd) i(vdvdd) i(viref) v(if_p) v(if_n) v(bias_en) v(seq_bias_en) v(seq_clamp)
 .save @n.xdut.xanalog.xbias.xmiref_switch.nsg13_hv_nmos[ids] @n.xdut.xanalog.xbias.xmref_pulldown.nsg13_hv_nmos[ids] @n.xdut.xanalog.xbias.xmgate_pullup.nsg13_hv_pmos[ids] @n.xdut.xanalog.xbias.xmlo_switch.nsg13_hv_pmos[ids] @n.xdut.xanalog.xbias.xmlo_pulldown.nsg13_hv_nmos[ids] @n.xdut.xanalog.xbias.xmef_switch.nsg13_hv_pmos[ids] @n.xdut.xanalog.xbias.xmef_pulldown.nsg13_hv_nmos[ids] @n.xdut.xanalog.xbias.xmdivider_switch.nsg13_hv_pmos[ids]
 .tran 0.1n 500n 0 1n

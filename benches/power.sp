@@ -8,7 +8,7 @@ rrf rf_src rf_in 50
 vlo lo_src 0 dc 0 sin(0 632.5m 29.5e9)
 rlo lo_src lo_in 50
 
-.options reltol=1e-3
+.options reltol=1e-3 klu
 .save i(vdd) i(vdvdd) i(viref)
 .tran 0.5p 8n 0 0.5p
 .meas tran iavdd avg i(vdd) from=6n to=8n

@@ -21,7 +21,8 @@ EPILOG = """\
 The record is the text that "wrdata FILE v(a) v(b) ..." writes, with or
 without "linearize" first: one line a sample, and a pair of columns
 "time value" for every vector. Columns are counted by vector, so
---column 1 is v(a) and --column 2 is v(b) above. A relative FILE is
+--column 1 is v(a) and --column 2 is v(b) above. --minus 2 reads
+v(a) - v(b) and --mean 2 reads (v(a) + v(b))/2. A relative FILE is
 taken from $SIGNOFF_DIR when it is set.
 
 Several tones can be read from one record in one call: give --name and
@@ -57,6 +58,8 @@ def parse_arguments(argv):
                         help="signal vector, 1 for the first vector written")
     parser.add_argument("--minus", type=int, metavar="K",
                         help="vector subtracted from the signal (differential)")
+    parser.add_argument("--mean", type=int, metavar="K",
+                        help="vector averaged with the signal (common mode)")
     parser.add_argument("--from", dest="start", type=float, required=True,
                         metavar="SECONDS", help="window start")
     parser.add_argument("--to", dest="stop", type=float, required=True,
@@ -90,15 +93,17 @@ def parse_arguments(argv):
         parser.error("--freq must be positive")
     if not args.stop > args.start:
         parser.error("--to must be later than --from")
-    if args.column < 1 or (args.minus is not None and args.minus < 1):
+    if args.column < 1 or any(vector is not None and vector < 1 for vector in (args.minus, args.mean)):
         parser.error("vectors are counted from 1")
+    if args.minus is not None and args.mean is not None:
+        parser.error("--minus and --mean exclude each other")
     if args.difference is not None:
         if len(args.name) != 2:
             parser.error("--difference takes exactly two tones")
         if not NAME_PATTERN.fullmatch(args.difference) or args.difference in args.name:
             parser.error(f"bad figure name {args.difference!r}")
-    if args.minus == args.column:
-        parser.error("--minus names the signal vector itself")
+    if args.column in (args.minus, args.mean):
+        parser.error("--minus or --mean names the signal vector itself")
     if args.peak:
         if args.ohms is not None or args.ref_dbm:
             parser.error("--peak takes neither --ohms nor --ref-dbm")
@@ -149,15 +154,17 @@ def read_record(path):
     return time, table[:, 1::2]
 
 
-def select_signal(values, column, minus):
+def select_signal(values, column, minus, mean=None):
     count = values.shape[1]
-    for vector in (column, minus):
+    for vector in (column, minus, mean):
         if vector is not None and vector > count:
             raise RecordError(f"vector {vector} asked for, "
                               f"the record holds {count}")
     signal = values[:, column - 1]
     if minus is not None:
         signal = signal - values[:, minus - 1]
+    if mean is not None:
+        signal = (signal + values[:, mean - 1]) / 2
     return signal
 
 
@@ -237,7 +244,7 @@ def main(argv=None):
     path = record_path(args.file)
     try:
         time, values = read_record(path)
-        signal = select_signal(values, args.column, args.minus)
+        signal = select_signal(values, args.column, args.minus, args.mean)
         samples = check_window(time, args.start, args.stop, args.freq)
         amplitudes = tone_amplitudes(time, signal, args.start, args.stop,
                                      args.freq, samples)

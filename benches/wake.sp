@@ -29,7 +29,7 @@ abridge_command [clamp_digital] [clamp_command] seq_out
 .model seq_clamp_out dac_bridge out_low=0 out_high={dvdd*(1-clamp_released)} out_undef={dvdd/2} input_load=1f t_rise=100p t_fall=100p
 .model seq_out_inverted dac_bridge out_low={dvdd} out_high=0 out_undef={dvdd/2} input_load=1f t_rise=100p t_fall=100p
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 .save v(dvdd) v(en) v(ready_out) v(clamp) v(clamp_command) v(if_p) v(if_n) i(vdd) i(viref)
 + v(avdd) v(xdut.xanalog.bias_on) v(xdut.xanalog.bias_off) @n.xdut.xanalog.xbias.xmref_pulldown.nsg13_hv_nmos[ids]
 + @n.xdut.xanalog.xbias.xmlo_pulldown.nsg13_hv_nmos[ids] @n.xdut.xanalog.xbias.xmef_pulldown.nsg13_hv_nmos[ids]

@@ -145,6 +145,31 @@ def test_differential_of_equal_phase_signals(tmp_path, measure):
     assert figures["p_dbm"] == pytest.approx(dbm(0.2**2 / 100), abs=0.005)
 
 
+def test_common_mode_against_differential(tmp_path, measure):
+    # a 59 GHz tone in phase on both sides and a 60 GHz one in opposition,
+    # sampled as the benches write them (0.5 ps, which reads 0.3 % low)
+    time = uniform_time(step=0.5e-12)
+    common = 0.07 * np.sin(2 * np.pi * 59e9 * time)
+    differential = 0.02 * np.cos(2 * np.pi * 60e9 * time)
+    path = write_record(tmp_path / "if.txt", time, 1.4 + common + differential / 2,
+                        1.4 + common - differential / 2)
+
+    figures = measure(path, "--column", "1", "--mean", "2", *window(), "--peak",
+                      "--name", "cm_59_v", "--freq", "59e9", "--name", "cm_60_v", "--freq", "60e9")
+    assert figures["cm_59_v"] == pytest.approx(0.07, rel=5e-3)
+    assert figures["cm_60_v"] < 1e-5
+
+    figures = measure(path, "--column", "2", "--minus", "1", *window(), "--peak",
+                      "--name", "diff_59_v", "--freq", "59e9", "--name", "diff_60_v", "--freq", "60e9")
+    assert figures["diff_59_v"] < 1e-5
+    assert figures["diff_60_v"] == pytest.approx(0.02, rel=5e-3)
+
+
+def test_mean_and_minus_together_refused(tone_record, refused):
+    refused(tone_record, "--column", "1", "--minus", "2", "--mean", "2", *window(),
+            "--peak", "--freq", "1e9", "--name", "x_v")
+
+
 def test_tones_are_told_apart(tmp_path, measure):
     time = uniform_time()
     signal = (0.3 * np.sin(2 * np.pi * 1e9 * time)
