@@ -124,7 +124,7 @@ curve-runs: deps all
 	for corner in $(CORNERS); do \
 	  sweep gain_$$corner gain --corner $$corner --at lo_freq=$(LO_BAND) $(GAIN_AT); \
 	done; \
-	for corner in tt slow_hot; do \
+	for corner in $(CORNERS); do \
 	  sweep lodrive_$$corner gain --corner $$corner --at lo_freq=29.5e9 --at if_freq=1e9 \
 	    --at lo_dbm=-6,-4,-2,0,2,4 --at rf_dbm=-30; \
 	done; \

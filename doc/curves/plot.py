@@ -82,16 +82,24 @@ def lo_drive(folder, out):
     present = [corner for corner in CORNERS if (folder / f"lodrive_{corner}.csv").is_file()]
     if not present:
         raise ValueError("no LO drive sweep")
-    figure, axes = plt.subplots(figsize=SIZE)
+
+    # gain and the RF return loss side by side, since both move with the LO
+    figure, (gain, match) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.6, SIZE[1]))
     for corner in present:
         rows = read(folder / f"lodrive_{corner}.csv")
-        axes.plot(column(rows, "lo_dbm"), column(rows, "gain_db"), STYLE[corner],
+        gain.plot(column(rows, "lo_dbm"), column(rows, "gain_db"), STYLE[corner],
                   label=corner, markersize=4)
-    axes.set_xlabel("LO power available from 50 ohm (dBm), 29.5 GHz")
-    axes.set_ylabel("Conversion gain (dB)")
-    axes.set_title("Conversion gain at 60 GHz against LO power, extracted core")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
+        match.plot(column(rows, "lo_dbm"), column(rows, "return_loss_db"), STYLE[corner],
+                   label=corner, markersize=4)
+    for axes in (gain, match):
+        axes.set_xlabel("LO power available from 50 ohm (dBm), 29.5 GHz")
+        axes.axvspan(-2, 2, color="0.9", zorder=0)
+        axes.grid(True, alpha=0.3)
+    gain.set_ylabel("Conversion gain at 60 GHz (dB)")
+    match.set_ylabel("RF return loss at 60 GHz (dB)")
+    match.set_ylim(bottom=0)
+    gain.legend(fontsize=8)
+    figure.suptitle("Against LO power, the rows' window shaded")
     finish(figure, out / "curve_gain_lo.png", [f"lodrive_{corner}.csv" for corner in present])
 
 
