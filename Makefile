@@ -18,6 +18,9 @@ COSIM_LIB := $(BUILD)/wake_seq_cosim.so
 GATES_JSON := $(BUILD)/wake_seq_gates.json
 GATES_SPICE := $(BUILD)/wake_seq_gates.sp
 CORE_GDS := build/gds/core.gds
+BIAS_GDS := build/gds/bias.gds
+LEVEL_SHIFTER_GDS := build/gds/level_shifter.gds
+IF_CLAMP_GDS := build/gds/if_clamp.gds
 
 MODEL_SOURCES := model/strathmix_pkg.sv $(SEQ_SOURCES) model/strathmix_model.sv model/strathmix_model_tb.sv
 MODEL_BUILD := build/model
@@ -178,11 +181,15 @@ rtl: $(COSIM_LIB)
 
 gates: $(GATES_SPICE)
 
-layout: $(CORE_GDS)
+layout: $(CORE_GDS) $(BIAS_GDS)
 
-$(CORE_GDS): layout/core.py
+$(CORE_GDS): layout/core.py layout/draw.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/core.py $@
+
+$(BIAS_GDS): layout/bias.py layout/draw.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/bias.py $@
 
 # The layout picture in doc/, made by hand when the layout changes, not by CI
 picture: $(CORE_GDS)

@@ -43,12 +43,4 @@ XRbottom2 divider_1 divider_2 gnd rppd w=4u l=13.5u
 XRbottom3 divider_2 divider_3 gnd rppd w=4u l=13.5u
 XRbottom4 divider_3 gnd gnd rppd w=4u l=13.5u
 
-* wire estimates
-Cwref_n ref_n gnd 3f
-Cwgate_p gate_p gnd 5f
-Cwdrain_lo drain_lo gnd 2f
-Cwdrain_ef drain_ef gnd 2f
-Cwdivider_gate divider_gate gnd 5f
-Cwdivider_top divider_top gnd 3f
-
 .ends bias

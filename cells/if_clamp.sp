@@ -23,10 +23,4 @@ XMgate_p_n gate_p on_b_mid gnd gnd sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2
 XMpass_n if_p gate_n if_n gnd sg13_hv_nmos w=240u l=0.45u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
 XMpass_p if_n gate_p if_p avdd sg13_hv_pmos w=560u l=0.4u ng=56 as=109.4p ad=106.4p ps=601.9u pd=581.3u
 
-* wire estimates
-Cwgate_n gate_n gnd 5f
-Cwgate_p gate_p gnd 8f
-Cwif_p if_p gnd 5f
-Cwif_n if_n gnd 5f
-
 .ends if_clamp

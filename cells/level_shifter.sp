@@ -28,9 +28,4 @@ XMout_b_p2 out_b out out_b_mid avdd sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.
 XMout_b_n1 out_b latch gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMout_b_n2 out_b out gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* wire estimates
-Cwin_b in_b gnd 2f
-Cwlatch latch gnd 2f
-Cwlatch_b latch_b gnd 2f
-
 .ends level_shifter

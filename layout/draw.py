@@ -11,7 +11,8 @@ sys.path += [PCELLS, os.path.join(PCELLS, "pycell4klayout-api", "source", "pytho
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
 LAYERS = {"M1": 8, "M2": 10, "M3": 30, "M4": 50, "M5": 67, "TM1": 126,
-          "V1": 19, "V2": 29, "V3": 49, "V4": 66, "TV1": 125}
+          "V1": 19, "V2": 29, "V3": 49, "V4": 66, "TV1": 125,
+          "Activ": 1, "GatPoly": 5, "Cont": 6, "pSD": 14, "NWell": 31, "TGO": 44}
 METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
 CUTS = {"M1": ("V1", 0.19, 0.29), "M2": ("V2", 0.19, 0.29), "M3": ("V3", 0.19, 0.29),
         "M4": ("V4", 0.19, 0.29), "M5": ("TV1", 0.42, 0.42)}
@@ -103,8 +104,158 @@ class Drawing:
         values = {key: value if isinstance(value, str) else f"{value:g}u" for key, value in values.items()}
         return self.layout.create_cell(name, "SG13_dev", values)
 
+    def via2(self, x, y):
+        """One Via2 with its Metal2 and Metal3 pads."""
+        self.rect("V2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.rect("M2", x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+        self.rect("M3", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+    def tie(self, kind, x1, y1, x2, y2, rail=True):
+        """An ntap1 or ptap1 over the box, its Metal1 joined to a Metal2 rail
+        over it unless rail is false."""
+        self.place(self.pcell(kind, w=snap(x2 - x1), l=snap(y2 - y1)), x1, y1)
+        self.rect("M1", x1 + 0.08, y1 + 0.03, x2 - 0.08, y2 - 0.03)
+        if rail:
+            self.rect("M2", x1, y1, x2, y2)
+            self.cuts("M1", x1 + 0.15, y1 + 0.12, x2 - 0.15, y2 - 0.12)
+
+    def outline(self):
+        box = self.top.dbbox()
+        return box.left, box.bottom, box.right, box.top
+
+    def edge_pin(self, net, edge, x, y, outline):
+        """A pin on the outline's edge, reached from a Metal2 track at (x, y):
+        Metal3 straight up or down, or Metal4 straight left or right."""
+        left, bottom, right, top = outline
+        if edge in ("top", "bottom"):
+            self.via2(x, y)
+            end = top if edge == "top" else bottom
+            self.rect("M3", x - 0.15, y, x + 0.15, end)
+            self.pin(net, "M3", x - 0.15, end - 1.0 if edge == "top" else end, x + 0.15, end if edge == "top" else end + 1.0)
+        else:
+            self.via2(x, y)
+            self.stack(x - 0.2, y - 0.2, x + 0.2, y + 0.2, "M3", "M4")
+            end = right if edge == "right" else left
+            self.rect("M4", x, y - 0.15, end, y + 0.15)
+            self.pin(net, "M4", end - 1.0 if edge == "right" else end, y - 0.15, end if edge == "right" else end + 1.0, y + 0.15)
+
     def write(self, default):
         """Write the GDS named on the command line, or the default path."""
         path = sys.argv[1] if len(sys.argv) > 1 else default
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         self.layout.write(path)
+
+
+# MOS PCells (nmos, pmos, nmosHV, pmosHV): the S/D columns are Metal1 bars
+# 0.16 um wide over the whole finger, the first centred 0.15 um right of the
+# origin and the others every l + 0.38 um, with each gate 0.19 um past its
+# column.
+COLUMN = 0.15
+COLUMN_GAP = 0.38
+TRACK_GAP = 0.26
+
+
+class Mos:
+    """A MOS PCell placed with its active's lower left corner at (x, y).
+
+    nets names the net of every S/D column from the left, so the finger
+    count is one less. The S/D columns are taken out towards side (+1 up,
+    -1 down) and the gates are joined by a poly bar on the other side, whose
+    Metal1 lies at bar. A column on the gate's net is joined to the bar, which
+    makes a diode or a dummy.
+    """
+
+    def __init__(self, drawing, kind, x, y, w, l, nets, gate, side=1):
+        fingers = len(nets) - 1
+        self.finger = snap(w / fingers)
+        if abs(self.finger * fingers - w) > 1e-6 or self.finger < 0.3:
+            raise ValueError(f"{kind} w={w} cannot be split into {fingers} fingers")
+        self.cell = drawing.pcell(kind, w=w, l=l, ng=str(fingers))
+        drawing.place(self.cell, x, y)
+        pitch = l + COLUMN_GAP
+        self.l, self.nets, self.gate, self.side = l, nets, gate, side
+        self.columns = [snap(x + COLUMN + k * pitch) for k in range(fingers + 1)]
+        self.gates = [snap(column + COLUMN + 0.04 + l / 2) for column in self.columns[:-1]]
+        self.left, self.right = x, snap(x + 2 * COLUMN + fingers * pitch)
+        self.bottom, self.top = y, snap(y + self.finger)
+        self.edge = self.top if side > 0 else self.bottom
+        far = self.bottom if side > 0 else self.top
+        self.bar = snap(far - side * 0.34)
+
+        # gate bar: poly beyond the fingers' ends, one contact a finger
+        half = max(l / 2, 0.15)
+        drawing.rect("GatPoly", self.gates[0] - half, far - side * 0.18, self.gates[-1] + half, far - side * 0.5)
+        for gate_x in self.gates:
+            drawing.rect("Cont", gate_x - 0.08, self.bar - 0.08, gate_x + 0.08, self.bar + 0.08)
+        drawing.rect("M1", self.gates[0] - 0.13, self.bar - 0.12, self.gates[-1] + 0.13, self.bar + 0.12)
+        for column, net in zip(self.columns, nets):
+            if net == gate:
+                drawing.rect("M1", column - 0.08, far, column + 0.08, self.bar)
+
+    def centre(self):
+        return snap((self.gates[0] + self.gates[-1]) / 2)
+
+
+class Channel:
+    """Horizontal Metal2 tracks, one a net, stacked upwards from y (or
+    ending at top).
+
+    Columns and gate bars reach their track on a Metal1 stub with a via at
+    its end. Tracks run between the outermost points that reach them.
+    widths gives a wider track (a rail) its own width, and a stub to a
+    tied net ends on the Metal1 of the well tie under its rail."""
+
+    def __init__(self, drawing, y, nets, widths=None, top=None, tied=()):
+        self.drawing, self.tied = drawing, tied
+        widths = widths or {}
+        self.width = {net: widths.get(net, 0.3) for net in nets}
+        self.y, self.xs = {}, {net: [] for net in nets}
+        if top is not None:
+            y = top - sum(self.width.values()) - TRACK_GAP * (len(nets) - 1)
+        level = y
+        for net in nets:
+            level += self.width[net] / 2
+            self.y[net] = snap(level)
+            level += self.width[net] / 2 + TRACK_GAP
+        self.bottom = snap(y)
+        self.top = snap(level - TRACK_GAP)
+
+    def stub(self, x, y_from, net):
+        rect, y = self.drawing.rect, self.y[net]
+        rect("M1", x - 0.08, y_from, x + 0.08, y)
+        if net not in self.tied:
+            rect("M1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+            rect("V1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            self.xs[net].append(x)
+
+    def columns(self, *devices):
+        """Every column of these devices whose net has a track here."""
+        for device in devices:
+            for x, net in zip(device.columns, device.nets):
+                if net in self.y:
+                    self.stub(x, device.edge, net)
+
+    def gate(self, device, x=None):
+        self.stub(device.centre() if x is None else snap(x), device.bar, device.gate)
+
+    def reach(self, net, *xs):
+        self.xs[net].extend(xs)
+
+    def draw(self, x1=None, x2=None):
+        """The tracks, or full width from x1 to x2 where given."""
+        for net, xs in self.xs.items():
+            if not xs and x1 is None:
+                continue
+            left = min(xs) - 0.25 if x1 is None else x1
+            right = max(xs) + 0.25 if x2 is None else x2
+            half = self.width[net] / 2
+            self.drawing.rect("M2", left, self.y[net] - half, right, self.y[net] + half)
+
+
+def riser(drawing, x, net, *channels):
+    """Metal3 at x joining the net's tracks in these channels."""
+    levels = [channel.y[net] for channel in channels]
+    for channel in channels:
+        channel.reach(net, x)
+        drawing.via2(x, channel.y[net])
+    drawing.rect("M3", x - 0.15, min(levels) - 0.15, x + 0.15, max(levels) + 0.15)
