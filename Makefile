@@ -181,7 +181,7 @@ rtl: $(COSIM_LIB)
 
 gates: $(GATES_SPICE)
 
-layout: $(CORE_GDS) $(BIAS_GDS)
+layout: $(CORE_GDS) $(BIAS_GDS) $(LEVEL_SHIFTER_GDS)
 
 $(CORE_GDS): layout/core.py layout/draw.py
 	mkdir -p $(dir $@)
@@ -190,6 +190,10 @@ $(CORE_GDS): layout/core.py layout/draw.py
 $(BIAS_GDS): layout/bias.py layout/draw.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/bias.py $@
+
+$(LEVEL_SHIFTER_GDS): layout/level_shifter.py layout/draw.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/level_shifter.py $@
 
 # The layout picture in doc/, made by hand when the layout changes, not by CI
 picture: $(CORE_GDS)

@@ -207,6 +207,7 @@ class Channel:
 
     def __init__(self, drawing, y, nets, widths=None, top=None, tied=()):
         self.drawing, self.tied = drawing, tied
+        self.stubs = []
         widths = widths or {}
         self.width = {net: widths.get(net, 0.3) for net in nets}
         self.y, self.xs = {}, {net: [] for net in nets}
@@ -222,6 +223,11 @@ class Channel:
 
     def stub(self, x, y_from, net):
         rect, y = self.drawing.rect, self.y[net]
+        low, high = min(y_from, y) - 0.15, max(y_from, y) + 0.15
+        for other_x, other_low, other_high, other in self.stubs:
+            if other != net and abs(other_x - x) < 0.4 and low < other_high + 0.18 and other_low < high + 0.18:
+                raise ValueError(f"stubs of {net} and {other} cross near x = {x:.2f}")
+        self.stubs.append((x, low, high, net))
         rect("M1", x - 0.08, y_from, x + 0.08, y)
         if net not in self.tied:
             rect("M1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
