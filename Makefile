@@ -181,7 +181,7 @@ rtl: $(COSIM_LIB)
 
 gates: $(GATES_SPICE)
 
-layout: $(CORE_GDS) $(BIAS_GDS) $(LEVEL_SHIFTER_GDS)
+layout: $(CORE_GDS) $(BIAS_GDS) $(LEVEL_SHIFTER_GDS) $(IF_CLAMP_GDS)
 
 $(CORE_GDS): layout/core.py layout/draw.py
 	mkdir -p $(dir $@)
@@ -194,6 +194,10 @@ $(BIAS_GDS): layout/bias.py layout/draw.py
 $(LEVEL_SHIFTER_GDS): layout/level_shifter.py layout/draw.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/level_shifter.py $@
+
+$(IF_CLAMP_GDS): layout/if_clamp.py layout/draw.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/if_clamp.py $@
 
 # The layout picture in doc/, made by hand when the layout changes, not by CI
 picture: $(CORE_GDS)

@@ -229,10 +229,17 @@ class Channel:
                 raise ValueError(f"stubs of {net} and {other} cross near x = {x:.2f}")
         self.stubs.append((x, low, high, net))
         rect("M1", x - 0.08, y_from, x + 0.08, y)
-        if net not in self.tied:
-            rect("M1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-            rect("V1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-            self.xs[net].append(x)
+        if net in self.tied:
+            return
+
+        # A stub that lands beside another of its net's vias shares that via.
+        near = [other for other in self.xs[net] if abs(other - x) < 0.45]
+        if near:
+            rect("M1", min(x, near[0]) - 0.105, y - 0.145, max(x, near[0]) + 0.105, y + 0.145)
+            return
+        rect("M1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        rect("V1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.xs[net].append(x)
 
     def columns(self, *devices):
         """Every column of these devices whose net has a track here."""
