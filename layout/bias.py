@@ -1,33 +1,14 @@
 """Layout of the bias bank, written to the GDS file named on the command line."""
 
-from draw import Channel, Drawing, Mos, riser, snap
+from draw import Channel, Drawing, join_bars, riser, row, snap
 
 # Edge of every signal pin. The rails run along the top (avdd) and the
 # bottom (gnd).
 EDGES = {"i_lo": "top", "i_ef": "top", "vb_rf": "right", "iref": "bottom", "en": "left", "en_b": "left"}
 
-GAP = 0.4
 UNIT = 5.0
 drawing = Drawing("bias")
 rect, place, pcell = drawing.rect, drawing.place, drawing.pcell
-
-
-def row(specs, y, kind, side):
-    """Devices (w, l, nets, gate) left to right from x = 0, with their
-    bottom edges at y in an upward row and their top edges in a downward one."""
-    devices, x = [], 0.0
-    for w, l, nets, gate in specs:
-        finger = w / (len(nets) - 1)
-        device = Mos(drawing, kind, x, y if side > 0 else snap(y - finger), w, l, nets, gate, side)
-        devices.append(device)
-        x = device.right + GAP
-    return devices
-
-
-def join_bars(first, last):
-    """Metal1 along the gate bars from one device to another."""
-    rect("M1", first.gates[0] - 0.13, first.bar - 0.12, last.gates[-1] + 0.13, last.bar + 0.12)
-
 
 # ---------------------------------------------------------------- NMOS row
 # Reference pair R M R between dummies, then the switches. Sources and
@@ -36,38 +17,38 @@ def join_bars(first, last):
 dummy_n = (UNIT, 1.0, ["gnd"] * 3, "gnd")
 reference_n = (UNIT, 1.0, ["gnd", "ref_n", "gnd"], "ref_n")
 mirror_n = (UNIT, 1.0, ["gnd", "gate_p", "gnd"], "ref_n")
-nmos = row([dummy_n, reference_n, mirror_n, reference_n, dummy_n,
-            (10.0, 0.45, ["ref_n", "iref", "ref_n"], "en"),
-            (1.0, 0.45, ["gnd", "ref_n"], "en_b"),
-            (1.0, 0.45, ["gnd", "i_lo"], "en_b"),
-            (1.0, 0.45, ["gnd", "i_ef"], "en_b"),
-            (4.0, 0.45, ["gnd", "divider_gate"], "en")], 0.0, "nmosHV", -1)
-join_bars(nmos[1], nmos[3])
+nmos = row(drawing, [dummy_n, reference_n, mirror_n, reference_n, dummy_n,
+                     (10.0, 0.45, ["ref_n", "iref", "ref_n"], "en"),
+                     (1.0, 0.45, ["gnd", "ref_n"], "en_b"),
+                     (1.0, 0.45, ["gnd", "i_lo"], "en_b"),
+                     (1.0, 0.45, ["gnd", "i_ef"], "en_b"),
+                     (4.0, 0.45, ["gnd", "divider_gate"], "en")], 0.0, 0.0, "nmosHV", -1)
+join_bars(drawing, nmos[1], nmos[3])
 N_BOTTOM = min(device.bottom for device in nmos)
-below_n = Channel(drawing, 0, ["gnd", "i_ef", "i_lo", "iref", "divider_gate", "gate_p", "ref_n"], {"gnd": 1.0},
-                  top=N_BOTTOM - 0.3, tied={"gnd"})
+below_n = Channel(drawing, ["gnd", "i_ef", "i_lo", "iref", "divider_gate", "gate_p", "ref_n"], top=N_BOTTOM - 0.3,
+                  widths={"gnd": 1.0}, tied={"gnd"})
 below_n.columns(*nmos)
 
 # ---------------------------------------------------------------- gate channel
 # The PMOS switches' gates come down to it and the NMOS switches' gates up.
-gates = Channel(drawing, 0.7, ["en", "en_b", "divider_gate"])
+gates = Channel(drawing, ["en", "en_b", "divider_gate"], bottom=0.7)
 for device in nmos[5:]:
     gates.gate(device)
 
 # ---------------------------------------------------------------- PMOS switches
 P2_BOTTOM = gates.top + 0.8
-switches_p = row([(1.0, 0.4, ["avdd", "gate_p"], "en"),
-                  (5.0, 0.4, ["drain_lo", "i_lo"], "en_b"),
-                  (10.0, 0.4, ["drain_ef", "i_ef", "drain_ef"], "en_b"),
-                  (8.0, 0.4, ["avdd", "divider_gate"], "en"),
-                  (200.0, 0.4, ["avdd", "divider_top"] * 10 + ["avdd"], "divider_gate")],
-                 P2_BOTTOM, "pmosHV", 1)
+switches_p = row(drawing, [(1.0, 0.4, ["avdd", "gate_p"], "en"),
+                           (5.0, 0.4, ["drain_lo", "i_lo"], "en_b"),
+                           (10.0, 0.4, ["drain_ef", "i_ef", "drain_ef"], "en_b"),
+                           (8.0, 0.4, ["avdd", "divider_gate"], "en"),
+                           (200.0, 0.4, ["avdd", "divider_top"] * 10 + ["avdd"], "divider_gate")],
+                 0.0, P2_BOTTOM, "pmosHV", 1)
 for device in switches_p:
     gates.gate(device)
 P2_RIGHT = switches_p[-1].right
 P2_TOP = max(device.top for device in switches_p)
-above_p2 = Channel(drawing, P2_TOP + 0.3, ["i_lo", "i_ef", "divider_top", "divider_gate", "drain_lo", "drain_ef",
-                                            "avdd", "gate_p"])
+above_p2 = Channel(drawing, ["i_lo", "i_ef", "divider_top", "divider_gate", "drain_lo", "drain_ef", "avdd", "gate_p"],
+                   bottom=P2_TOP + 0.3)
 above_p2.columns(*switches_p)
 
 # well ties at both ends of the switches, since the rail's is over 20 um away
@@ -87,12 +68,13 @@ ef = (UNIT, 1.0, ["avdd", "drain_ef", "avdd"], "gate_p")
 lo = (UNIT, 1.0, ["avdd", "drain_lo", "avdd"], "gate_p")
 reference_p = (UNIT, 1.0, ["avdd", "gate_p", "avdd"], "gate_p")
 ef3 = (3.0, 1.0, ["avdd", "drain_ef", "avdd"], "gate_p")
-mirror = row([dummy_p, ef, lo, ef, reference_p, ef3, reference_p, ef, lo, ef, dummy_p], P1_BOTTOM, "pmosHV", 1)
-join_bars(mirror[1], mirror[-2])
+units = [dummy_p, ef, lo, ef, reference_p, ef3, reference_p, ef, lo, ef, dummy_p]
+mirror = row(drawing, units, 0.0, P1_BOTTOM, "pmosHV", 1)
+join_bars(drawing, mirror[1], mirror[-2])
 above_p2.gate(mirror[5])
 P1_RIGHT = mirror[-1].right
 P1_TOP = max(device.top for device in mirror)
-above_p1 = Channel(drawing, P1_TOP + 0.3, ["drain_ef", "drain_lo", "avdd"], {"avdd": 1.0}, tied={"avdd"})
+above_p1 = Channel(drawing, ["drain_ef", "drain_lo", "avdd"], bottom=P1_TOP + 0.3, widths={"avdd": 1.0}, tied={"avdd"})
 above_p1.columns(*mirror)
 
 # ---------------------------------------------------------------- vb_rf divider
@@ -132,14 +114,13 @@ for name in ("bottom3", "bottom2"):
     rect("M2", HEAD[name][1], HEAD[name][2] - 0.25, X_D2 + 0.25, HEAD[name][2] + 0.25)
 rect("M2", X_D2 - 0.25, HEAD["bottom3"][2], X_D2 + 0.25, HEAD["bottom2"][2])
 
-x_gnd = HEAD["bottom4"][1]
-
-# divider_top: from the top leg's left head up to its track
+# divider_top: the top leg's left head straight up to its track
 x_top, _, y_top = HEAD["top"]
 head_via(x_top, y_top)
-riser(drawing, x_top, "divider_top", above_p2)
-rect("M3", x_top - 0.15, y_top, x_top + 0.15, above_p2.y["divider_top"])
 drawing.via2(x_top, y_top)
+above_p2.reach("divider_top", x_top)
+drawing.via2(x_top, above_p2.y["divider_top"])
+rect("M3", x_top - 0.15, y_top, x_top + 0.15, above_p2.y["divider_top"])
 
 # vb_rf taken out from the joint of T and B1
 X_VB_RF, Y_VB_RF = HEAD["top"][1], snap((HEAD["top"][2] + HEAD["bottom1"][2]) / 2)
@@ -171,6 +152,7 @@ for devices in (switches_p, mirror):
          max(device.top for device in devices) + 0.4)
 
 # B4's gnd end reaches the rail beyond the tie
+x_gnd = HEAD["bottom4"][1]
 rect("M1", x_gnd - 0.15, N_RAIL - 0.3, x_gnd + 0.15, HEAD["bottom4"][2])
 rect("V1", x_gnd - 0.095, N_RAIL - 0.095, x_gnd + 0.095, N_RAIL + 0.095)
 

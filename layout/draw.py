@@ -155,6 +155,11 @@ COLUMN_GAP = 0.38
 TRACK_GAP = 0.26
 
 
+def mos_width(l, fingers):
+    """Width of a MOS PCell's active."""
+    return snap(2 * COLUMN + fingers * (l + COLUMN_GAP))
+
+
 class Mos:
     """A MOS PCell placed with its active's lower left corner at (x, y).
 
@@ -176,7 +181,7 @@ class Mos:
         self.l, self.nets, self.gate, self.side = l, nets, gate, side
         self.columns = [snap(x + COLUMN + k * pitch) for k in range(fingers + 1)]
         self.gates = [snap(column + COLUMN + 0.04 + l / 2) for column in self.columns[:-1]]
-        self.left, self.right = x, snap(x + 2 * COLUMN + fingers * pitch)
+        self.left, self.right = x, snap(x + mos_width(l, fingers))
         self.bottom, self.top = y, snap(y + self.finger)
         self.edge = self.top if side > 0 else self.bottom
         far = self.bottom if side > 0 else self.top
@@ -197,28 +202,28 @@ class Mos:
 
 
 class Channel:
-    """Horizontal Metal2 tracks, one a net, stacked upwards from y (or
-    ending at top).
+    """Horizontal Metal2 tracks, one a net, stacked upwards from bottom or
+    ending at top.
 
     Columns and gate bars reach their track on a Metal1 stub with a via at
     its end. Tracks run between the outermost points that reach them.
     widths gives a wider track (a rail) its own width, and a stub to a
     tied net ends on the Metal1 of the well tie under its rail."""
 
-    def __init__(self, drawing, y, nets, widths=None, top=None, tied=()):
+    def __init__(self, drawing, nets, bottom=None, top=None, widths=None, tied=()):
         self.drawing, self.tied = drawing, tied
         self.stubs = []
         widths = widths or {}
         self.width = {net: widths.get(net, 0.3) for net in nets}
-        self.y, self.xs = {}, {net: [] for net in nets}
-        if top is not None:
-            y = top - sum(self.width.values()) - TRACK_GAP * (len(nets) - 1)
-        level = y
+        self.y, self.xs, self.vias = {}, {net: [] for net in nets}, {net: [] for net in nets}
+        if bottom is None:
+            bottom = top - sum(self.width.values()) - TRACK_GAP * (len(nets) - 1)
+        level = bottom
         for net in nets:
             level += self.width[net] / 2
             self.y[net] = snap(level)
             level += self.width[net] / 2 + TRACK_GAP
-        self.bottom = snap(y)
+        self.bottom = snap(bottom)
         self.top = snap(level - TRACK_GAP)
 
     def stub(self, x, y_from, net):
@@ -233,12 +238,13 @@ class Channel:
             return
 
         # A stub that lands beside another of its net's vias shares that via.
-        near = [other for other in self.xs[net] if abs(other - x) < 0.45]
+        near = [other for other in self.vias[net] if abs(other - x) < 0.45]
         if near:
             rect("M1", min(x, near[0]) - 0.105, y - 0.145, max(x, near[0]) + 0.105, y + 0.145)
             return
         rect("M1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
         rect("V1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.vias[net].append(x)
         self.xs[net].append(x)
 
     def columns(self, *devices):
@@ -254,15 +260,28 @@ class Channel:
     def reach(self, net, *xs):
         self.xs[net].extend(xs)
 
-    def draw(self, x1=None, x2=None):
-        """The tracks, or full width from x1 to x2 where given."""
+    def draw(self):
         for net, xs in self.xs.items():
-            if not xs and x1 is None:
-                continue
-            left = min(xs) - 0.25 if x1 is None else x1
-            right = max(xs) + 0.25 if x2 is None else x2
-            half = self.width[net] / 2
-            self.drawing.rect("M2", left, self.y[net] - half, right, self.y[net] + half)
+            if xs:
+                half = self.width[net] / 2
+                self.drawing.rect("M2", min(xs) - 0.25, self.y[net] - half, max(xs) + 0.25, self.y[net] + half)
+
+
+def row(drawing, specs, x, y, kind, side, gap=0.4):
+    """Devices (w, l, nets, gate) left to right from x, with their bottom
+    edges at y in an upward row and their top edges at y in a downward one."""
+    devices = []
+    for w, l, nets, gate in specs:
+        finger = w / (len(nets) - 1)
+        device = Mos(drawing, kind, x, y if side > 0 else snap(y - finger), w, l, nets, gate, side)
+        devices.append(device)
+        x = device.right + gap
+    return devices
+
+
+def join_bars(drawing, first, last):
+    """Metal1 along the gate bars from one device to another."""
+    drawing.rect("M1", first.gates[0] - 0.13, first.bar - 0.12, last.gates[-1] + 0.13, last.bar + 0.12)
 
 
 def riser(drawing, x, net, *channels):

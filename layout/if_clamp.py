@@ -1,25 +1,12 @@
 """Layout of the IF clamp, written to the GDS file named on the command line."""
 
-from draw import Channel, Drawing, Mos, riser, snap
+from draw import Channel, Drawing, Mos, riser, row, snap
 
 # Edge of every signal pin. avdd runs along the top and gnd along the bottom.
 EDGES = {"if_p": "top", "if_n": "top", "on": "bottom", "on_b": "bottom"}
 
-GAP = 0.4
 drawing = Drawing("if_clamp")
 rect = drawing.rect
-
-
-def row(specs, x, y, kind, side):
-    """Devices (w, l, nets, gate) left to right from x, with their bottom
-    edges at y in an upward row and their top edges in a downward one."""
-    devices = []
-    for w, l, nets, gate in specs:
-        finger = w / (len(nets) - 1)
-        device = Mos(drawing, kind, x, y if side > 0 else snap(y - finger), w, l, nets, gate, side)
-        devices.append(device)
-        x = device.right + GAP
-    return devices
 
 
 def alternate(first, second, fingers):
@@ -45,26 +32,27 @@ X_IF_N = snap(X_IF_P + 0.8)
 # Two inverters a gate on avdd, between the pass devices so that both gate
 # straps stay short
 X_DRIVERS = snap(X_IF_N + 1.2)
-# The block is centred between the arrays' tops and bottoms, so that its
-# avdd and gnd tracks lie as far from if_p above as from if_n below.
-driver_top = Channel(drawing, 0, ["gate_p", "on_b_mid", "gate_n", "on_mid", "avdd"], top=pass_n[0].top - 0.12)
-drivers_p = row([(3.0, 0.4, ["avdd", "on_mid"], "on"),
-                 (12.0, 0.4, ["avdd", "gate_n", "avdd"], "on_mid"),
-                 (3.0, 0.4, ["avdd", "on_b_mid"], "on_b"),
-                 (12.0, 0.4, ["avdd", "gate_p", "avdd"], "on_b_mid")],
+
+# The drivers are centred between the arrays' tops and bottoms, so that
+# their avdd and gnd tracks lie as far from if_p above as from if_n below.
+driver_top = Channel(drawing, ["gate_p", "on_b_mid", "gate_n", "on_mid", "avdd"], top=pass_n[0].top - 0.12)
+drivers_p = row(drawing, [(3.0, 0.4, ["avdd", "on_mid"], "on"),
+                          (12.0, 0.4, ["avdd", "gate_n", "avdd"], "on_mid"),
+                          (3.0, 0.4, ["avdd", "on_b_mid"], "on_b"),
+                          (12.0, 0.4, ["avdd", "gate_p", "avdd"], "on_b_mid")],
                 X_DRIVERS, driver_top.bottom - 0.3 - 6.0, "pmosHV", 1)
 driver_top.columns(*drivers_p)
 DP_BOTTOM = drivers_p[0].bottom
-driver_gates = Channel(drawing, 0, ["on", "on_mid", "on_b", "on_b_mid"], top=DP_BOTTOM - 0.65)
-drivers_n = row([(1.5, 0.45, ["gnd", "on_mid"], "on"),
-                 (6.0, 0.45, ["gnd", "gate_n"], "on_mid"),
-                 (1.5, 0.45, ["gnd", "on_b_mid"], "on_b"),
-                 (12.0, 0.45, ["gnd", "gate_p", "gnd"], "on_b_mid")],
+driver_gates = Channel(drawing, ["on", "on_mid", "on_b", "on_b_mid"], top=DP_BOTTOM - 0.65)
+drivers_n = row(drawing, [(1.5, 0.45, ["gnd", "on_mid"], "on"),
+                          (6.0, 0.45, ["gnd", "gate_n"], "on_mid"),
+                          (1.5, 0.45, ["gnd", "on_b_mid"], "on_b"),
+                          (12.0, 0.45, ["gnd", "gate_p", "gnd"], "on_b_mid")],
                 X_DRIVERS, driver_gates.bottom - 0.65, "nmosHV", -1)
 for device in drivers_p + drivers_n:
     driver_gates.gate(device)
 DN_BOTTOM = min(device.bottom for device in drivers_n)
-driver_bottom = Channel(drawing, 0, ["gnd", "gate_p", "on_b_mid", "gate_n", "on_mid"], top=DN_BOTTOM - 0.3)
+driver_bottom = Channel(drawing, ["gnd", "gate_p", "on_b_mid", "gate_n", "on_mid"], top=DN_BOTTOM - 0.3)
 driver_bottom.columns(*drivers_n)
 
 # well ties at the drivers' ends
@@ -92,8 +80,8 @@ for net, pair, x, x_riser in (("gate_n", pass_n, pass_n[0].gates[-1], X_GATE_N),
     rect("M4", x, -0.15, x_riser, 0.15)
 
 # ---------------------------------------------------------------- if_p and if_n
-above = Channel(drawing, pass_n[0].top + 0.3, ["if_p", "if_n"])
-below = Channel(drawing, 0, ["if_p", "if_n"], top=pass_n[1].bottom - 0.3)
+above = Channel(drawing, ["if_p", "if_n"], bottom=pass_n[0].top + 0.3)
+below = Channel(drawing, ["if_p", "if_n"], top=pass_n[1].bottom - 0.3)
 above.columns(pass_n[0], pass_p[0])
 below.columns(pass_n[1], pass_p[1])
 
@@ -104,8 +92,8 @@ riser(drawing, X_IF_N, "if_n", above, below)
 rect("M3", X_IF_N - 0.15, below.y["if_p"] - 0.15, X_IF_N + 0.15, below.y["if_n"])
 
 # ---------------------------------------------------------------- supplies and ties
-top_rail = Channel(drawing, above.top + 0.3, ["avdd"], {"avdd": 1.0})
-bottom_rail = Channel(drawing, 0, ["gnd"], {"gnd": 1.0}, top=below.bottom - 0.3)
+top_rail = Channel(drawing, ["avdd"], bottom=above.top + 0.3, widths={"avdd": 1.0})
+bottom_rail = Channel(drawing, ["gnd"], top=below.bottom - 0.3, widths={"gnd": 1.0})
 riser(drawing, snap(X_DRIVERS + 0.6), "avdd", driver_top, top_rail)
 riser(drawing, snap(X_DRIVERS + 0.6), "gnd", driver_bottom, bottom_rail)
 riser(drawing, X_GATE_N, "gate_n", driver_top, driver_bottom)

@@ -1,6 +1,6 @@
 """Layout of one level shifter channel, written to the GDS file named on the command line."""
 
-from draw import Channel, Drawing, Mos, riser, snap
+from draw import Channel, Drawing, Mos, join_bars, mos_width, riser, snap
 
 # Edge of every signal pin. avdd runs along the top, gnd and dvdd along
 # the bottom, which faces the sequencer.
@@ -9,10 +9,6 @@ EDGES = {"in": "bottom", "out": "top", "out_b": "top"}
 GAP = 0.4
 drawing = Drawing("level_shifter")
 rect = drawing.rect
-
-
-def width(l, fingers):
-    return snap(0.3 + fingers * (l + 0.38))
 
 
 def mirrored(kind, specs, y, side):
@@ -29,7 +25,7 @@ def mirrored(kind, specs, y, side):
         finger = w / (len(nets) - 1)
         bottom = y if side > 0 else snap(y - finger)
         right = Mos(drawing, kind, x, bottom, w, l, nets, gate, side)
-        left = Mos(drawing, kind, -x - width(l, len(nets) - 1), bottom, w, l,
+        left = Mos(drawing, kind, -x - mos_width(l, len(nets) - 1), bottom, w, l,
                    [swap.get(net, net) for net in reversed(nets)], swap.get(gate, gate), side)
         devices.append((right, left))
         x = right.right + GAP
@@ -47,20 +43,20 @@ HV_LEFT = min(device.left for device in nmos)
 # input inverter on dvdd, left of the latch and out of the thick oxide
 in_n = Mos(drawing, "nmos", snap(HV_LEFT - 0.27 - 0.4 - 0.81), -1.0, 1.0, 0.13, ["in_b", "gnd"], "in", -1)
 in_p = Mos(drawing, "pmos", snap(in_n.left - 0.62 - 0.81), -2.0, 2.0, 0.13, ["in_b", "dvdd"], "in", -1)
-rect("M1", in_p.gates[0] - 0.13, in_p.bar - 0.12, in_n.gates[-1] + 0.13, in_n.bar + 0.12)
+join_bars(drawing, in_p, in_n)
 TIE_X = snap(in_p.left - 0.6 - 1.0)
 drawing.tie("ntap1", TIE_X, -2.0, TIE_X + 1.0, 0.0, rail=False)
 rect("NWell", TIE_X - 0.31, -2.31, in_p.right + 0.31, 0.31)
 
 N_BOTTOM = min(device.bottom for device in nmos)
-below = Channel(drawing, 0, ["gnd", "out_b", "out", "latch", "latch_b", "in_b", "dvdd"], {"gnd": 1.0},
+below = Channel(drawing, ["gnd", "out_b", "out", "latch", "latch_b", "in_b", "dvdd"], widths={"gnd": 1.0},
                 top=N_BOTTOM - 0.3, tied={"gnd"})
 below.columns(*nmos, in_n, in_p)
 below.stub(TIE_X + 0.5, -1.0, "dvdd")
-rails = Channel(drawing, 0, ["dvdd"], {"dvdd": 1.0}, top=below.bottom - 0.3)
+rails = Channel(drawing, ["dvdd"], top=below.bottom - 0.3, widths={"dvdd": 1.0})
 
 # ---------------------------------------------------------------- gate channel
-gates = Channel(drawing, 0.7, ["in", "in_b", "latch_b", "latch", "out_b", "out"])
+gates = Channel(drawing, ["in", "in_b", "latch_b", "latch", "out_b", "out"], bottom=0.7)
 for device in nmos:
     gates.gate(device)
 gates.gate(in_n, in_n.gates[0])
@@ -75,7 +71,8 @@ pmos = mirrored("pmosHV", [(1.5, 0.6, ["latch", "avdd"], "latch_b", False),
 for device in pmos:
     gates.gate(device)
 P_TOP = max(device.top for device in pmos)
-above = Channel(drawing, P_TOP + 0.3, ["out_b", "out", "latch", "latch_b", "avdd"], {"avdd": 1.0}, tied={"avdd"})
+above = Channel(drawing, ["out_b", "out", "latch", "latch_b", "avdd"], bottom=P_TOP + 0.3, widths={"avdd": 1.0},
+                tied={"avdd"})
 above.columns(*pmos)
 
 # ---------------------------------------------------------------- risers
@@ -98,6 +95,8 @@ rect("TGO", TIE_X - 0.62, N_RAIL - 0.8, HV_LEFT - 0.3, N_RAIL + 0.8)
 rect("pSD", P_LEFT - 0.18, P_BOTTOM - 0.4, P_RIGHT + 0.18, P_TOP + 0.4)
 
 # ---------------------------------------------------------------- rails, tracks and pins
+# The dvdd rail lies below everything else, so it is drawn once before the
+# outline is taken.
 rect("M2", TIE_X, D_RAIL - 0.5, HV_RIGHT, D_RAIL + 0.5)
 outline = drawing.outline()
 left, bottom, right, top = outline
