@@ -22,19 +22,20 @@ vn cm if_n 5m
 .control
 dc vcm 1.15 2.35 0.01
 let r_on = 0.01/abs(i(vp))
-meas dc r_on_ohm max r_on
 
-* where the worst point lies, and the ends of the range
-let cm_worst_v = 0
-let k = 0
+* worst point of the range, and the ends
+let r_on_ohm = r_on[0]
+let cm_worst_v = v(cm)[0]
+let k = 1
 while k < length(r_on)
-  if r_on[k] >= r_on_ohm
+  if r_on[k] > r_on_ohm
+    let r_on_ohm = r_on[k]
     let cm_worst_v = v(cm)[k]
   end
   let k = k + 1
 end
 let r_on_low_ohm = r_on[0]
 let r_on_high_ohm = r_on[length(r_on) - 1]
-print cm_worst_v r_on_low_ohm r_on_high_ohm
+print r_on_ohm cm_worst_v r_on_low_ohm r_on_high_ohm
 .endc
 .end
