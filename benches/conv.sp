@@ -15,20 +15,22 @@ rlo lo_src lo_in 50
 
 .control
 * 60 GHz
-tran 0.5p 8n 0 0.5p
+* Each gain is read over the last 2 ns (1 ns at 57 GHz) after 4 ns of
+* settling. At slow_cold that window read within 0.01 dB of one after 6 ns.
+tran 0.5p 6n 0 0.5p
 wrdata if60.txt v(if_p) v(if_n)
 
 * 57 GHz, whose common period is 1 ns
 alterparam frf=57e9
 alterparam flo=28e9
 reset
-tran 0.5p 7n 0 0.5p
+tran 0.5p 5n 0 0.5p
 wrdata if57.txt v(if_p) v(if_n)
 
 alterparam frf=64e9
 alterparam flo=31.5e9
 reset
-tran 0.5p 8n 0 0.5p
+tran 0.5p 6n 0 0.5p
 wrdata if64.txt v(if_p) v(if_n)
 .endc
 .end

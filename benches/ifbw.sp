@@ -14,7 +14,8 @@ rlo lo_src lo_in 50
 .save v(if_p) v(if_n)
 
 .control
-tran 0.5p 8n 0 0.5p
+* read over 4 to 6 ns, within 0.01 dB of 6 to 8 ns at slow_hot
+tran 0.5p 6n 0 0.5p
 wrdata if.txt v(if_p) v(if_n)
 .endc
 .end

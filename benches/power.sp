@@ -10,9 +10,9 @@ rlo lo_src lo_in 50
 
 .options reltol=1e-3 klu
 .save i(vdd) i(vdvdd) i(viref)
-.tran 0.5p 8n 0 0.5p
-.meas tran iavdd avg i(vdd) from=6n to=8n
-.meas tran idvdd avg i(vdvdd) from=6n to=8n
-.meas tran iiref_pin avg i(viref) from=6n to=8n
+.tran 0.5p 6n 0 0.5p
+.meas tran iavdd avg i(vdd) from=4n to=6n
+.meas tran idvdd avg i(vdvdd) from=4n to=6n
+.meas tran iiref_pin avg i(viref) from=4n to=6n
 .meas tran pdc_mw param='-1e3*((iavdd + iiref_pin)*vdd + idvdd*dvdd)'
 .end
