@@ -5,6 +5,7 @@ and the whole chain on transistors for the comparison."""
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -14,6 +15,7 @@ from op_check import check as op_problem
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "cells", "strathmix.sp")
+ANALOG = os.path.join(ROOT, "cells", "strathmix_analog.sp")
 FIXTURE = os.path.join(ROOT, "benches", "fixture.inc")
 ENABLED = os.path.join(ROOT, "benches", "enabled.inc")
 MODEL_BINARY = os.path.join(ROOT, "build", "model", "strathmix_model_tb")
@@ -143,6 +145,20 @@ def rf_network_subckt():
     return "\n".join(params + lines)
 
 
+def analog_block(netlist):
+    """strathmix_analog from its schematic, without the includes of its
+    blocks, which signoff's netlist holds. Nothing once the netlist has the
+    block itself, as it will when the block is drawn and listed."""
+    with open(netlist, errors="replace") as handle:
+        if re.search(r"^\s*\.subckt\s+strathmix_analog\s", handle.read(), re.M | re.I):
+            return ""
+    lines = [line for line in statements(ANALOG)
+             if not line.lower().startswith(".include")]
+    if not any(re.match(r"\s*\.subckt\s+strathmix_analog\s", line, re.I) for line in lines):
+        raise BenchError(f"{ANALOG}: no strathmix_analog subcircuit found")
+    return "\n".join(lines) + "\n"
+
+
 def fixture_text():
     """benches/fixture.inc with the analog top written out in place."""
     lines = []
@@ -175,7 +191,8 @@ def preamble(title):
     return (f"* {title}\n"
             f".include {header}\n"
             f".include {netlist}\n"
-            f".include {stdcell}\n")
+            f".include {stdcell}\n"
+            + analog_block(netlist))
 
 
 def lo_source():
