@@ -13,8 +13,10 @@ module strathmix_model_tb;
   localparam real RecordStepPs = 10.0;
   localparam int WakeCycles = 100;
 
-  tone_t rf_in;
-  tone_t lo_in;
+  real rf_amplitude_v;
+  real rf_frequency_hz;
+  real lo_amplitude_v;
+  real lo_frequency_hz;
   real if_p;
   real if_n;
   logic en;
@@ -23,18 +25,20 @@ module strathmix_model_tb;
   logic ready;
 
   strathmix_model dut (
-      .rf_in(rf_in),
-      .lo_in(lo_in),
-      .if_p (if_p),
-      .if_n (if_n),
-      .iref (100e-6),
-      .en   (en),
-      .clk  (clk),
-      .rst_n(rst_n),
-      .ready(ready),
-      .avdd (2.5),
-      .dvdd (1.2),
-      .gnd  (0.0)
+      .rf_amplitude_v (rf_amplitude_v),
+      .rf_frequency_hz(rf_frequency_hz),
+      .lo_amplitude_v (lo_amplitude_v),
+      .lo_frequency_hz(lo_frequency_hz),
+      .if_p           (if_p),
+      .if_n           (if_n),
+      .iref           (100e-6),
+      .en             (en),
+      .clk            (clk),
+      .rst_n          (rst_n),
+      .ready          (ready),
+      .avdd           (2.5),
+      .dvdd           (1.2),
+      .gnd            (0.0)
   );
 
   function automatic real required_real(string name);
@@ -87,8 +91,10 @@ module strathmix_model_tb;
     segment_file = $fopen(required_string("segments"), "w");
     if (segment_file == 0) $fatal(1, "cannot write the segment list");
 
-    rf_in = '{amplitude_v: 0.0, frequency_hz: rf_hz};
-    lo_in = '{amplitude_v: dbm_to_amplitude(lo_dbm), frequency_hz: lo_hz};
+    rf_amplitude_v = 0.0;
+    rf_frequency_hz = rf_hz;
+    lo_amplitude_v = dbm_to_amplitude(lo_dbm);
+    lo_frequency_hz = lo_hz;
     en = 1'b0;
     rst_n = 1'b0;
     #(2.0 * ClockPs) rst_n = 1'b1;
@@ -106,7 +112,7 @@ module strathmix_model_tb;
     recording = 1'b1;
     for (int segment = 0; segment <= count; segment++) begin
       level_dbm = segment == 0 ? accept_dbm : start_dbm + (segment - 1) * step_dbm;
-      rf_in.amplitude_v = dbm_to_amplitude(level_dbm);
+      rf_amplitude_v = dbm_to_amplitude(level_dbm);
       start_s = $realtime * 1e-12;
       #(SegmentPs);
       if (!ready) $fatal(1, "ready fell during the sweep");

@@ -17,8 +17,10 @@ module seq_tb;
   logic ready;
   bit clock_running = 1'b1;
 
-  tone_t rf_tone;
-  tone_t lo_tone;
+  real rf_amplitude_v;
+  real rf_frequency_hz;
+  real lo_amplitude_v;
+  real lo_frequency_hz;
   real if_p;
   real if_n;
 
@@ -28,18 +30,20 @@ module seq_tb;
   string case_name = "start";
 
   strathmix_model dut (
-      .rf_in(rf_tone),
-      .lo_in(lo_tone),
-      .if_p (if_p),
-      .if_n (if_n),
-      .iref (100e-6),
-      .en   (en),
-      .clk  (clk),
-      .rst_n(rst_n),
-      .ready(ready),
-      .avdd (2.5),
-      .dvdd (1.2),
-      .gnd  (0.0)
+      .rf_amplitude_v (rf_amplitude_v),
+      .rf_frequency_hz(rf_frequency_hz),
+      .lo_amplitude_v (lo_amplitude_v),
+      .lo_frequency_hz(lo_frequency_hz),
+      .if_p           (if_p),
+      .if_n           (if_n),
+      .iref           (100e-6),
+      .en             (en),
+      .clk            (clk),
+      .rst_n          (rst_n),
+      .ready          (ready),
+      .avdd           (2.5),
+      .dvdd           (1.2),
+      .gnd            (0.0)
   );
 
   // Sequencer outputs inside the model
@@ -216,8 +220,10 @@ module seq_tb;
 
   // Cases
   initial begin
-    rf_tone = '{amplitude_v: dbm_to_amplitude(-30.0), frequency_hz: 60e9};
-    lo_tone = '{amplitude_v: dbm_to_amplitude(0.0), frequency_hz: 29.5e9};
+    rf_amplitude_v = dbm_to_amplitude(-30.0);
+    rf_frequency_hz = 60e9;
+    lo_amplitude_v = dbm_to_amplitude(0.0);
+    lo_frequency_hz = 29.5e9;
 
     case_name = "reset at start";
     cycles(2);
