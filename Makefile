@@ -24,7 +24,7 @@ MODEL_BUILD := build/model
 MODEL_TB := $(MODEL_BUILD)/strathmix_model_tb
 
 .PHONY: all rtl gates layout model seq flow picture clean deps mixer stages mismatch crossings test \
-  plot-deps curve-runs curves noise datasheet-table
+  plot-deps curve-runs curves noise datasheet-table model-band
 
 all: rtl gates layout model seq
 
@@ -152,6 +152,25 @@ noise: deps all
 	done; \
 	if [ -n "$$failed" ]; then echo "Sweeps that failed:$$failed"; exit 1; fi
 	$(PYTHON) doc/curves/collect.py $(foreach corner,$(CORNERS),--sweep noise_$(corner)) $(CURVES) doc/curves
+
+# The model against the whole chain at 57 and 64 GHz as well as 60 GHz, at
+# every corner, not in CI. Each corner's command, tree, printed figures and
+# CPU time are kept in build/model_band.
+MODEL_BAND := build/model_band
+
+model-band: deps all
+	@mkdir -p $(MODEL_BAND)
+	@failed=""; \
+	for corner in $(CORNERS); do \
+	  out=$(MODEL_BAND)/$$corner; echo "== $$corner"; rm -rf $$out; \
+	  echo "signoff sim signoff/strathmix.toml model_band --corner $$corner --out $$out" > $$out.cmd; \
+	  git describe --always --dirty >> $$out.cmd; \
+	  /usr/bin/time -f '%U %S' -o $$out.cpu \
+	    signoff sim signoff/strathmix.toml model_band --corner $$corner --out $$out > $$out.log \
+	    || failed="$$failed $$corner"; \
+	  grep -h "gain_error" $$out/spec/model_band/$$corner/command.log 2>/dev/null; \
+	done; \
+	if [ -n "$$failed" ]; then echo "Corners that failed:$$failed"; exit 1; fi
 
 # The datasheet's electrical table from the whole sign-off run that make test
 # leaves in build/signoff. RUN names that run in the table's caption.

@@ -6,6 +6,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -27,9 +28,14 @@ IF_HZ = RF_HZ - 2 * LO_HZ
 RF_DBM = -30.0
 LO_DBM = 0.0
 
-# front end tones at the band edges, 10 dB under the acceptance level
-EDGE_HZ = (57e9, 64e9)
-EDGE_DBM = -40.0
+# LO powers of the gain law, the weak one also compared on the whole chain
+LO_WEAK_DBM = -2.0
+LO_STRONG_DBM = 2.0
+
+# band edges with the LO at (f_RF - 1 GHz) / 2, as the conv bench has them,
+# and a window of whole common periods for each
+EDGE_LO_HZ = {57e9: 28e9, 64e9: 31.5e9}
+EDGE_WINDOW = {57e9: 1e-9, 64e9: 2e-9}
 
 # core run: two IFs for the pole, as the ifbw bench has them, and two drive
 # levels for the compression, as available power at rf_in
@@ -37,15 +43,16 @@ POLE_RF_HZ = (59.5e9, 63e9)
 POLE_DBM = -40.0
 DRIVE_DBM = (-20.0, -12.0)
 
-# 0.5 ps steps, 3 ns to settle from the LO's start and a 2 ns window of
-# whole periods. The chain keeps a nanosecond more as the reference.
+# 0.5 ps steps and a 2 ns window of whole periods after 2 ns of settling
+# from the LO's start. --at settle_ns=4 (SIGNOFF_SETTLE_NS) lengthens every
+# gain run, to check that settling against a longer one. It must stay a
+# multiple of 2 ns, or the core run's drive steps leave whole periods, which
+# its deck refuses.
 STEP = "0.5p"
-SETTLE = 3e-9
-CHAIN_SETTLE = 4e-9
+SETTLE = 2e-9
 WINDOW = 2e-9
 
-# core run: the first drive step waits for a whole period of 59.5 GHz
-CORE_SETTLE = 4e-9
+# core run: drive steps after the small-signal window
 CORE_STEP_SETTLE = 0.5e-9
 CORE_STEP_WINDOW = 1e-9
 
@@ -195,8 +202,8 @@ def preamble(title):
             + analog_block(netlist))
 
 
-def lo_source():
-    return (f"vlo lo_src 0 dc 0 sin(0 {source_amplitude(LO_DBM):.6g} {LO_HZ:g})\n"
+def lo_source(lo_hz=LO_HZ, lo_dbm=LO_DBM):
+    return (f"vlo lo_src 0 dc 0 sin(0 {source_amplitude(lo_dbm):.6g} {lo_hz:g})\n"
             "rlo lo_src lo_in 50\n")
 
 
@@ -212,7 +219,9 @@ def tone_chain(prefix, first, last, tones):
 
 
 def transient(stop, record, vectors):
-    return (".options reltol=1e-3\n"
+    # KLU gave the default solver's figures at about two thirds of its CPU
+    # time. It breaks .noise, which no deck here runs.
+    return (".options reltol=1e-3 klu\n"
             f".save {' '.join(vectors)}\n"
             ".control\n"
             f"tran {STEP} {stop:g} 0 {STEP}\n"
@@ -222,7 +231,7 @@ def transient(stop, record, vectors):
 
 # Decks
 
-def network_deck():
+def network_deck(rf_hz=RF_HZ, lo_hz=LO_HZ):
     """Impedances of the RF input network at the bases, rf_in in 50 ohm and
     vb_rf grounded: differential at the RF frequency and common mode at
     2LO, for the whole network and for the shunt inductor alone, and the
@@ -230,7 +239,7 @@ def network_deck():
     params, _, instances = top_pieces()
     shunt = "\n".join([".subckt shunt_network rf_p rf_n vb_rf",
                        instance(instances, "Xlshunt"), ".ends shunt_network"])
-    lines = [preamble("model: RF input network seen from the bases"),
+    lines = [preamble(f"model: RF input network seen from the bases, {rf_hz / 1e9:g} GHz"),
              rf_network_subckt(), shunt,
              "Xdiff diff_in diff_p diff_n 0 0 rf_network", "rdiff diff_in 0 50",
              "idiff diff_n diff_p dc 0 ac 1",
@@ -244,8 +253,8 @@ def network_deck():
              "vopen open_src 0 dc 0 ac 1", "ropen open_src open_in 50",
              ".control"]
     # one frequency an analysis, since the echo reads the current plot
-    for freq, names in ((2 * LO_HZ, (("cm", "zcm"), ("shunt_cm", "zshunt_cm"))),
-                        (RF_HZ, (("diff", "zdiff"), ("shunt", "zshunt")))):
+    for freq, names in ((2 * lo_hz, (("cm", "zcm"), ("shunt_cm", "zshunt_cm"))),
+                        (rf_hz, (("diff", "zdiff"), ("shunt", "zshunt")))):
         lines += [f"ac lin 1 {freq:g} {freq:g}",
                   "let zdiff = v(diff_p) - v(diff_n)",
                   "let zcm = (v(cm_p) + v(cm_n)) / 2",
@@ -261,7 +270,7 @@ def network_deck():
     return "\n".join(lines)
 
 
-def source_elements(text):
+def source_elements(text, rf_hz=RF_HZ, lo_hz=LO_HZ):
     """Elements of the source that stands for the RF balun and the 50 ohm
     behind it: a resistor across the bases, and two coupled inductors from
     the source voltages. Together with the shunt inductor they give the
@@ -278,8 +287,8 @@ def source_elements(text):
         raise BenchError(f"the balun side is {balun_diff:.4g} ohm, not a resistor "
                          "in parallel with an inductor")
     resistance = 1 / admittance.real
-    inductance = -1 / (2 * math.pi * RF_HZ * admittance.imag)
-    common = 2 * balun_cm.imag / (2 * math.pi * 2 * LO_HZ)
+    inductance = -1 / (2 * math.pi * rf_hz * admittance.imag)
+    common = 2 * balun_cm.imag / (2 * math.pi * 2 * lo_hz)
     if not common > 0:
         raise BenchError(f"the balun side's common mode is {balun_cm:.4g} ohm, "
                          "not inductive")
@@ -295,7 +304,7 @@ def source_lines(resistance, half, coupling):
             f"ksrc lsrc_p lsrc_n {coupling:.6g}\n")
 
 
-def source_check_deck(resistance, half, coupling):
+def source_check_deck(resistance, half, coupling, rf_hz=RF_HZ):
     """The source with the shunt inductor, no core: its open-circuit voltage
     for 1 V across the two source voltages, and its impedance."""
     params, _, instances = top_pieces()
@@ -304,13 +313,14 @@ def source_check_deck(resistance, half, coupling):
                          source_lines(resistance, half, coupling).rstrip(),
                          ".ends source_network"])
     return "\n".join([
-        preamble("model: source for the core stage, checked").rstrip()] + params + [network,
+        preamble(f"model: source for the core stage at {rf_hz / 1e9:g} GHz, checked").rstrip()]
+        + params + [network,
         "Xopen open_p open_n open_sp open_sn 0 source_network",
         "vopen_p open_sp 0 dc 0 ac 0.5", "vopen_n open_sn 0 dc 0 ac -0.5",
         "Xquiet quiet_p quiet_n 0 0 0 source_network",
         "iquiet quiet_n quiet_p dc 0 ac 1",
         ".control",
-        f"ac lin 1 {RF_HZ:g} {RF_HZ:g}",
+        f"ac lin 1 {rf_hz:g} {rf_hz:g}",
         "let open_gain = mag(v(open_p) - v(open_n))",
         "let zsource = v(quiet_p) - v(quiet_n)",
         "let source_real = real(zsource)", "let source_imag = imag(zsource)",
@@ -320,24 +330,21 @@ def source_check_deck(resistance, half, coupling):
         ".endc", ".end", ""])
 
 
-def front_end_deck():
-    """The macro with the LO on, read at the RF pair's bases."""
-    tones = [(source_amplitude(RF_DBM), RF_HZ, 0)]
-    tones += [(source_amplitude(EDGE_DBM), freq, 0) for freq in EDGE_HZ]
-    return (preamble("model: RF input network into the core, LO on")
-            + fixture_text() + "\n" + enabled_text() + "\n"
-            + tone_chain("rf", "0", "rf_src", tones)
-            + "rrf rf_src rf_in 50\n" + lo_source()
-            + transient(SETTLE + WINDOW, "front_end.txt",
-                        ["v(xdut.rf_p)", "v(xdut.rf_n)"]))
+def core_fixture():
+    fixture = fixture_text().replace(
+        "Xdut rf_in lo_in if_p if_n iref bias_en clamp avdd dvdd 0 strathmix",
+        "Xdut rf_p rf_n vb_rf lo_in if_p if_n iref bias_en clamp avdd dvdd 0 core_stage")
+    if "core_stage" not in fixture:
+        raise BenchError(f"{FIXTURE}: the macro instance was not found")
+    return fixture
 
 
 def core_timing():
     """Start of the core run's small-signal window, of each drive step, and
     the end of the run."""
-    small = CORE_SETTLE
+    small = SETTLE
     steps = []
-    start = CORE_SETTLE + WINDOW
+    start = SETTLE + WINDOW
     for _ in DRIVE_DBM:
         steps.append(start)
         start += CORE_STEP_SETTLE + CORE_STEP_WINDOW
@@ -370,19 +377,29 @@ def core_deck(source, scale):
         level = amplitude(dbm)
     negative = [(-value, freq, delay) for value, freq, delay in tones]
 
-    fixture = fixture_text().replace(
-        "Xdut rf_in lo_in if_p if_n iref bias_en clamp avdd dvdd 0 strathmix",
-        "Xdut rf_p rf_n vb_rf lo_in if_p if_n iref bias_en clamp avdd dvdd 0 core_stage")
-    if "core_stage" not in fixture:
-        raise BenchError(f"{FIXTURE}: the macro instance was not found")
     return (preamble("model: core stage and shunt inductor from the RF balun's source, LO on")
-            + core_stage_subckt() + "\n" + fixture + "\n"
+            + core_stage_subckt() + "\n" + core_fixture() + "\n"
             + enabled_text(core_stage=True) + "\n"
             + tone_chain("sp", "vb_rf", "src_p", tones)
             + tone_chain("sn", "vb_rf", "src_n", negative)
             + source_lines(*source)
             + lo_source()
             + transient(stop, "core.txt", ["v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)"]))
+
+
+def tone_core_deck(name, source, scale, rf_hz, lo_hz, lo_dbm, window):
+    """The core stage from its source with the RF tone at the acceptance
+    level, read at the IF load only."""
+    amplitude = source_amplitude(RF_DBM) * scale / 2
+    return (preamble(f"model: core stage from its source, {rf_hz / 1e9:g} GHz, "
+                     f"LO at {lo_hz / 1e9:g} GHz and {lo_dbm:g} dBm")
+            + core_stage_subckt() + "\n" + core_fixture() + "\n"
+            + enabled_text(core_stage=True) + "\n"
+            + tone_chain("sp", "vb_rf", "src_p", [(amplitude, rf_hz, 0)])
+            + tone_chain("sn", "vb_rf", "src_n", [(-amplitude, rf_hz, 0)])
+            + source_lines(*source)
+            + lo_source(lo_hz, lo_dbm)
+            + transient(SETTLE + window, f"{name}.txt", ["v(if_p)", "v(if_n)"]))
 
 
 def leak_deck():
@@ -418,7 +435,7 @@ def power_down_deck():
     return (preamble("model: supply current enabled and in power-down")
             + fixture_text() + "\n" + enabled + "\n"
             "rrf rf_in 0 50\nrlo lo_in 0 50\n"
-            ".options reltol=1e-4\n"
+            ".options reltol=1e-4 klu\n"
             f".save {' '.join(vectors)}\n"
             ".control\n"
             f"tran 0.1n {PD_WINDOW[1]:g} 0 1n\n"
@@ -426,13 +443,15 @@ def power_down_deck():
             ".endc\n.end\n")
 
 
-def chain_deck():
-    """The whole macro with the acceptance stimulus, as the conv bench."""
-    return (preamble("model: whole chain at 60 GHz, acceptance stimulus")
+def chain_deck(name, rf_hz, lo_hz, lo_dbm, window):
+    """The whole macro with the RF at -30 dBm, as the conv and lodrive
+    benches."""
+    return (preamble(f"model: whole chain at {rf_hz / 1e9:g} GHz, "
+                     f"LO at {lo_hz / 1e9:g} GHz and {lo_dbm:g} dBm")
             + fixture_text() + "\n" + enabled_text() + "\n"
-            f"vrf rf_src 0 dc 0 sin(0 {source_amplitude(RF_DBM):.6g} {RF_HZ:g})\n"
-            "rrf rf_src rf_in 50\n" + lo_source()
-            + transient(CHAIN_SETTLE + WINDOW, "chain.txt", ["v(if_p)", "v(if_n)"]))
+            f"vrf rf_src 0 dc 0 sin(0 {source_amplitude(RF_DBM):.6g} {rf_hz:g})\n"
+            "rrf rf_src rf_in 50\n" + lo_source(lo_hz, lo_dbm)
+            + transient(SETTLE + window, f"{name}.txt", ["v(if_p)", "v(if_n)"]))
 
 
 # Running
@@ -443,13 +462,16 @@ def run_ngspice(folder, name, deck, transient_run=True):
     with open(path, "w") as handle:
         handle.write(deck)
     wall = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder,
                                 stdout=handle, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, errors="replace") as handle:
         text = handle.read()
     seconds = time.time() - wall
-    print(f"# {name}: ngspice {seconds:.0f} s", file=sys.stderr)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"# {name}: ngspice {seconds:.0f} s, {cpu:.0f} s of CPU", file=sys.stderr)
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
     for marker in ("Error", "error:", "Fatal", "aborted", "simulation(s) aborted"):
@@ -468,53 +490,77 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def settle_time(text):
+    try:
+        settle = float(text) * 1e-9
+    except ValueError:
+        raise BenchError(f"SIGNOFF_SETTLE_NS is '{text}', not a number") from None
+    if not 1e-9 <= settle <= 20e-9:
+        raise BenchError(f"a settling time of {text} ns is outside 1 to 20 ns")
+    return settle
+
+
 def main(argv=None):
+    global SETTLE
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", default=MODEL_BINARY, help="built model testbench")
+    parser.add_argument("--band", action="store_true",
+                        help="also compare the model with the whole chain at 57 and 64 GHz")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder or not os.path.isdir(folder):
         print("model.py: error: SIGNOFF_DIR is not a folder", file=sys.stderr)
         return 1
     try:
+        SETTLE = settle_time(os.environ.get("SIGNOFF_SETTLE_NS", "2"))
         figures = measure(folder)
-        run_model(folder, args.model, figures)
+        run_model(folder, args.model, figures, args.band)
     except (BenchError, fit.FitError, OSError) as error:
         print(f"model.py: error: {error}", file=sys.stderr)
         return 1
     return 0
 
 
+def input_source(folder, rf_hz, lo_hz):
+    """The source for the core stage at one RF frequency, checked against
+    the network, and its voltage for 1 V of source at rf_in."""
+    tag = f"{rf_hz / 1e9:g}"
+    text, _ = run_ngspice(folder, f"network_{tag}", network_deck(rf_hz, lo_hz),
+                          transient_run=False)
+    resistance, half, coupling, zout, open_gain = source_elements(text, rf_hz, lo_hz)
+    text, _ = run_ngspice(folder, f"source_{tag}",
+                          source_check_deck(resistance, half, coupling, rf_hz),
+                          transient_run=False)
+    source_z = complex(fit.echoed(text, "source_real_ohm"), fit.echoed(text, "source_imag_ohm"))
+    if abs(source_z - zout) > 0.01 * abs(zout):
+        raise BenchError(f"the core stage's source at {tag} GHz is {source_z:.4g} ohm, "
+                         f"the network's {zout:.4g} ohm")
+    return (resistance, half, coupling), open_gain / fit.echoed(text, "source_open_gain"), zout
+
+
+def tone_core_gain(folder, name, source, scale, rf_hz, lo_hz, lo_dbm, window):
+    """Available power at rf_in to the IF load, from the core stage."""
+    run_ngspice(folder, name, tone_core_deck(name, source, scale, rf_hz, lo_hz, lo_dbm, window))
+    time_s, values = fit.read_record(os.path.join(folder, f"{name}.txt"))
+    output = fit.differential(values, 1, 2)
+    return fit.tone_dbm(time_s, output, SETTLE, SETTLE + window, [rf_hz - 2 * lo_hz],
+                        ohms=LOAD_OHMS)[0] - RF_DBM
+
+
 def measure(folder):
     params = {}
     record = lambda name: fit.read_record(os.path.join(folder, name))
 
-    # source for the core stage, from the RF input network
-    text, _ = run_ngspice(folder, "network", network_deck(), transient_run=False)
-    resistance, half, coupling, zout, open_gain = source_elements(text)
-    text, _ = run_ngspice(folder, "source", source_check_deck(resistance, half, coupling),
-                          transient_run=False)
-    source_z = complex(fit.echoed(text, "source_real_ohm"), fit.echoed(text, "source_imag_ohm"))
-    if abs(source_z - zout) > 0.01 * abs(zout):
-        raise BenchError(f"the core stage's source is {source_z:.4g} ohm, "
-                         f"the network's {zout:.4g} ohm")
-    scale = open_gain / fit.echoed(text, "source_open_gain")
+    # sources for the core stage, from the RF input network at each frequency
+    sources = {freq: input_source(folder, freq, lo_hz)
+               for freq, lo_hz in [(RF_HZ, LO_HZ)] + list(EDGE_LO_HZ.items())}
+    source, scale, zout = sources[RF_HZ]
     figure("source_resistance_ohm", zout.real)
     figure("source_reactance_ohm", zout.imag)
 
-    # front end: available power at rf_in to the bases
-    run_ngspice(folder, "front_end", front_end_deck())
-    time_s, values = record("front_end.txt")
-    bases = fit.differential(values, 1, 2)
-    freqs = [RF_HZ] + list(EDGE_HZ)
-    levels = fit.tone_dbm(time_s, bases, SETTLE, SETTLE + WINDOW, freqs)
-    front_end = {RF_HZ: levels[0] - RF_DBM}
-    for freq, level in zip(EDGE_HZ, levels[1:]):
-        front_end[freq] = level - EDGE_DBM
-    figure("front_end_gain_60_db", front_end[RF_HZ])
-
-    # core stage: bases to the IF load
-    run_ngspice(folder, "core", core_deck((resistance, half, coupling), scale))
+    # core stage at the acceptance stimulus: available power at rf_in to the
+    # bases, and the bases to the IF load
+    run_ngspice(folder, "core", core_deck(source, scale))
     time_s, values = record("core.txt")
     bases = fit.differential(values, 1, 2)
     output = fit.differential(values, 3, 4)
@@ -524,10 +570,12 @@ def measure(folder):
     if_levels = fit.tone_dbm(time_s, output, *window,
                              [IF_HZ] + [freq - 2 * LO_HZ for freq in POLE_RF_HZ],
                              ohms=LOAD_OHMS)
+    front_end = base_levels[0] - RF_DBM
     core_gain = if_levels[0] - base_levels[0]
     pole_gains = [out - base for out, base in zip(if_levels[1:], base_levels[1:])]
     pole_ifs = [freq - 2 * LO_HZ for freq in POLE_RF_HZ]
     pole = fit.if_pole_hz(pole_gains[0], pole_gains[1], *pole_ifs)
+    figure("front_end_gain_60_db", front_end)
     figure("core_gain_db", core_gain)
     figure("core_droop_db", pole_gains[0] - pole_gains[1])
 
@@ -539,20 +587,36 @@ def measure(folder):
         out = fit.tone_dbm(time_s, output, *window, [IF_HZ], ohms=LOAD_OHMS)[0]
         compression = (out - base) - core_gain
         figure(f"core_compression_{abs(dbm):g}_db", compression)
-        points.append((fit.dbm_amplitude(base - front_end[RF_HZ]), compression))
+        points.append((fit.dbm_amplitude(base - front_end), compression))
     reference = fit.dbm_amplitude(RF_DBM)
     saturation, smoothness = fit.rapp_fit(points, reference)
     params["input_p1db_dbm"] = fit.amplitude_dbm(fit.p1db_amplitude(saturation, smoothness))
     params["rapp_smoothness"] = smoothness
 
-    # Conversion gain at 1 GHz IF, the core taken as flat over the band. The
-    # gains were measured at the acceptance level, so the model's own
-    # compression there is added back.
-    small_signal = core_gain - fit.rapp_compression_db(reference, saturation, smoothness)
-    params["conversion_gain_60_db"] = front_end[RF_HZ] + small_signal
-    params["conversion_gain_57_db"] = front_end[57e9] + small_signal
-    params["conversion_gain_64_db"] = front_end[64e9] + small_signal
+    # Conversion gain at 1 GHz IF. Every gain was measured at the acceptance
+    # level, so the model's own compression there is added back.
+    at_reference = fit.rapp_compression_db(reference, saturation, smoothness)
+    gains = {LO_DBM: front_end + core_gain}
+    params["conversion_gain_60_db"] = gains[LO_DBM] - at_reference
     params["if_pole_hz"] = pole
+
+    # gain against LO power, from the same core stage with the LO weak and strong
+    for name, lo_dbm in (("core_lo_weak", LO_WEAK_DBM), ("core_lo_strong", LO_STRONG_DBM)):
+        gains[lo_dbm] = tone_core_gain(folder, name, source, scale, RF_HZ, LO_HZ, lo_dbm, WINDOW)
+    for lo_dbm in (LO_WEAK_DBM, LO_STRONG_DBM):
+        figure(f"core_gain_change_{'weak' if lo_dbm < LO_DBM else 'strong'}_db",
+               gains[lo_dbm] - gains[LO_DBM])
+    slope, curvature = fit.lo_gain_law(gains, LO_DBM)
+    params["lo_gain_slope_db_per_db"] = slope
+    params["lo_gain_curvature_db_per_db2"] = curvature
+
+    # band edges, each from the core stage with its own source and LO
+    for freq, lo_hz in EDGE_LO_HZ.items():
+        edge_source, edge_scale, _ = sources[freq]
+        tag = f"{freq / 1e9:g}"
+        gain = tone_core_gain(folder, f"core_{tag}", edge_source, edge_scale, freq, lo_hz,
+                              LO_DBM, EDGE_WINDOW[freq])
+        params[f"conversion_gain_{tag}_db"] = gain - at_reference
 
     # 2LO leakage and supply current with the LO on
     run_ngspice(folder, "leak", leak_deck())
@@ -577,54 +641,77 @@ def measure(folder):
 
     for name, value in params.items():
         shown = value / 1e9 if name == "if_pole_hz" else value
-        figure("" + ("if_pole_ghz" if name == "if_pole_hz" else name), shown)
+        figure("if_pole_ghz" if name == "if_pole_hz" else name, shown)
     return params
 
 
-def run_model(folder, binary, params):
-    # the whole chain on transistors
-    run_ngspice(folder, "chain", chain_deck())
-    time_s, values = fit.read_record(os.path.join(folder, "chain.txt"))
-    output = fit.differential(values, 1, 2)
-    transistor_gain = fit.tone_dbm(time_s, output, CHAIN_SETTLE, CHAIN_SETTLE + WINDOW, [IF_HZ],
-                                   ohms=LOAD_OHMS)[0] - RF_DBM
-    figure("transistor_gain_60_db", transistor_gain)
-
-    # the model over RF power
-    if not os.access(binary, os.X_OK):
-        raise BenchError(f"{binary}: not built, run make model")
-    record = os.path.join(folder, "model_if.txt")
-    segments = os.path.join(folder, "model_segments.txt")
+def run_model_tb(folder, command, params, tag, rf_hz, lo_hz, lo_dbm, sweep_count):
+    """The model testbench at one RF and LO tone: the segments it held and
+    the gain in each, the acceptance level first."""
+    record = os.path.join(folder, f"model_if{tag}.txt")
+    segments = os.path.join(folder, f"model_segments{tag}.txt")
     plusargs = [f"+{name}={value:.9g}" for name, value in params.items()]
     plusargs += [f"+record={record}", f"+segments={segments}",
-                 f"+rf_hz={RF_HZ:g}", f"+lo_hz={LO_HZ:g}", f"+lo_dbm={LO_DBM:g}",
+                 f"+rf_hz={rf_hz:g}", f"+lo_hz={lo_hz:g}", f"+lo_dbm={lo_dbm:g}",
                  f"+accept_dbm={RF_DBM:g}",
                  f"+sweep_start_dbm={SWEEP_START_DBM:g}",
                  f"+sweep_step_dbm={SWEEP_STEP_DBM:g}",
-                 f"+sweep_count={SWEEP_COUNT}"]
-    log = os.path.join(folder, "model.log")
+                 f"+sweep_count={sweep_count}"]
+    log = os.path.join(folder, f"model{tag}.log")
     with open(log, "w") as handle:
-        result = subprocess.run([binary] + plusargs, cwd=folder,
+        result = subprocess.run(command + plusargs, cwd=folder,
                                 stdout=handle, stderr=subprocess.STDOUT)
     with open(log, errors="replace") as handle:
         text = handle.read()
-    if result.returncode != 0 or "%Error" in text or "FAIL" in text:
+    if (result.returncode != 0 or "model run done" not in text
+            or re.search(r"%Error|FATAL|ERROR|FAIL", text)):
         raise BenchError(f"the model run failed, see {log}")
 
     time_s, values = fit.read_record(record)
     output = fit.differential(values, 1, 2)
     rows = read_segments(segments)
-    if len(rows) != SWEEP_COUNT + 1:
-        raise BenchError(f"{segments}: {len(rows)} segments, expected {SWEEP_COUNT + 1}")
+    if len(rows) != sweep_count + 1:
+        raise BenchError(f"{segments}: {len(rows)} segments, expected {sweep_count + 1}")
     gains = []
     for start, stop, dbm in rows:
         middle = start + (stop - start) / 2
         window = (middle - WINDOW / 2, middle + WINDOW / 2)
-        gains.append(fit.tone_dbm(time_s, output, *window, [IF_HZ], ohms=LOAD_OHMS)[0] - dbm)
-    model_gain = gains[0]
-    figure("model_gain_60_db", model_gain)
-    figure("gain_error_db", model_gain - transistor_gain)
+        gains.append(fit.tone_dbm(time_s, output, *window, [abs(rf_hz - 2 * lo_hz)],
+                                  ohms=LOAD_OHMS)[0] - dbm)
+    return rows, gains
+
+
+def transistor_gain(folder, name, rf_hz, lo_hz, lo_dbm, window):
+    run_ngspice(folder, name, chain_deck(name, rf_hz, lo_hz, lo_dbm, window))
+    time_s, values = fit.read_record(os.path.join(folder, f"{name}.txt"))
+    output = fit.differential(values, 1, 2)
+    return fit.tone_dbm(time_s, output, SETTLE, SETTLE + window, [abs(rf_hz - 2 * lo_hz)],
+                        ohms=LOAD_OHMS)[0] - RF_DBM
+
+
+def run_model(folder, binary, params, band=False):
+    if not os.access(binary, os.X_OK):
+        raise BenchError(f"{binary}: not built, run make model")
+
+    # the whole chain on transistors, then the model over RF power
+    chain = transistor_gain(folder, "chain", RF_HZ, LO_HZ, LO_DBM, WINDOW)
+    figure("transistor_gain_60_db", chain)
+    rows, gains = run_model_tb(folder, [binary], params, "", RF_HZ, LO_HZ, LO_DBM, SWEEP_COUNT)
+    figure("model_gain_60_db", gains[0])
+    figure("gain_error_db", gains[0] - chain)
     figure("ip1db_dbm", fit.p1db_from_sweep([row[2] for row in rows[1:]], gains[1:]))
+
+    # the weak LO, and the band edges when asked, at the acceptance level
+    cases = [("lo_weak", RF_HZ, LO_HZ, LO_WEAK_DBM, WINDOW)]
+    if band:
+        cases += [(f"{freq / 1e9:g}", freq, lo_hz, LO_DBM, EDGE_WINDOW[freq])
+                  for freq, lo_hz in EDGE_LO_HZ.items()]
+    for tag, rf_hz, lo_hz, lo_dbm, window in cases:
+        chain = transistor_gain(folder, f"chain_{tag}", rf_hz, lo_hz, lo_dbm, window)
+        figure(f"transistor_gain_{tag}_db", chain)
+        _, gains = run_model_tb(folder, [binary], params, f"_{tag}", rf_hz, lo_hz, lo_dbm, 2)
+        figure(f"model_gain_{tag}_db", gains[0])
+        figure(f"gain_error_{tag}_db", gains[0] - chain)
 
 
 def read_segments(path):

@@ -208,3 +208,56 @@ def slope_db_per_db(low_dbm, low_out_dbm, high_dbm, high_out_dbm):
     if high_dbm == low_dbm:
         raise FitError("the two LO levels are the same")
     return (high_out_dbm - low_out_dbm) / (high_dbm - low_dbm)
+
+
+
+# Gain against LO power
+
+def lo_gain_law(gains, reference_dbm):
+    """Slope and curvature of the model's LO law from the gain at three LO
+    powers.
+
+    gains maps LO power in dBm to conversion gain in dB, at one power below
+    the reference, the reference and one above. The law is the parabola
+    through the three, D(P) = a P + b P^2 with P the LO power less the
+    reference, and (a, b) is returned.
+    """
+    if len(gains) != 3 or reference_dbm not in gains:
+        raise FitError("the LO law takes the gain at three LO powers, the "
+                       f"reference of {reference_dbm:g} dBm among them")
+    for power, gain in gains.items():
+        if not math.isfinite(power) or not math.isfinite(gain):
+            raise FitError(f"the gain at {power:g} dBm of LO is {gain:g} dB")
+    weak, strong = min(gains), max(gains)
+    if not weak < reference_dbm < strong:
+        raise FitError(f"the LO powers {weak:g}, {reference_dbm:g} and {strong:g} dBm "
+                       "do not lie one below the reference and one above")
+    # The pulse current of the push-push pair follows the LO swing, so a
+    # weaker LO always gives less gain. A rise means swapped records.
+    if not gains[weak] < gains[reference_dbm]:
+        raise FitError(f"the gain rises from {gains[reference_dbm]:.3g} to "
+                       f"{gains[weak]:.3g} dB as the LO falls to {weak:g} dBm")
+    p_w, p_s = weak - reference_dbm, strong - reference_dbm
+    d_w = gains[weak] - gains[reference_dbm]
+    d_s = gains[strong] - gains[reference_dbm]
+    curvature = (d_s / p_s - d_w / p_w) / (p_s - p_w)
+    return d_w / p_w - curvature * p_w, curvature
+
+
+def lo_gain_change_db(lo_dbm, slope, curvature, reference_dbm=0.0):
+    """The model's gain change at an LO power, as model/strathmix_model.sv
+    has it: the parabola, held at its turning point beyond it."""
+    p = lo_dbm - reference_dbm
+    if curvature != 0:
+        turn = -slope / (2 * curvature)
+        if (turn > 0 and p > turn) or (turn < 0 and p < turn):
+            p = turn
+    return slope * p + curvature * p * p
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise FitError("no values, or one that is not finite")
+    return max(values, key=abs)

@@ -183,3 +183,102 @@ def test_value_printed_twice_fails():
 def test_segments_garbled_fails():
     with pytest.raises(model.BenchError):
         model.read_segments(str(CASES / "model_segments_garbled.txt"))
+
+
+# Gain against LO power
+
+def parabola_gains(slope, curvature, reference_gain, powers=(-2.0, 0.0, 2.0)):
+    return {power: reference_gain + slope * power + curvature * power**2 for power in powers}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lo_gain_law_known_in_both_orders(order):
+    # slow_hot of the lodrive sweep: 5.60, 7.62 and 9.09 dB at -2, 0 and +2 dBm
+    gains = dict(list({-2.0: 5.60, 0.0: 7.62, 2.0: 9.09}.items())[::order])
+    slope, curvature = fit.lo_gain_law(gains, 0.0)
+    assert slope == pytest.approx(0.8725, abs=1e-9)
+    assert curvature == pytest.approx(-0.06875, abs=1e-9)
+
+
+def test_lo_gain_law_uneven_powers():
+    gains = parabola_gains(0.6, -0.05, 9.7, powers=(-3.0, 0.0, 1.0))
+    slope, curvature = fit.lo_gain_law(gains, 0.0)
+    assert slope == pytest.approx(0.6, abs=1e-9)
+    assert curvature == pytest.approx(-0.05, abs=1e-9)
+
+
+def test_lo_gain_law_other_reference():
+    gains = parabola_gains(0.6, -0.05, 9.7)
+    shifted = {power + 1.0: gain for power, gain in gains.items()}
+    assert fit.lo_gain_law(shifted, 1.0) == pytest.approx((0.6, -0.05), abs=1e-9)
+
+
+def test_lo_gain_law_swapped_records_fail():
+    # the weak and strong gains exchanged
+    with pytest.raises(fit.FitError):
+        fit.lo_gain_law({-2.0: 9.09, 0.0: 7.62, 2.0: 5.60}, 0.0)
+
+
+@pytest.mark.parametrize("gains", [
+    {-2.0: 5.60, 2.0: 9.09},
+    {-2.0: 5.60, 1.0: 7.62, 2.0: 9.09},
+    {-4.0: 3.07, -2.0: 5.60, 0.0: 7.62},
+    {-2.0: 5.60, 0.0: 7.62, 2.0: float("nan")},
+    {-2.0: 5.60, 0.0: 7.62, 2.0: 9.09, 4.0: 9.88},
+])
+def test_lo_gain_law_bad_input_fails(gains):
+    with pytest.raises(fit.FitError):
+        fit.lo_gain_law(gains, 0.0)
+
+
+def test_lo_gain_change_through_the_points():
+    slope, curvature = 0.8725, -0.06875
+    assert fit.lo_gain_change_db(0.0, slope, curvature) == 0.0
+    assert fit.lo_gain_change_db(-2.0, slope, curvature) == pytest.approx(-2.02, abs=1e-9)
+    assert fit.lo_gain_change_db(2.0, slope, curvature) == pytest.approx(1.47, abs=1e-9)
+    assert fit.lo_gain_change_db(-4.0, slope, curvature) == pytest.approx(-4.59, abs=1e-9)
+
+
+def test_lo_gain_change_held_past_its_turn():
+    # the parabola turns at 0.8725 / 0.1375 = 6.345 dBm
+    slope, curvature = 0.8725, -0.06875
+    peak = slope**2 / (4 * -curvature)
+    assert fit.lo_gain_change_db(6.0, slope, curvature) < peak
+    assert fit.lo_gain_change_db(8.0, slope, curvature) == pytest.approx(peak, abs=1e-12)
+    assert fit.lo_gain_change_db(20.0, slope, curvature) == pytest.approx(peak, abs=1e-12)
+
+
+def test_lo_gain_change_held_below_a_turn_on_the_weak_side():
+    slope, curvature = 0.5, 0.1
+    turn = -2.5
+    low = slope * turn + curvature * turn**2
+    assert fit.lo_gain_change_db(-10.0, slope, curvature) == pytest.approx(low, abs=1e-12)
+    assert fit.lo_gain_change_db(-2.0, slope, curvature) == pytest.approx(-0.6, abs=1e-12)
+
+
+# Worst of a list
+
+def test_worst_keeps_sign_in_both_orders():
+    assert fit.worst([0.2, -0.5, 0.3]) == -0.5
+    assert fit.worst([0.3, -0.5, 0.2][::-1]) == -0.5
+    assert fit.worst([0.6, -0.5]) == 0.6
+    assert fit.worst([-0.5, 0.6]) == 0.6
+
+
+@pytest.mark.parametrize("values", [[], [0.1, float("nan")]])
+def test_worst_of_bad_list_fails(values):
+    with pytest.raises(fit.FitError):
+        fit.worst(values)
+
+
+# Settling time of the gain runs
+
+def test_settle_time_known():
+    assert model.settle_time("4") == pytest.approx(4e-9)
+
+
+@pytest.mark.parametrize("text", ["", "four", "0.5", "40"])
+def test_settle_time_bad_fails(text):
+    with pytest.raises(model.BenchError):
+        model.settle_time(text)
+
