@@ -22,6 +22,7 @@ CORE_GDS := build/gds/core.gds
 MODEL_SOURCES := model/strathmix_pkg.sv $(SEQ_SOURCES) model/strathmix_model.sv model/strathmix_model_tb.sv
 MODEL_BUILD := build/model
 MODEL_TB := $(MODEL_BUILD)/strathmix_model_tb
+MODEL_VVP := $(MODEL_BUILD)/strathmix_model_tb.vvp
 
 .PHONY: all rtl gates layout model seq flow picture clean deps mixer stages mismatch crossings test \
   plot-deps curve-runs curves noise datasheet-table model-band
@@ -225,8 +226,9 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 	  $(COSIM_OBJ)/verilated_threads.o $(COSIM_OBJ)/Vlng__ALL.a -pthread
 
 # Model testbench for the model bench, which passes each corner's fitted
-# parameters as plusargs
-model: $(MODEL_TB)
+# parameters as plusargs, and the same testbench in Icarus for the
+# model_simulators bench
+model: $(MODEL_TB) $(MODEL_VVP)
 
 $(MODEL_TB): $(MODEL_SOURCES)
 	rm -rf $(MODEL_BUILD)/obj
@@ -234,6 +236,10 @@ $(MODEL_TB): $(MODEL_SOURCES)
 	verilator --binary --timing --timescale 1ps/1fs --build-jobs 1 --Mdir $(MODEL_BUILD)/obj \
 	  --top-module strathmix_model_tb -o strathmix_model_tb $(MODEL_SOURCES)
 	cp $(MODEL_BUILD)/obj/strathmix_model_tb $@
+
+$(MODEL_VVP): $(MODEL_SOURCES)
+	mkdir -p $(MODEL_BUILD)
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
 
 # Gate-level netlist
 # The clock gate is instantiated as sg13g2_lgcp_1 under SYNTHESIS, so the

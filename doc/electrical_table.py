@@ -13,7 +13,8 @@ CONFIGURATIONS = [
     ("strathmix", "signoff/strathmix.limits.toml", "signoff/strathmix.toml"),
     ("core", "signoff/core.limits.toml", "signoff/core.toml"),
 ]
-SOURCES = {"model": "model", "seq": "RTL, Verilator", "reset": "RTL, Icarus",
+SOURCES = {"model": "model", "model_simulators": "model, Icarus and Verilator",
+           "seq": "RTL, Verilator", "reset": "RTL, Icarus",
            "flow": "routed gates"}
 HEADER = ["Parameter", "Limit", "Worst", "Typical (tt)", "Best", "Bench", "Netlist"]
 

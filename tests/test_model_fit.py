@@ -282,3 +282,14 @@ def test_settle_time_bad_fails(text):
     with pytest.raises(model.BenchError):
         model.settle_time(text)
 
+
+# Expected gain of the simulators bench
+
+def test_expected_gain_from_the_equations():
+    import model_simulators as simulators
+    params = dict(simulators.PARAMS, input_p1db_dbm=50.0)
+    assert simulators.expected_gain_db(params, 0.0) == pytest.approx(7.65, abs=1e-6)
+    assert simulators.expected_gain_db(params, -2.0) == pytest.approx(
+        7.65 - 2 * 0.87 + 4 * -0.069, abs=1e-6)
+    compressed = simulators.expected_gain_db(dict(simulators.PARAMS), 0.0)
+    assert -0.2 < compressed - 7.65 < 0
