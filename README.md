@@ -113,7 +113,7 @@ rows whose core alone is extracted.
 
 Each of these commands does all of its own set-up (Python packages, the
 Verilator builds of the d_cosim wrapper, the model's testbench and the
-sequencer's testbench, the gate netlist of the sequencer and the core's
+sequencer's testbench, the Icarus build of the model's testbench, the gate netlist of the sequencer and the core's
 GDS):
 
 ```
@@ -126,6 +126,7 @@ make picture     # doc/core_layout.png from the GDS
 make flow        # the sequencer through the stock OpenROAD flow into build/flow
 make curves      # the datasheet's sweeps, their CSV files in doc/curves and the curves, not in CI
 make noise       # the noise figure estimate at 60 GHz at each corner, not in CI
+make model-band  # the model against the transistors at 57, 60 and 64 GHz at each corner, not in CI
 make datasheet-table  # doc/electrical_table.rst from the values.csv of a whole make test
 ```
 
@@ -157,7 +158,9 @@ that the design notes record.
 | coupling | capacitance from e_rf and c_lo to each base net, read from the extracted core (`layout/coupling.py`) | 1 | | |
 | branches | bias branch currents with the LO off, for `make mismatch` | | | |
 | stages, balun | stage levels and balun loss for the design notes | | | |
-| model | front end, core stage, LO-only, power-down and whole-chain runs, the fit, the model in Verilator (`benches/model.py`) | 4 | 248 s | 313 s at slow_cold |
+| model | the RF input network by .ac at 57, 60 and 64 GHz, the core stage from the network's source at 60 GHz with the LO at -2, 0 and +2 dBm and at 57 and 64 GHz with the LO at 28 and 31.5 GHz, LO-only and power-down runs, the fit, the model in Verilator, and the whole chain at 60 GHz with the LO at 0 and -2 dBm (`benches/model.py`) | 4 | | |
+| model_band | the model bench with the whole chain and the model at 57 and 64 GHz as well, for `make model-band` | outside CI | | |
+| model_simulators | the model's testbench built in Icarus and in Verilator, each run with the LO at -4, 0 and +8 dBm against the model's equations (`benches/model_simulators.py`) | 1 | under 5 s | no corner |
 | seq | the sequencer's self-checking testbench around the model, 7,330 checks (`tests/logic/seq_tb.sv`) | 1 | 1 s | no corner |
 | reset | the reset test of wake_seq in Icarus (`tests/logic/reset_tb.sv`) | 1 | under 1 s | no corner |
 | flow | the stock OpenROAD flow on wake_seq, then timing at the slow and fast Liberty corners (`flow/run.sh`) | 1 | 65 s | no corner |
