@@ -25,9 +25,10 @@ IF_CLAMP_GDS := build/gds/if_clamp.gds
 MODEL_SOURCES := model/strathmix_pkg.sv $(SEQ_SOURCES) model/strathmix_model.sv model/strathmix_model_tb.sv
 MODEL_BUILD := build/model
 MODEL_TB := $(MODEL_BUILD)/strathmix_model_tb
+MODEL_VVP := $(MODEL_BUILD)/strathmix_model_tb.vvp
 
 .PHONY: all rtl gates layout model seq flow picture clean deps mixer stages mismatch crossings test \
-  plot-deps curve-runs curves noise datasheet-table
+  plot-deps curve-runs curves noise datasheet-table model-band
 
 all: rtl gates layout model seq
 
@@ -156,6 +157,25 @@ noise: deps all
 	if [ -n "$$failed" ]; then echo "Sweeps that failed:$$failed"; exit 1; fi
 	$(PYTHON) doc/curves/collect.py $(foreach corner,$(CORNERS),--sweep noise_$(corner)) $(CURVES) doc/curves
 
+# The model against the whole chain at 57 and 64 GHz as well as 60 GHz, at
+# every corner, not in CI. Each corner's command, tree, printed figures and
+# CPU time are kept in build/model_band.
+MODEL_BAND := build/model_band
+
+model-band: deps all
+	@mkdir -p $(MODEL_BAND)
+	@failed=""; \
+	for corner in $(CORNERS); do \
+	  out=$(MODEL_BAND)/$$corner; echo "== $$corner"; rm -rf $$out; \
+	  echo "signoff sim signoff/strathmix.toml model_band --corner $$corner --out $$out" > $$out.cmd; \
+	  git describe --always --dirty >> $$out.cmd; \
+	  /usr/bin/time -f '%U %S' -o $$out.cpu \
+	    signoff sim signoff/strathmix.toml model_band --corner $$corner --out $$out > $$out.log \
+	    || failed="$$failed $$corner"; \
+	  grep -h "gain_error" $$out/spec/model_band/$$corner/command.log 2>/dev/null; \
+	done; \
+	if [ -n "$$failed" ]; then echo "Corners that failed:$$failed"; exit 1; fi
+
 # The datasheet's electrical table from the whole sign-off run that make test
 # leaves in build/signoff. RUN names that run in the table's caption.
 RUN ?= sign-off run of $(shell git describe --always --dirty)
@@ -221,8 +241,9 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 	  $(COSIM_OBJ)/verilated_threads.o $(COSIM_OBJ)/Vlng__ALL.a -pthread
 
 # Model testbench for the model bench, which passes each corner's fitted
-# parameters as plusargs
-model: $(MODEL_TB)
+# parameters as plusargs, and the same testbench in Icarus for the
+# model_simulators bench
+model: $(MODEL_TB) $(MODEL_VVP)
 
 $(MODEL_TB): $(MODEL_SOURCES)
 	rm -rf $(MODEL_BUILD)/obj
@@ -230,6 +251,10 @@ $(MODEL_TB): $(MODEL_SOURCES)
 	verilator --binary --timing --timescale 1ps/1fs --build-jobs 1 --Mdir $(MODEL_BUILD)/obj \
 	  --top-module strathmix_model_tb -o strathmix_model_tb $(MODEL_SOURCES)
 	cp $(MODEL_BUILD)/obj/strathmix_model_tb $@
+
+$(MODEL_VVP): $(MODEL_SOURCES)
+	mkdir -p $(MODEL_BUILD)
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
 
 # Gate-level netlist
 # The clock gate is instantiated as sg13g2_lgcp_1 under SYNTHESIS, so the
