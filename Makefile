@@ -23,7 +23,7 @@ MODEL_SOURCES := model/strathmix_pkg.sv $(SEQ_SOURCES) model/strathmix_model.sv 
 MODEL_BUILD := build/model
 MODEL_TB := $(MODEL_BUILD)/strathmix_model_tb
 
-.PHONY: all rtl gates layout model seq flow picture clean deps mixer stages mismatch crossings test \
+.PHONY: all rtl gates layout model seq flow wake-views picture clean deps mixer stages mismatch crossings test \
   plot-deps curve-runs curves noise datasheet-table
 
 all: rtl gates layout model seq
@@ -258,3 +258,14 @@ $(SEQ_BENCH): $(SEQ_BENCH_SOURCES)
 flow:
 	rm -rf build/flow
 	SIGNOFF_DIR=build/flow bash flow/run.sh
+
+# wake_seq handed over as a hard block: the flow's final GDS and the abstract
+# LEF that OpenROAD writes from it, into build/gds and build/lef
+WAKE_RESULTS := build/flow/results/ihp-sg13g2/wake_seq/base
+
+wake-views: flow
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow \
+	  generate_abstract > build/flow/abstract.log 2>&1 || (tail -n 20 build/flow/abstract.log; exit 1)
+	mkdir -p build/gds build/lef
+	cp $(WAKE_RESULTS)/6_final.gds build/gds/wake_seq.gds
+	cp $(WAKE_RESULTS)/wake_seq.lef build/lef/wake_seq.lef
