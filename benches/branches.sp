@@ -9,26 +9,26 @@ rlo lo_in 0 50
 .options reltol=1e-4
 .save v(xdut.vb_rf)
 + @n.xdut.xanalog.xbias.xmlo_switch.nsg13_hv_pmos[ids] @n.xdut.xanalog.xbias.xmef_switch.nsg13_hv_pmos[ids]
-+ @q.xdut.xanalog.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xqref_lo.qnpn13g2[ic] @q.xdut.xanalog.xcore.xqref_ef.qnpn13g2[ic]
-+ @q.xdut.xanalog.xcore.xq7_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq7_2.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq7_3.qnpn13g2[ic]
-+ @q.xdut.xanalog.xcore.xq7_4.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq7_5.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq7_6.qnpn13g2[ic]
-+ @q.xdut.xanalog.xcore.xq8_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq8_2.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq8_3.qnpn13g2[ic]
-+ @q.xdut.xanalog.xcore.xq8_4.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq8_5.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq8_6.qnpn13g2[ic]
++ @q.xdut.xanalog.xcore_xq3_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xqref_lo.qnpn13g2[ic] @q.xdut.xanalog.xcore_xqref_ef.qnpn13g2[ic]
++ @q.xdut.xanalog.xcore_xq7_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq7_2.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq7_3.qnpn13g2[ic]
++ @q.xdut.xanalog.xcore_xq7_4.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq7_5.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq7_6.qnpn13g2[ic]
++ @q.xdut.xanalog.xcore_xq8_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq8_2.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq8_3.qnpn13g2[ic]
++ @q.xdut.xanalog.xcore_xq8_4.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq8_5.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq8_6.qnpn13g2[ic]
 
 .control
 * 30 ns lets the HBTs' self-heating settle
 tran 0.1n 30n
 
 * follower tails, six units a side
-let tail_p = @q.xdut.xanalog.xcore.xq7_1.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq7_2.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq7_3.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq7_4.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq7_5.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq7_6.qnpn13g2[ic]
-let tail_n = @q.xdut.xanalog.xcore.xq8_1.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq8_2.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq8_3.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq8_4.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq8_5.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xq8_6.qnpn13g2[ic]
+let tail_p = @q.xdut.xanalog.xcore_xq7_1.qnpn13g2[ic] + @q.xdut.xanalog.xcore_xq7_2.qnpn13g2[ic] + @q.xdut.xanalog.xcore_xq7_3.qnpn13g2[ic] + @q.xdut.xanalog.xcore_xq7_4.qnpn13g2[ic] + @q.xdut.xanalog.xcore_xq7_5.qnpn13g2[ic] + @q.xdut.xanalog.xcore_xq7_6.qnpn13g2[ic]
+let tail_n = @q.xdut.xanalog.xcore_xq8_1.qnpn13g2[ic] + @q.xdut.xanalog.xcore_xq8_2.qnpn13g2[ic] + @q.xdut.xanalog.xcore_xq8_3.qnpn13g2[ic] + @q.xdut.xanalog.xcore_xq8_4.qnpn13g2[ic] + @q.xdut.xanalog.xcore_xq8_5.qnpn13g2[ic] + @q.xdut.xanalog.xcore_xq8_6.qnpn13g2[ic]
 meas tran tail_p avg tail_p from=25n to=30n
 meas tran tail_n avg tail_n from=25n to=30n
 
 * push-push unit and reference units
-meas tran pp_unit avg @q.xdut.xanalog.xcore.xq3_1.qnpn13g2[ic] from=25n to=30n
-meas tran ref_lo avg @q.xdut.xanalog.xcore.xqref_lo.qnpn13g2[ic] from=25n to=30n
-meas tran ref_ef avg @q.xdut.xanalog.xcore.xqref_ef.qnpn13g2[ic] from=25n to=30n
+meas tran pp_unit avg @q.xdut.xanalog.xcore_xq3_1.qnpn13g2[ic] from=25n to=30n
+meas tran ref_lo avg @q.xdut.xanalog.xcore_xqref_lo.qnpn13g2[ic] from=25n to=30n
+meas tran ref_ef avg @q.xdut.xanalog.xcore_xqref_ef.qnpn13g2[ic] from=25n to=30n
 
 * bias bank outputs
 meas tran i_lo avg @n.xdut.xanalog.xbias.xmlo_switch.nsg13_hv_pmos[ids] from=25n to=30n

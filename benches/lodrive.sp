@@ -13,7 +13,7 @@ rlo lo_src lo_in 50
 
 .options reltol=1e-3
 .save v(if_p) v(if_n) i(l.xdut.xtline.l1)
-+ @q.xdut.xanalog.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq4_1.qnpn13g2[ic]
++ @q.xdut.xanalog.xcore_xq3_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq4_1.qnpn13g2[ic]
 
 .control
 tran 0.5p 8n 0 0.5p
@@ -22,8 +22,8 @@ wrdata if60.txt v(if_p) v(if_n)
 * unit peaks after 6 ns of settling
 * The extracted core keeps the RF pair's parallel units but not their
 * names, so their mean is taken from the tuning line's current.
-meas tran peak_lo_p max @q.xdut.xanalog.xcore.xq3_1.qnpn13g2[ic] from=6n to=8n
-meas tran peak_lo_n max @q.xdut.xanalog.xcore.xq4_1.qnpn13g2[ic] from=6n to=8n
+meas tran peak_lo_p max @q.xdut.xanalog.xcore_xq3_1.qnpn13g2[ic] from=6n to=8n
+meas tran peak_lo_n max @q.xdut.xanalog.xcore_xq4_1.qnpn13g2[ic] from=6n to=8n
 let pp_unit_peak_ma = 1e3*peak_lo_p
 if peak_lo_n > peak_lo_p
   let pp_unit_peak_ma = 1e3*peak_lo_n

@@ -48,9 +48,9 @@ op
 print v(check_rsil) v(check_rhigh) v(check_rppd) > check_op.txt
 
 * RF side at 60 GHz and the image at 58 GHz, differential at the RF pair's collectors
-noise v(xdut.xanalog.xcore.col_p, xdut.xanalog.xcore.col_n) vrf lin 1 60e9 60e9 1
+noise v(xdut.xanalog.xcore_col_p, xdut.xanalog.xcore_col_n) vrf lin 1 60e9 60e9 1
 print all > noise_60.txt
-noise v(xdut.xanalog.xcore.col_p, xdut.xanalog.xcore.col_n) vrf lin 1 58e9 58e9 1
+noise v(xdut.xanalog.xcore_col_p, xdut.xanalog.xcore_col_n) vrf lin 1 58e9 58e9 1
 print all > noise_58.txt
 
 * IF side at 1 GHz, at the output

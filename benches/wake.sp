@@ -33,14 +33,14 @@ abridge_command [clamp_digital] [clamp_command] seq_out
 .save v(dvdd) v(en) v(ready_out) v(clamp) v(clamp_command) v(if_p) v(if_n) i(vdd) i(viref)
 + v(avdd) v(xdut.xanalog.bias_on) v(xdut.xanalog.bias_off) @n.xdut.xanalog.xbias.xmref_pulldown.nsg13_hv_nmos[ids]
 + @n.xdut.xanalog.xbias.xmlo_pulldown.nsg13_hv_nmos[ids] @n.xdut.xanalog.xbias.xmef_pulldown.nsg13_hv_nmos[ids]
-+ v(xdut.xanalog.xcore.col_p) v(xdut.xanalog.xcore.col_n) v(bias_en)
-+ @q.xdut.xanalog.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq4_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq7_1.qnpn13g2[ic]
-+ @q.xdut.xanalog.xcore.xq8_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xqref_lo.qnpn13g2[ic] @q.xdut.xanalog.xcore.xqref_ef.qnpn13g2[ic]
++ v(xdut.xanalog.xcore_col_p) v(xdut.xanalog.xcore_col_n) v(bias_en)
++ @q.xdut.xanalog.xcore_xq3_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq4_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq7_1.qnpn13g2[ic]
++ @q.xdut.xanalog.xcore_xq8_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xqref_lo.qnpn13g2[ic] @q.xdut.xanalog.xcore_xqref_ef.qnpn13g2[ic]
 
 .control
 tran 0.1n 600n 0 1n
 * waveforms for the datasheet's wake-up curve
-wrdata wake.txt v(en) v(bias_en) v(clamp) v(ready_out) @q.xdut.xanalog.xcore.xq7_1.qnpn13g2[ic]
+wrdata wake.txt v(en) v(bias_en) v(clamp) v(ready_out) @q.xdut.xanalog.xcore_xq7_1.qnpn13g2[ic]
 let dvdd_half = v(dvdd)[0]/2
 
 * enable edge to ready, and the clamp release a cycle before
@@ -107,10 +107,10 @@ print pulldown_peak_ua
 * The RF pair's and followers' units have no names in the extracted core.
 * The RF pair is read from the drop across its loads, and the followers
 * through the tails that they feed.
-let load_drop_p = v(avdd) - v(xdut.xanalog.xcore.col_p)
-let load_drop_n = v(avdd) - v(xdut.xanalog.xcore.col_n)
+let load_drop_p = v(avdd) - v(xdut.xanalog.xcore_col_p)
+let load_drop_n = v(avdd) - v(xdut.xanalog.xcore_col_n)
 let settle_pct = 0
-foreach branch i(vdd) i(viref) load_drop_p load_drop_n @q.xdut.xanalog.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq4_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq7_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq8_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xqref_lo.qnpn13g2[ic] @q.xdut.xanalog.xcore.xqref_ef.qnpn13g2[ic]
+foreach branch i(vdd) i(viref) load_drop_p load_drop_n @q.xdut.xanalog.xcore_xq3_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq4_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq7_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq8_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xqref_lo.qnpn13g2[ic] @q.xdut.xanalog.xcore_xqref_ef.qnpn13g2[ic]
   meas tran at_ready find $branch at=$&tready
   meas tran final avg $branch from=550n to=600n
   let error = 100*abs(at_ready - final)/abs(final)

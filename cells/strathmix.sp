@@ -2,6 +2,7 @@
 .include ../passives/balun.sp
 .include ../passives/lshunt.sp
 .include ../passives/tline.sp
+.include ../passives/strap.sp
 .include strathmix_analog.sp
 
 * tolerance of the lumped passives, 1 for their drawn values
@@ -31,6 +32,16 @@ Xbalun_lo lo_in lo_p lo_n vb_lo gnd balun lp=100p ls=88p k=0.8 kn=0.672 kh=0.3 f
 * common-mode base current that mismatch turns into 2LO leakage at rf_in.
 Xtline c_lo e_rf gnd tline l=10p c=10f f0=60e9 lscale={inductance_scale} cscale={capacitance_scale}
 
-Xanalog rf_p rf_n vb_rf lo_p lo_n vb_lo e_rf c_lo if_p if_n iref bias_en clamp avdd dvdd gnd
-+ strathmix_analog
+* straps inside strathmix_analog from the RF and LO pins to the pairs,
+* 0.6 pH/um of their drawn length: 38.7 um on Metal3 for rf_p and rf_n,
+* 25.9 um on Metal4 for lo_p and lo_n. Extraction gives their capacitance
+* only. vb_rf and vb_lo are pinned on their MIMs, and e_rf and c_lo are the
+* core's own pins, so those have none.
+Xstrap_rf_p rf_p rf_p_pin strap l=23.2p f0=60e9
+Xstrap_rf_n rf_n rf_n_pin strap l=23.2p f0=60e9
+Xstrap_lo_p lo_p lo_p_pin strap l=15.5p f0=29.5e9
+Xstrap_lo_n lo_n lo_n_pin strap l=15.5p f0=29.5e9
+
+Xanalog rf_p_pin rf_n_pin vb_rf lo_p_pin lo_n_pin vb_lo e_rf c_lo if_p if_n iref bias_en clamp avdd
++ dvdd gnd strathmix_analog
 .ends strathmix

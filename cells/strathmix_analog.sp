@@ -10,9 +10,11 @@
 Xcore rf_p rf_n lo_p lo_n vb_lo e_rf c_lo if_p if_n i_lo i_ef avdd gnd core
 Xbias iref i_lo i_ef vb_rf bias_on bias_off avdd gnd bias
 
-* vb_rf decoupling, beside the RF pair so that the base current's 2LO
-* returns there and not through a long strap from the bias bank
-XCvb_rf vb_rf gnd cap_cmim w=32u l=32u
+* vb_rf decoupling, 1.5 pF in two mirror-image halves, one beside each side
+* of the RF pair, so that the base current's 2LO returns there and not
+* through a long strap from the bias bank
+XCvb_rf_west vb_rf gnd cap_cmim w=8u l=64u
+XCvb_rf_east vb_rf gnd cap_cmim w=8u l=64u
 
 * enable and clamp commands, 1.2 V to avdd
 Xshift_bias bias_en bias_on bias_off dvdd avdd gnd level_shifter
