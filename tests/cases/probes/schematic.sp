@@ -1,0 +1,10 @@
+* block with one bias bank, as the project's schematic has it
+.subckt block in out en en_b avdd gnd
+Xbank in out en en_b avdd gnd bank
+.ends block
+.subckt bank iref out en en_b avdd gnd
+XMswitch iref en ref_n gnd sg13_hv_nmos w=10u l=0.45u ng=2
+XMpulldown ref_n en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+XMsource out ref_n avdd avdd sg13_hv_pmos w=10u l=1u ng=1
+XRload out gnd gnd rsil w=1u l=10u
+.ends bank

@@ -1,0 +1,57 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import device_probes as probes  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "probes")
+SCHEMATIC = [os.path.join(CASES, "schematic.sp")]
+
+
+def run(netlist, *devices):
+    return probes.script(os.path.join(CASES, netlist), "block", "xdut.xblock", list(devices), SCHEMATIC)
+
+
+def test_fingers_are_summed_and_drain_and_source_either_way():
+    text = run("extracted.spice", "switch=xbank.xmswitch")
+    assert text.startswith("*ng_script\n")
+    assert "set switch_save = ( @n.xdut.xblock.x1.nsg13_hv_nmos[ids] @n.xdut.xblock.x2.nsg13_hv_nmos[ids] )" in text
+    assert 'set switch = "@n.xdut.xblock.x1.nsg13_hv_nmos[ids] + @n.xdut.xblock.x2.nsg13_hv_nmos[ids]"' in text
+
+
+def test_each_device_by_its_own_nets():
+    text = run("extracted.spice", "pulldown=xbank.xmpulldown", "source=xbank.xmsource")
+    assert 'set pulldown = "@n.xdut.xblock.x0.nsg13_hv_nmos[ids]"' in text
+    assert 'set source = "@n.xdut.xblock.x3.nsg13_hv_pmos[ids]"' in text
+
+
+def test_schematic_run_keeps_the_names():
+    text = run("schematic_run.spice", "switch=xbank.xmswitch")
+    assert 'set switch = "@n.xdut.xblock.xbank.xmswitch.nsg13_hv_nmos[ids]"' in text
+
+
+def test_missing_device_fails():
+    with pytest.raises(probes.ProbeError, match="not in the block"):
+        run("extracted_missing.spice", "pulldown=xbank.xmpulldown")
+
+
+def test_unknown_device_or_file_fails():
+    with pytest.raises(probes.ProbeError, match="not one device"):
+        run("extracted.spice", "other=xbank.xmother")
+    with pytest.raises(probes.ProbeError, match="no MOS device"):
+        run("extracted.spice", "load=xbank.xrload")
+    with pytest.raises(probes.ProbeError, match="No such file"):
+        run("absent.spice", "switch=xbank.xmswitch")
+    with pytest.raises(probes.ProbeError, match="NAME=DEVICE"):
+        run("extracted.spice", "xbank.xmswitch")
+
+
+def test_command_line_writes_the_script(tmp_path):
+    output = tmp_path / "probes.ngs"
+    assert probes.main([os.path.join(CASES, "extracted.spice"), str(output), "xdut.xblock",
+                        "pulldown=xbank.xmpulldown", "--block", "block", "--schematic", *SCHEMATIC]) == 0
+    assert "x0.nsg13_hv_nmos" in output.read_text()
+    assert probes.main([os.path.join(CASES, "extracted_missing.spice"), str(output), "xdut.xblock",
+                        "pulldown=xbank.xmpulldown", "--block", "block", "--schematic", *SCHEMATIC]) == 1
