@@ -8,7 +8,6 @@ rlo lo_in 0 50
 
 .options reltol=1e-4
 .save v(xdut.vb_rf)
-+ @n.xdut.xanalog.xbias.xmlo_switch.nsg13_hv_pmos[ids] @n.xdut.xanalog.xbias.xmef_switch.nsg13_hv_pmos[ids]
 + @q.xdut.xanalog.xcore_xq3_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xqref_lo.qnpn13g2[ic] @q.xdut.xanalog.xcore_xqref_ef.qnpn13g2[ic]
 + @q.xdut.xanalog.xcore_xq7_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq7_2.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq7_3.qnpn13g2[ic]
 + @q.xdut.xanalog.xcore_xq7_4.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq7_5.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq7_6.qnpn13g2[ic]
@@ -16,6 +15,12 @@ rlo lo_in 0 50
 + @q.xdut.xanalog.xcore_xq8_4.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq8_5.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq8_6.qnpn13g2[ic]
 
 .control
+* The extracted block renumbers the bias bank's transistors, so each
+* output switch is found by its nets.
+shell python3 $ROOT/benches/device_probes.py cells.spice switches.ngs xdut.xanalog lo_switch=xbias.xmlo_switch ef_switch=xbias.xmef_switch
+source switches.ngs
+save $lo_switch_save $ef_switch_save
+
 * 30 ns lets the HBTs' self-heating settle
 tran 0.1n 30n
 
@@ -31,8 +36,10 @@ meas tran ref_lo avg @q.xdut.xanalog.xcore_xqref_lo.qnpn13g2[ic] from=25n to=30n
 meas tran ref_ef avg @q.xdut.xanalog.xcore_xqref_ef.qnpn13g2[ic] from=25n to=30n
 
 * bias bank outputs
-meas tran i_lo avg @n.xdut.xanalog.xbias.xmlo_switch.nsg13_hv_pmos[ids] from=25n to=30n
-meas tran i_ef avg @n.xdut.xanalog.xbias.xmef_switch.nsg13_hv_pmos[ids] from=25n to=30n
+let switch = $lo_switch
+meas tran i_lo avg switch from=25n to=30n
+let switch = $ef_switch
+meas tran i_ef avg switch from=25n to=30n
 meas tran vb_rf_v avg v(xdut.vb_rf) from=25n to=30n
 
 let tail_p_ma = 1e3*tail_p

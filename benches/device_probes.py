@@ -107,11 +107,11 @@ def matches(lines, wanted):
 def vectors(netlist, block, prefix, path, schematic):
     """The ids vectors of one schematic device in the bench's netlist."""
     cells = subcircuits([netlist])
-    if block not in cells:
-        raise ProbeError(f"{netlist} has no subcircuit {block}")
     wanted = schematic_device(path, (block, schematic))
     inside = path.lower().split(".")[0]
-    if any(words[0].lower() == inside for words in cells[block][1]):
+    # A block that is not extracted is the deck's own schematic, or the
+    # bench's as signoff gives it.
+    if block not in cells or any(words[0].lower() == inside for words in cells[block][1]):
         names = [path.lower()]
     else:
         names = matches(cells[block][1], wanted)

@@ -22,37 +22,58 @@ Xseq en clk rst_n seq_bias_en seq_clamp seq_ready dvdd 0 wake_seq_gates
 
 .options reltol=1e-4
 .save i(vdd) i(vdvdd) i(viref) v(if_p) v(if_n) v(bias_en) v(seq_bias_en) v(seq_clamp)
-.save @n.xdut.xanalog.xbias.xmiref_switch.nsg13_hv_nmos[ids] @n.xdut.xanalog.xbias.xmref_pulldown.nsg13_hv_nmos[ids] @n.xdut.xanalog.xbias.xmgate_pullup.nsg13_hv_pmos[ids] @n.xdut.xanalog.xbias.xmlo_switch.nsg13_hv_pmos[ids] @n.xdut.xanalog.xbias.xmlo_pulldown.nsg13_hv_nmos[ids] @n.xdut.xanalog.xbias.xmef_switch.nsg13_hv_pmos[ids] @n.xdut.xanalog.xbias.xmef_pulldown.nsg13_hv_nmos[ids] @n.xdut.xanalog.xbias.xmdivider_switch.nsg13_hv_pmos[ids]
-.tran 0.1n 500n 0 1n
+
+.control
+* The extracted block renumbers the bias bank's transistors, so each switch
+* is found by its nets.
+shell python3 $ROOT/benches/device_probes.py cells.spice switches.ngs xdut.xanalog iref_switch=xbias.xmiref_switch ref_pulldown=xbias.xmref_pulldown gate_pullup=xbias.xmgate_pullup lo_switch=xbias.xmlo_switch lo_pulldown=xbias.xmlo_pulldown ef_switch=xbias.xmef_switch ef_pulldown=xbias.xmef_pulldown divider_switch=xbias.xmdivider_switch
+source switches.ngs
+save $iref_switch_save $ref_pulldown_save $gate_pullup_save $lo_switch_save $lo_pulldown_save $ef_switch_save $ef_pulldown_save $divider_switch_save
+tran 0.1n 500n 0 1n
 
 * enabled state before en falls
-.meas tran bias_en_before avg v(bias_en) from=10n to=19n
-.meas tran ienabled_ma avg par('-1e3*(i(vdd) + i(viref))') from=10n to=19n
+meas tran bias_en_before avg v(bias_en) from=10n to=19n
+let enabled_supply = -1e3*(i(vdd) + i(viref))
+meas tran ienabled_ma avg enabled_supply from=10n to=19n
 
 * clk stopped, then clk running with en low
-.meas tran iavdd_stopped avg i(vdd) from=200n to=300n
-.meas tran iref_stopped avg i(viref) from=200n to=300n
-.meas tran idvdd_stopped avg i(vdvdd) from=200n to=300n
-.meas tran iavdd_running avg i(vdd) from=400n to=500n
-.meas tran iref_running avg i(viref) from=400n to=500n
-.meas tran idvdd_running avg i(vdvdd) from=400n to=500n
-.meas tran ipd_stopped_ua param='-1e6*(iavdd_stopped + iref_stopped + idvdd_stopped)'
-.meas tran ipd_running_ua param='-1e6*(iavdd_running + iref_running + idvdd_running)'
-.meas tran idvdd_running_ua param='-1e6*idvdd_running'
-.meas tran ipd_ua param='max(ipd_stopped_ua, ipd_running_ua)'
+meas tran iavdd_stopped avg i(vdd) from=200n to=300n
+meas tran iref_stopped avg i(viref) from=200n to=300n
+meas tran idvdd_stopped avg i(vdvdd) from=200n to=300n
+meas tran iavdd_running avg i(vdd) from=400n to=500n
+meas tran iref_running avg i(viref) from=400n to=500n
+meas tran idvdd_running avg i(vdvdd) from=400n to=500n
+let ipd_stopped_ua = -1e6*(iavdd_stopped + iref_stopped + idvdd_stopped)
+let ipd_running_ua = -1e6*(iavdd_running + iref_running + idvdd_running)
+let idvdd_running_ua = -1e6*idvdd_running
+let ipd_ua = ipd_stopped_ua
+if ipd_running_ua > ipd_ua
+  let ipd_ua = ipd_running_ua
+end
+print ipd_stopped_ua ipd_running_ua idvdd_running_ua ipd_ua
 
 * each power-down switch and pull-down of the bias bank
-.meas tran switch_iref_switch_a avg @n.xdut.xanalog.xbias.xmiref_switch.nsg13_hv_nmos[ids] from=400n to=500n
-.meas tran switch_ref_pulldown_a avg @n.xdut.xanalog.xbias.xmref_pulldown.nsg13_hv_nmos[ids] from=400n to=500n
-.meas tran switch_gate_pullup_a avg @n.xdut.xanalog.xbias.xmgate_pullup.nsg13_hv_pmos[ids] from=400n to=500n
-.meas tran switch_lo_switch_a avg @n.xdut.xanalog.xbias.xmlo_switch.nsg13_hv_pmos[ids] from=400n to=500n
-.meas tran switch_lo_pulldown_a avg @n.xdut.xanalog.xbias.xmlo_pulldown.nsg13_hv_nmos[ids] from=400n to=500n
-.meas tran switch_ef_switch_a avg @n.xdut.xanalog.xbias.xmef_switch.nsg13_hv_pmos[ids] from=400n to=500n
-.meas tran switch_ef_pulldown_a avg @n.xdut.xanalog.xbias.xmef_pulldown.nsg13_hv_nmos[ids] from=400n to=500n
-.meas tran switch_divider_switch_a avg @n.xdut.xanalog.xbias.xmdivider_switch.nsg13_hv_pmos[ids] from=400n to=500n
+let switch = $iref_switch
+meas tran switch_iref_switch_a avg switch from=400n to=500n
+let switch = $ref_pulldown
+meas tran switch_ref_pulldown_a avg switch from=400n to=500n
+let switch = $gate_pullup
+meas tran switch_gate_pullup_a avg switch from=400n to=500n
+let switch = $lo_switch
+meas tran switch_lo_switch_a avg switch from=400n to=500n
+let switch = $lo_pulldown
+meas tran switch_lo_pulldown_a avg switch from=400n to=500n
+let switch = $ef_switch
+meas tran switch_ef_switch_a avg switch from=400n to=500n
+let switch = $ef_pulldown
+meas tran switch_ef_pulldown_a avg switch from=400n to=500n
+let switch = $divider_switch
+meas tran switch_divider_switch_a avg switch from=400n to=500n
 
 * output state and sequencer outputs in power-down
-.meas tran if_p_pd avg v(if_p) from=400n to=500n
-.meas tran if_diff_pd avg par('v(if_p) - v(if_n)') from=400n to=500n
-.meas tran bias_en_pd max v(bias_en) from=400n to=500n
+meas tran if_p_pd avg v(if_p) from=400n to=500n
+let if_difference = v(if_p) - v(if_n)
+meas tran if_diff_pd avg if_difference from=400n to=500n
+meas tran bias_en_pd max v(bias_en) from=400n to=500n
+.endc
 .end

@@ -31,13 +31,17 @@ abridge_command [clamp_digital] [clamp_command] seq_out
 
 .options reltol=1e-4
 .save v(dvdd) v(en) v(ready_out) v(clamp) v(clamp_command) v(if_p) v(if_n) i(vdd) i(viref)
-+ v(avdd) v(xdut.xanalog.bias_on) v(xdut.xanalog.bias_off) @n.xdut.xanalog.xbias.xmref_pulldown.nsg13_hv_nmos[ids]
-+ @n.xdut.xanalog.xbias.xmlo_pulldown.nsg13_hv_nmos[ids] @n.xdut.xanalog.xbias.xmef_pulldown.nsg13_hv_nmos[ids]
++ v(avdd) v(xdut.xanalog.bias_on) v(xdut.xanalog.bias_off)
 + v(xdut.xanalog.xcore_col_p) v(xdut.xanalog.xcore_col_n) v(bias_en)
 + @q.xdut.xanalog.xcore_xq3_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq4_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq7_1.qnpn13g2[ic]
 + @q.xdut.xanalog.xcore_xq8_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xqref_lo.qnpn13g2[ic] @q.xdut.xanalog.xcore_xqref_ef.qnpn13g2[ic]
 
 .control
+* The extracted block renumbers the bias bank's transistors, so each
+* pull-down is found by its nets.
+shell python3 $ROOT/benches/device_probes.py cells.spice pulldowns.ngs xdut.xanalog ref_pulldown=xbias.xmref_pulldown lo_pulldown=xbias.xmlo_pulldown ef_pulldown=xbias.xmef_pulldown
+source pulldowns.ngs
+save $ref_pulldown_save $lo_pulldown_save $ef_pulldown_save
 tran 0.1n 600n 0 1n
 * waveforms for the datasheet's wake-up curve
 wrdata wake.txt v(en) v(bias_en) v(clamp) v(ready_out) @q.xdut.xanalog.xcore_xq7_1.qnpn13g2[ic]
@@ -98,7 +102,7 @@ print bias_switch_gap_ns
 
 * pull-down current while the bias turns on, when the lines are already at
 * their off rails and a pull-down can only fight its source
-let pulldowns = abs(@n.xdut.xanalog.xbias.xmref_pulldown.nsg13_hv_nmos[ids]) + abs(@n.xdut.xanalog.xbias.xmlo_pulldown.nsg13_hv_nmos[ids]) + abs(@n.xdut.xanalog.xbias.xmef_pulldown.nsg13_hv_nmos[ids])
+let pulldowns = abs($ref_pulldown) + abs($lo_pulldown) + abs($ef_pulldown)
 meas tran pulldown_peak max pulldowns from=$&ten to=$&tready
 let pulldown_peak_ua = 1e6*pulldown_peak
 print pulldown_peak_ua

@@ -32,6 +32,11 @@ def test_schematic_run_keeps_the_names():
     assert 'set switch = "@n.xdut.xblock.xbank.xmswitch.nsg13_hv_nmos[ids]"' in text
 
 
+def test_block_left_to_the_deck_keeps_the_names():
+    text = run("extracted_other_block.spice", "switch=xbank.xmswitch")
+    assert 'set switch = "@n.xdut.xblock.xbank.xmswitch.nsg13_hv_nmos[ids]"' in text
+
+
 def test_missing_device_fails():
     with pytest.raises(probes.ProbeError, match="not in the block"):
         run("extracted_missing.spice", "pulldown=xbank.xmpulldown")
