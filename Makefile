@@ -21,6 +21,9 @@ CORE_GDS := build/gds/core.gds
 BIAS_GDS := build/gds/bias.gds
 LEVEL_SHIFTER_GDS := build/gds/level_shifter.gds
 IF_CLAMP_GDS := build/gds/if_clamp.gds
+MACRO_GDS := build/gds/strathmix_analog.gds
+MACRO_LEF := build/lef/strathmix_analog.lef
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 MODEL_SOURCES := model/strathmix_pkg.sv $(SEQ_SOURCES) model/strathmix_model.sv model/strathmix_model_tb.sv
 MODEL_BUILD := build/model
@@ -181,7 +184,7 @@ rtl: $(COSIM_LIB)
 
 gates: $(GATES_SPICE)
 
-layout: $(CORE_GDS) $(BIAS_GDS) $(LEVEL_SHIFTER_GDS)
+layout: $(CORE_GDS) $(BIAS_GDS) $(LEVEL_SHIFTER_GDS) $(MACRO_GDS) $(MACRO_LEF)
 
 $(CORE_GDS): layout/core.py layout/draw.py
 	mkdir -p $(dir $@)
@@ -194,6 +197,17 @@ $(BIAS_GDS): layout/bias.py layout/draw.py
 $(LEVEL_SHIFTER_GDS): layout/level_shifter.py layout/draw.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/level_shifter.py $@
+
+# strathmix_analog places the blocks' GDS by reference, and its LEF comes
+# from Magic reading that GDS
+$(MACRO_GDS): layout/macro.py layout/draw.py $(CORE_GDS) $(BIAS_GDS) $(LEVEL_SHIFTER_GDS)
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/macro.py $@
+
+$(MACRO_LEF): $(MACRO_GDS) layout/lef.tcl
+	mkdir -p $(dir $@)
+	CELL=strathmix_analog GDS=$< LEF=$@ $(MAGIC) layout/lef.tcl < /dev/null > $(dir $@)strathmix_analog.log 2>&1
+	test -s $@ || (tail -n 20 $(dir $@)strathmix_analog.log; exit 1)
 
 # The layout picture in doc/, made by hand when the layout changes, not by CI
 picture: $(CORE_GDS)

@@ -4,7 +4,7 @@ import os
 
 import klayout.db as db
 
-from draw import Drawing, snap
+from draw import LAYERS, Drawing, snap
 
 BUILT = os.path.join("build", "gds")
 
@@ -13,32 +13,51 @@ top, layout = drawing.top, drawing.layout
 rect, pin, stack, place, pcell = drawing.rect, drawing.pin, drawing.stack, drawing.place, drawing.pcell
 
 
-def block(name):
-    """The top cell of a built block's GDS, copied in with its own subcells.
-    Each file is read on its own, because the kit's cells and PCell variants
-    (rppd, cmim, via stacks) share names between files with other sizes, and
-    a plain read of two files into one layout would merge them."""
-    source = db.Layout()
-    source.read(os.path.join(BUILT, f"{name}.gds"))
-    cell = layout.create_cell(name)
-    cell.copy_tree(source.cell(name))
-    return cell
+def layer_name(number):
+    return next(key for key, value in LAYERS.items() if value == number)
 
 
-def pins_of(name):
-    """{net: (layer, box)} of the pins in a built block's top cell."""
-    source = db.Layout()
-    source.read(os.path.join(BUILT, f"{name}.gds"))
-    cell = source.cell(name)
-    found = {}
-    for index in source.layer_indexes():
-        info = source.get_info(index)
-        if info.datatype != 25:
-            continue
-        for text in cell.shapes(index).each():
-            if text.is_text():
-                found.setdefault(text.text_string, (info.layer, text.dtext.x, text.dtext.y))
-    return found
+class Placed:
+    """A built block turned by rotation quarter turns, with the lower left
+    corner of its outline at (left, bottom), or its origin at (x, y). It
+    keeps its outline and the pins of its top cell in this block's frame."""
+
+    def __init__(self, name, left=None, bottom=None, rotation=0, origin=None, instance=None):
+        source = db.Layout()
+        source.read(os.path.join(BUILT, f"{name}.gds"))
+        cell = source.cell(name)
+        if origin is None:
+            turned = cell.dbbox().transformed(db.DTrans(rotation, False, 0, 0))
+            origin = (left - turned.left, bottom - turned.bottom)
+        trans = db.DTrans(rotation, False, db.DVector(snap(origin[0]), snap(origin[1])))
+        self.box = cell.dbbox().transformed(trans)
+        self.pins = {}
+        for index in source.layer_indexes():
+            info = source.get_info(index)
+            if info.datatype != 2:
+                continue
+            layer = layer_name(info.layer)
+            for shape in cell.shapes(index).each():
+                labels = [text.text_string for text in cell.shapes(source.layer(info.layer, 25)).each_touching(shape.dbbox())
+                          if text.is_text()]
+                if labels:
+                    self.pins.setdefault(labels[0], (layer, shape.dbbox().transformed(trans)))
+        copy = layout.create_cell(name)
+        copy.copy_tree(cell)
+        top.insert(db.DCellInstArray(copy.cell_index(), trans))
+
+        # Inner nets keep their names only where the top cell labels them,
+        # and the units of a pair lie on nets that only a name tells apart.
+        if instance:
+            for index in source.layer_indexes():
+                info = source.get_info(index)
+                for text in cell.shapes(index).each() if info.datatype == 25 else ():
+                    if text.is_text() and text.text_string not in self.pins:
+                        where = trans * text.dtext.trans.disp
+                        drawing.label(f"{instance}_{text.text_string}", layer_name(info.layer), where.x, where.y)
+
+    def pin(self, net):
+        return self.pins[net][1]
 
 
 # ---------------------------------------------------------------- core
@@ -57,8 +76,7 @@ AVDD_RAIL = (44.5, 46.0, 27.68, 118.48)   # Metal5, one each side
 GND_RING = (48.0, 48.78, -33.61, 15.96)   # Metal1, the push-push ring's sides
 TOP_RING = (-37.58, 37.58, 141.26, 142.04)  # Metal1, the top of the upper ring
 
-core = block("core")
-place(core, 0, 0)
+core = Placed("core", origin=(0, 0), instance="xcore")
 
 def sides(draw, x1, y1, x2, y2, *more):
     """Draw a west-side box and its mirror image about the centre line."""
@@ -142,6 +160,125 @@ X_I_EF = 1.0
 drawing.bar_via(I_EF_BAR[0], I_EF_BAR[1], 1, I_EF_BAR[1] + 1.8, "M2")
 rect("M2", X_I_EF - 0.4, I_EF_BAR[1] + 1.5, I_EF_BAR[0] + 0.4, I_EF_BAR[1] + 2.1)
 stack(X_I_EF - 0.4, I_EF_BAR[1] + 1.4, X_I_EF + 0.4, I_EF_BAR[1] + 2.2, "M2", "M3")
+
+# ---------------------------------------------------------------- north row
+# The bias bank and the two level shifters sit in a row above the core,
+# turned half round so that iref and the shifters' inputs face the north
+# edge, which faces wake_seq. Their avdd rails line up along the row's
+# bottom. Between the core and the row runs a channel for the lines that go
+# down to the core and the strips.
+GAP = 4.0
+Y_CHANNEL = CORE_NORTH + 1.0
+Y_VB_RF = Y_CHANNEL + 1.0             # TopMetal1, 2 um
+Y_I_EF = Y_VB_RF + 3.2                # Metal2
+Y_I_LO = Y_I_EF + 1.0                 # Metal2
+Y_IF = {"if_p": Y_I_LO + 1.0, "if_n": Y_I_LO + 2.0}    # Metal4
+Y_SHIFT = {"out_b": Y_IF["if_n"] + 1.0, "out": Y_IF["if_n"] + 2.0}    # Metal4
+Y_ROW = snap(Y_SHIFT["out"] + 1.5)
+
+bias = Placed("bias", WEST + 3.5, Y_ROW, 2)
+shift_bias = Placed("level_shifter", bias.box.right + GAP, Y_ROW, 2)
+shift_clamp = Placed("level_shifter", shift_bias.box.right + 3.0, Y_ROW, 2)
+NORTH = bias.box.top
+
+
+def centre(box):
+    return snap((box.left + box.right) / 2), snap((box.bottom + box.top) / 2)
+
+
+def down(box, level, metal="M3"):
+    """From a pin stub's lower end down to a channel level, with Via2 or
+    Via3 to the track there."""
+    x = centre(box)[0]
+    rect("M3", x - 0.15, level - 0.15, x + 0.15, box.bottom + 0.3)
+    if metal == "M2":
+        drawing.via2(x, level)
+    else:
+        stack(x - 0.2, level - 0.2, x + 0.2, level + 0.2, "M3", "M4")
+    return x
+
+
+def up_to_edge(box, net, metal="M3"):
+    """From a pin stub's upper end up to the north edge, labelled there."""
+    x = centre(box)[0]
+    rect(metal, x - 0.15, box.top - 0.3, x + 0.15, NORTH)
+    pin(net, metal, x - 0.15, NORTH - 1.0, x + 0.15, NORTH)
+
+
+# vb_rf: TopMetal1 from the west MIM up the strip to the bias bank, across
+# the channel and down the east strip to the other MIM
+X_VB_RF = WEST + 0.5
+vb_rf_pin = bias.pin("vb_rf")
+y_pin = centre(vb_rf_pin)[1]
+stack(X_VB_RF, y_pin - 1.0, X_VB_RF + 2.0, y_pin + 1.0, "M4", "TM1")
+rect("M4", X_VB_RF + 1.0, vb_rf_pin.bottom, vb_rf_pin.right, vb_rf_pin.top)
+side_rect("TM1", X_VB_RF, Y_MIM + MIM_L - 2.0, X_VB_RF + 2.0, Y_VB_RF + 1.0)
+rect("TM1", X_VB_RF, Y_VB_RF - 1.0, -X_VB_RF, Y_VB_RF + 1.0)
+rect("TM1", X_VB_RF, Y_VB_RF, X_VB_RF + 2.0, y_pin)
+
+# i_lo: down the west strip to the core's reference unit
+x = down(bias.pin("i_lo"), Y_I_LO, "M2")
+rect("M2", X_I_LO - 0.25, Y_I_LO - 0.15, x, Y_I_LO + 0.15)
+rect("M2", X_I_LO - 0.25, I_LO_BAR[2] - 0.25, X_I_LO + 0.25, Y_I_LO + 0.15)
+
+# i_ef: over to the riser beside the core's centre line
+x = down(bias.pin("i_ef"), Y_I_EF, "M2")
+rect("M2", x, Y_I_EF - 0.15, X_I_EF, Y_I_EF + 0.15)
+drawing.via2(X_I_EF, Y_I_EF)
+rect("M3", X_I_EF - 0.3, I_EF_BAR[1] + 1.5, X_I_EF + 0.3, Y_I_EF + 0.15)
+
+# bias_on and bias_off: the shifter's outputs under the row and up the gap
+# to the bias bank's switch inputs, the upper input on the outer track
+X_ON = {"out_b": bias.box.right + 1.0, "out": bias.box.right + 2.0}
+for output, target in (("out_b", "en_b"), ("out", "en")):
+    x = down(shift_bias.pin(output), Y_SHIFT[output])
+    goal = bias.pin(target)
+    level = centre(goal)[1]
+    rect("M4", X_ON[output] - 0.15, Y_SHIFT[output] - 0.15, x, Y_SHIFT[output] + 0.15)
+    rect("M4", X_ON[output] - 0.15, Y_SHIFT[output] - 0.15, X_ON[output] + 0.15, level + 0.15)
+    rect("M4", goal.left, goal.bottom, X_ON[output] + 0.15, goal.top)
+
+# shifter inputs and iref at the north edge
+up_to_edge(shift_bias.pin("in"), "bias_en")
+up_to_edge(shift_clamp.pin("in"), "clamp")
+iref = bias.pin("iref")
+pin("iref", "M3", iref.left, NORTH - 1.0, iref.right, NORTH)
+
+# ---------------------------------------------------------------- supplies
+# avdd: the row's Metal2 rails joined across the gaps, and a Metal5 bus
+# under the row from the core's avdd rails, down to the rails between the
+# shifters
+avdd = bias.pin("avdd")
+shift_avdd = shift_bias.pin("avdd")
+rect("M2", avdd.right - 0.5, shift_avdd.bottom, shift_clamp.box.left + 0.5, shift_avdd.top)
+Y_AVDD_BUS = centre(shift_avdd)[1]
+side_rect("M5", -AVDD_RAIL[1], AVDD_RAIL[3] - 1.0, -AVDD_RAIL[0], Y_AVDD_BUS + 0.75)
+rect("M5", -AVDD_RAIL[1], Y_AVDD_BUS - 0.75, AVDD_RAIL[1], Y_AVDD_BUS + 0.75)
+X_AVDD_PIN = shift_bias.box.right + 1.5
+stack(X_AVDD_PIN - 0.4, shift_avdd.bottom, X_AVDD_PIN + 0.4, shift_avdd.top, "M2", "M5")
+rect("M3", X_AVDD_PIN - 0.3, shift_avdd.bottom, X_AVDD_PIN + 0.3, NORTH)
+pin("avdd", "M3", X_AVDD_PIN - 0.3, NORTH - 1.0, X_AVDD_PIN + 0.3, NORTH)
+
+# dvdd and gnd: the shifters' rails joined, the bias bank's gnd rail stepped
+# down to theirs in the gap
+for net in ("dvdd", "gnd"):
+    rail = shift_bias.pin(net)
+    rect("M2", rail.right - 0.5, rail.bottom, shift_clamp.box.left + 0.5, rail.top)
+dvdd = shift_clamp.pin("dvdd")
+rect("M2", dvdd.right - 2.0, dvdd.top - 0.3, dvdd.right - 1.0, NORTH)
+pin("dvdd", "M2", dvdd.right - 2.0, NORTH - 1.0, dvdd.right - 1.0, NORTH)
+gnd, shift_gnd = bias.pin("gnd"), shift_bias.pin("gnd")
+X_GND = bias.box.right + 3.0
+rect("M2", gnd.right - 0.5, gnd.bottom, X_GND + 0.5, gnd.top)
+rect("M2", X_GND - 0.5, shift_gnd.bottom, X_GND + 0.5, gnd.top)
+rect("M2", X_GND - 0.5, shift_gnd.bottom, shift_gnd.left + 0.5, shift_gnd.top)
+rect("M2", gnd.left + 2.0, gnd.bottom, gnd.left + 3.0, NORTH)
+pin("gnd", "M2", gnd.left + 2.0, NORTH - 1.0, gnd.left + 3.0, NORTH)
+
+# the row's gnd down to the top of the core's upper ring, on Metal3 in the gap
+stack(X_GND - 0.5, TOP_RING[2] + 0.1, X_GND + 0.5, TOP_RING[3] - 0.1, "M1", "M3")
+rect("M3", X_GND - 0.3, TOP_RING[2] + 0.1, X_GND + 0.3, centre(shift_gnd)[1] + 0.3)
+drawing.via2(X_GND, centre(shift_gnd)[1])
 
 if __name__ == "__main__":
     drawing.write(os.path.join(BUILT, "strathmix_analog.gds"))
