@@ -4,9 +4,10 @@
 signoff renumbers the MOS devices of an extracted block, so a bench cannot
 name them. This finds each wanted schematic device in the bench's
 cells.spice by its model and its nets, and writes a script that sets two
-variables for it: NAME_save, the vectors to save, and NAME, their sum. A
-device drawn as several fingers is found as several devices on the same
-nets. On a schematic netlist the device keeps its own name.
+variables for it: NAME_save, the vectors to save, and NAME, their sum
+from drain to source as the schematic has them. A device drawn as several
+fingers is found as several devices on the same nets, some of them with
+drain and source exchanged. On a schematic netlist the device keeps its own name.
 """
 
 import argparse
@@ -92,15 +93,16 @@ def schematic_device(path, cells):
 
 
 def matches(lines, wanted):
-    """Devices in a flat subcircuit with the wanted model, gate and body, and
-    drain and source either way round."""
+    """(name, sign) of the devices in a flat subcircuit with the wanted model,
+    gate and body, and drain and source either way round. The sign is -1
+    where they are the other way round, so that ids flows the other way."""
     model, drain, gate, source, body = wanted
     found = []
     for words in lines:
         nodes, found_model = nodes_of(words)
         if found_model == model and len(nodes) == 4 and nodes[1] == gate and nodes[3] == body \
                 and {nodes[0], nodes[2]} == {drain, source}:
-            found.append(words[0].lower())
+            found.append((words[0].lower(), 1 if nodes[0] == drain else -1))
     return found
 
 
@@ -112,13 +114,13 @@ def vectors(netlist, block, prefix, path, schematic):
     # A block that is not extracted is the deck's own schematic, or the
     # bench's as signoff gives it.
     if block not in cells or any(words[0].lower() == inside for words in cells[block][1]):
-        names = [path.lower()]
+        names = [(path.lower(), 1)]
     else:
         names = matches(cells[block][1], wanted)
     if not names:
         raise ProbeError(f"{path} is not in the {block} of {netlist}")
     # The kit wraps each MOS model in a subcircuit around one device n<model>.
-    return [f"@n.{prefix}.{name}.n{wanted[0]}[ids]" for name in names]
+    return [(f"@n.{prefix}.{name}.n{wanted[0]}[ids]", sign) for name, sign in names]
 
 
 def script(netlist, block, prefix, wanted, sources):
@@ -131,8 +133,9 @@ def script(netlist, block, prefix, wanted, sources):
         if not re.fullmatch(r"[a-z]\w*", variable) or not path:
             raise ProbeError(f"'{pair}' is not NAME=DEVICE")
         found = vectors(netlist, block, prefix, path, schematic)
-        lines.append(f"set {variable}_save = ( {' '.join(found)} )")
-        lines.append(f'set {variable} = "{" + ".join(found)}"')
+        total = " ".join(f"{'-' if sign < 0 else '+' if n else ''} {vector}" for n, (vector, sign) in enumerate(found))
+        lines.append(f"set {variable}_save = ( {' '.join(vector for vector, _ in found)} )")
+        lines.append(f'set {variable} = "{total.strip()}"')
     return "\n".join(lines) + "\n"
 
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Fail a run whose operating point ngspice found only by its transient fallback."""
+"""Fail a run whose operating point ngspice found only by its transient
+fallback, or whose .nodeset names a node that the netlist lacks."""
 
 import argparse
 import os
@@ -10,6 +11,8 @@ import sys
 FALLBACK = "Transient op started"
 # printed at the start of every transient, so a log without it never ran one
 STARTED = "Initial Transient Solution"
+# ngspice only warns of this and goes on without the node's starting value
+NO_NODE = "Nodeset on non-existent node"
 
 
 def check(text):
@@ -17,6 +20,9 @@ def check(text):
         return "no transient operating point was reported"
     if FALLBACK in text:
         return "the operating point came from ngspice's transient fallback"
+    for line in text.splitlines():
+        if NO_NODE in line:
+            return f"a .nodeset names a node that the netlist lacks ({line.split('-')[-1].split(',')[0].strip()})"
     return ""
 
 

@@ -14,17 +14,19 @@ def run(netlist, *devices):
     return probes.script(os.path.join(CASES, netlist), "block", "xdut.xblock", list(devices), SCHEMATIC)
 
 
-def test_fingers_are_summed_and_drain_and_source_either_way():
+def test_fingers_are_summed_from_the_schematic_drain():
+    # X1 has drain and source the other way round from the schematic, so
+    # its current counts negative.
     text = run("extracted.spice", "switch=xbank.xmswitch")
     assert text.startswith("*ng_script\n")
     assert "set switch_save = ( @n.xdut.xblock.x1.nsg13_hv_nmos[ids] @n.xdut.xblock.x2.nsg13_hv_nmos[ids] )" in text
-    assert 'set switch = "@n.xdut.xblock.x1.nsg13_hv_nmos[ids] + @n.xdut.xblock.x2.nsg13_hv_nmos[ids]"' in text
+    assert 'set switch = "- @n.xdut.xblock.x1.nsg13_hv_nmos[ids] + @n.xdut.xblock.x2.nsg13_hv_nmos[ids]"' in text
 
 
 def test_each_device_by_its_own_nets():
     text = run("extracted.spice", "pulldown=xbank.xmpulldown", "source=xbank.xmsource")
     assert 'set pulldown = "@n.xdut.xblock.x0.nsg13_hv_nmos[ids]"' in text
-    assert 'set source = "@n.xdut.xblock.x3.nsg13_hv_pmos[ids]"' in text
+    assert 'set source = "- @n.xdut.xblock.x3.nsg13_hv_pmos[ids]"' in text
 
 
 def test_schematic_run_keeps_the_names():

@@ -21,6 +21,11 @@ Transient op started
 Transient op finished successfully
 Initial Transient Solution
 """
+NO_NODE = """Warning : Nodeset on non-existent node - xdut.xanalog.xcore.col_p, ignored
+   Please check line .nodeset v(xdut.xanalog.xcore.col_p)=2.29
+Circuit: * pd at tt
+Initial Transient Solution
+"""
 FAILED = """Warning: source stepping failed
 Transient op started
 Error: Transient op failed, timestep too small
@@ -55,6 +60,12 @@ def test_log_without_transient_fails(tmp_path):
 
 def test_missing_log_fails(tmp_path):
     assert run(tmp_path, None)[0] != 0
+
+
+def test_nodeset_on_a_missing_node_fails(tmp_path):
+    status, out = run(tmp_path, NO_NODE)
+    assert status != 0 and "=" not in out
+    assert "xdut.xanalog.xcore.col_p" in OP_CHECK.check(NO_NODE)
 
 
 def test_check_names_the_cause():
