@@ -184,7 +184,7 @@ rtl: $(COSIM_LIB)
 
 gates: $(GATES_SPICE)
 
-layout: $(CORE_GDS) $(BIAS_GDS) $(LEVEL_SHIFTER_GDS) $(MACRO_GDS) $(MACRO_LEF)
+layout: $(CORE_GDS) $(BIAS_GDS) $(LEVEL_SHIFTER_GDS) $(IF_CLAMP_GDS) $(MACRO_GDS) $(MACRO_LEF)
 
 $(CORE_GDS): layout/core.py layout/draw.py
 	mkdir -p $(dir $@)
@@ -198,9 +198,13 @@ $(LEVEL_SHIFTER_GDS): layout/level_shifter.py layout/draw.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/level_shifter.py $@
 
+$(IF_CLAMP_GDS): layout/if_clamp.py layout/draw.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/if_clamp.py $@
+
 # strathmix_analog places the blocks' GDS by reference, and its LEF comes
 # from Magic reading that GDS
-$(MACRO_GDS): layout/macro.py layout/draw.py $(CORE_GDS) $(BIAS_GDS) $(LEVEL_SHIFTER_GDS)
+$(MACRO_GDS): layout/macro.py layout/draw.py $(CORE_GDS) $(BIAS_GDS) $(LEVEL_SHIFTER_GDS) $(IF_CLAMP_GDS)
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/macro.py $@
 
