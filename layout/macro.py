@@ -161,29 +161,39 @@ drawing.bar_via(I_EF_BAR[0], I_EF_BAR[1], 1, I_EF_BAR[1] + 1.8, "M2")
 rect("M2", X_I_EF - 0.4, I_EF_BAR[1] + 1.5, I_EF_BAR[0] + 0.4, I_EF_BAR[1] + 2.1)
 stack(X_I_EF - 0.4, I_EF_BAR[1] + 1.4, X_I_EF + 0.4, I_EF_BAR[1] + 2.2, "M2", "M3")
 
-# ---------------------------------------------------------------- north row
-# The bias bank and the two level shifters sit in a row above the core,
-# turned half round so that iref and the shifters' inputs face the north
-# edge, which faces wake_seq. Their avdd rails line up along the row's
-# bottom. Between the core and the row runs a channel for the lines that go
-# down to the core and the strips.
+def centre(box):
+    return snap((box.left + box.right) / 2), snap((box.bottom + box.top) / 2)
+
+
+# ---------------------------------------------------------------- north rows
+# Above the core, a channel for the lines that go down to the core and the
+# strips, then the IF clamp at the east end of the lower row, and the bias
+# bank and both level shifters in the upper row. Every block is turned half
+# round, so that iref and the shifters' inputs face the north edge, which
+# faces wake_seq, and each row has its avdd rails along its bottom and its
+# gnd rails along its top. The lower row's west part stays free for the
+# bias bank's lines down to the channel.
 GAP = 4.0
 Y_CHANNEL = CORE_NORTH + 1.0
 Y_VB_RF = Y_CHANNEL + 1.0             # TopMetal1, 2 um
 Y_I_EF = Y_VB_RF + 3.2                # Metal2
 Y_I_LO = Y_I_EF + 1.0                 # Metal2
 Y_IF = {"if_p": Y_I_LO + 1.0, "if_n": Y_I_LO + 2.0}    # Metal4
-Y_SHIFT = {"out_b": Y_IF["if_n"] + 1.0, "out": Y_IF["if_n"] + 2.0}    # Metal4
-Y_ROW = snap(Y_SHIFT["out"] + 1.5)
+Y_LOWER = snap(Y_IF["if_n"] + 1.5)
 
-bias = Placed("bias", WEST + 3.5, Y_ROW, 2)
-shift_bias = Placed("level_shifter", bias.box.right + GAP, Y_ROW, 2)
-shift_clamp = Placed("level_shifter", shift_bias.box.right + 3.0, Y_ROW, 2)
+clamp = Placed("if_clamp", -WEST - 0.5 - 50.32, Y_LOWER, 2)
+
+# between the rows: the shifters' outputs, Metal4
+Y_SHIFT = {"out_b": clamp.box.top + 1.0, "out": clamp.box.top + 2.0}
+Y_ON = {"on_b": clamp.box.top + 3.0, "on": clamp.box.top + 4.0}
+Y_UPPER = snap(clamp.box.top + 5.5)
+
+bias = Placed("bias", WEST + 3.5, Y_UPPER, 2)
+shift_bias = Placed("level_shifter", bias.box.right + GAP, Y_UPPER, 2)
+# the clamp's shifter over the clamp's inputs, its out_b above on_b
+shift_clamp = Placed("level_shifter", centre(clamp.pin("on_b"))[0] + 2.2 - 5.14, Y_UPPER, 2)
+assert shift_clamp.box.left > shift_bias.box.right + 2.0, "the shifters overlap"
 NORTH = bias.box.top
-
-
-def centre(box):
-    return snap((box.left + box.right) / 2), snap((box.bottom + box.top) / 2)
 
 
 def down(box, level, metal="M3"):
@@ -195,6 +205,14 @@ def down(box, level, metal="M3"):
         drawing.via2(x, level)
     else:
         stack(x - 0.2, level - 0.2, x + 0.2, level + 0.2, "M3", "M4")
+    return x
+
+
+def up(box, level):
+    """From a pin stub's upper end up to a level, with Via3 to the track there."""
+    x = centre(box)[0]
+    rect("M3", x - 0.15, box.top - 0.3, x + 0.15, level + 0.15)
+    stack(x - 0.2, level - 0.2, x + 0.2, level + 0.2, "M3", "M4")
     return x
 
 
@@ -227,6 +245,16 @@ rect("M2", x, Y_I_EF - 0.15, X_I_EF, Y_I_EF + 0.15)
 drawing.via2(X_I_EF, Y_I_EF)
 rect("M3", X_I_EF - 0.3, I_EF_BAR[1] + 1.5, X_I_EF + 0.3, Y_I_EF + 0.15)
 
+# if_p and if_n: up their strips and along the channel to the clamp
+X_IF_RISER = WEST + 4.0
+for net, sign in (("if_p", -1), ("if_n", 1)):
+    riser_x = sign * -X_IF_RISER
+    level = Y_IF[net]
+    rect("M3", riser_x - 0.3, IF_PIN[net][1], riser_x + 0.3, level + 0.2)
+    stack(riser_x - 0.3, level - 0.3, riser_x + 0.3, level + 0.3, "M3", "M4")
+    x = down(clamp.pin(net), level)
+    rect("M4", min(riser_x, x), level - 0.2, max(riser_x, x), level + 0.2)
+
 # bias_on and bias_off: the shifter's outputs under the row and up the gap
 # to the bias bank's switch inputs, the upper input on the outer track
 X_ON = {"out_b": bias.box.right + 1.0, "out": bias.box.right + 2.0}
@@ -238,6 +266,12 @@ for output, target in (("out_b", "en_b"), ("out", "en")):
     rect("M4", X_ON[output] - 0.15, Y_SHIFT[output] - 0.15, X_ON[output] + 0.15, level + 0.15)
     rect("M4", goal.left, goal.bottom, X_ON[output] + 0.15, goal.top)
 
+# clamp_on and clamp_off: straight down from the other shifter to the clamp
+for output, target in (("out_b", "on_b"), ("out", "on")):
+    x = down(shift_clamp.pin(output), Y_ON[target])
+    goal = up(clamp.pin(target), Y_ON[target])
+    rect("M4", min(x, goal) - 0.2, Y_ON[target] - 0.15, max(x, goal) + 0.2, Y_ON[target] + 0.15)
+
 # shifter inputs and iref at the north edge
 up_to_edge(shift_bias.pin("in"), "bias_en")
 up_to_edge(shift_clamp.pin("in"), "clamp")
@@ -245,9 +279,9 @@ iref = bias.pin("iref")
 pin("iref", "M3", iref.left, NORTH - 1.0, iref.right, NORTH)
 
 # ---------------------------------------------------------------- supplies
-# avdd: the row's Metal2 rails joined across the gaps, and a Metal5 bus
-# under the row from the core's avdd rails, down to the rails between the
-# shifters
+# avdd: the upper row's Metal2 rails joined across the gaps, and Metal5
+# from the core's avdd rails up both sides to a bus under each row, down to
+# the rails between the shifters and at the clamp's east end
 avdd = bias.pin("avdd")
 shift_avdd = shift_bias.pin("avdd")
 rect("M2", avdd.right - 0.5, shift_avdd.bottom, shift_clamp.box.left + 0.5, shift_avdd.top)
@@ -258,9 +292,13 @@ X_AVDD_PIN = shift_bias.box.right + 1.5
 stack(X_AVDD_PIN - 0.4, shift_avdd.bottom, X_AVDD_PIN + 0.4, shift_avdd.top, "M2", "M5")
 rect("M3", X_AVDD_PIN - 0.3, shift_avdd.bottom, X_AVDD_PIN + 0.3, NORTH)
 pin("avdd", "M3", X_AVDD_PIN - 0.3, NORTH - 1.0, X_AVDD_PIN + 0.3, NORTH)
+clamp_avdd = clamp.pin("avdd")
+rect("M5", clamp_avdd.left + 1.0, clamp_avdd.bottom, clamp_avdd.right - 0.4, clamp_avdd.top)
+stack(clamp_avdd.right - 1.2, clamp_avdd.bottom, clamp_avdd.right - 0.4, clamp_avdd.top, "M2", "M5")
 
 # dvdd and gnd: the shifters' rails joined, the bias bank's gnd rail stepped
-# down to theirs in the gap
+# down to theirs in the gap, and the clamp's gnd rail taken west to the
+# riser from the core's upper ring
 for net in ("dvdd", "gnd"):
     rail = shift_bias.pin(net)
     rect("M2", rail.right - 0.5, rail.bottom, shift_clamp.box.left + 0.5, rail.top)
@@ -274,11 +312,19 @@ rect("M2", X_GND - 0.5, shift_gnd.bottom, X_GND + 0.5, gnd.top)
 rect("M2", X_GND - 0.5, shift_gnd.bottom, shift_gnd.left + 0.5, shift_gnd.top)
 rect("M2", gnd.left + 2.0, gnd.bottom, gnd.left + 3.0, NORTH)
 pin("gnd", "M2", gnd.left + 2.0, NORTH - 1.0, gnd.left + 3.0, NORTH)
+clamp_gnd = clamp.pin("gnd")
+rect("M2", X_GND - 0.5, clamp_gnd.bottom, clamp_gnd.left + 0.5, clamp_gnd.top)
 
-# the row's gnd down to the top of the core's upper ring, on Metal3 in the gap
+# the rows' gnd down to the top of the core's upper ring, on Metal3 west of
+# the clamp
 stack(X_GND - 0.5, TOP_RING[2] + 0.1, X_GND + 0.5, TOP_RING[3] - 0.1, "M1", "M3")
 rect("M3", X_GND - 0.3, TOP_RING[2] + 0.1, X_GND + 0.3, centre(shift_gnd)[1] + 0.3)
 drawing.via2(X_GND, centre(shift_gnd)[1])
+drawing.via2(X_GND, centre(clamp_gnd)[1])
+
+# The block's lower left corner becomes its origin for the hand-over.
+box = top.dbbox()
+top.transform(db.DTrans(db.DVector(-box.left, -box.bottom)))
 
 if __name__ == "__main__":
     drawing.write(os.path.join(BUILT, "strathmix_analog.gds"))
