@@ -3,11 +3,16 @@
 
 signoff renumbers the MOS devices of an extracted block, so a bench cannot
 name them. This finds each wanted schematic device in the bench's
-cells.spice by its model and its nets, and writes a script that sets two
-variables for it: NAME_save, the vectors to save, and NAME, their sum
-from drain to source as the schematic has them. A device drawn as several
-fingers is found as several devices on the same nets, some of them with
-drain and source exchanged. On a schematic netlist the device keeps its own name.
+cells.spice by its model and its nets, and writes a script that sets
+NAME_save to the vectors that the bench must save (a save command in a
+sourced script does not hold) and NAME to their sum, from drain to source
+as the schematic has them. A device drawn as several fingers is found as several devices on the
+same nets, some of them with drain and source exchanged. On a schematic
+netlist the device keeps its own name.
+
+A layout fault renames the nets around it, so a bench that must still run
+then asks for --missing-ok: NAME_found is 0 for a device that is not found,
+and the script prints how many were not.
 """
 
 import argparse
@@ -93,17 +98,23 @@ def schematic_device(path, cells):
 
 
 def matches(lines, wanted):
-    """(name, sign) of the devices in a flat subcircuit with the wanted model,
-    gate and body, and drain and source either way round. The sign is -1
-    where they are the other way round, so that ids flows the other way."""
+    """Devices in a flat subcircuit with the wanted model, gate and body, and
+    drain and source either way round. The kit's MOS models give ids the
+    same sign either way round.
+
+    Where no device has the wanted gate, the devices on the wanted drain,
+    source and body are taken if they all share one gate, so that a layout
+    whose gate wiring is wrong still shows the device's current."""
     model, drain, gate, source, body = wanted
-    found = []
+    found, gates = [], set()
     for words in lines:
         nodes, found_model = nodes_of(words)
-        if found_model == model and len(nodes) == 4 and nodes[1] == gate and nodes[3] == body \
-                and {nodes[0], nodes[2]} == {drain, source}:
-            found.append((words[0].lower(), 1 if nodes[0] == drain else -1))
-    return found
+        if found_model == model and len(nodes) == 4 and nodes[3] == body and {nodes[0], nodes[2]} == {drain, source}:
+            found.append((words[0].lower(), nodes[1]))
+            gates.add(nodes[1])
+    if gate in gates:
+        return [name for name, other in found if other == gate]
+    return [name for name, _ in found] if len(gates) == 1 else []
 
 
 def vectors(netlist, block, prefix, path, schematic):
@@ -114,28 +125,37 @@ def vectors(netlist, block, prefix, path, schematic):
     # A block that is not extracted is the deck's own schematic, or the
     # bench's as signoff gives it.
     if block not in cells or any(words[0].lower() == inside for words in cells[block][1]):
-        names = [(path.lower(), 1)]
+        names = [path.lower()]
     else:
         names = matches(cells[block][1], wanted)
     if not names:
         raise ProbeError(f"{path} is not in the {block} of {netlist}")
     # The kit wraps each MOS model in a subcircuit around one device n<model>.
-    return [(f"@n.{prefix}.{name}.n{wanted[0]}[ids]", sign) for name, sign in names]
+    return [f"@n.{prefix}.{name}.n{wanted[0]}[ids]" for name in names]
 
 
-def script(netlist, block, prefix, wanted, sources):
+def script(netlist, block, prefix, wanted, sources, missing_ok=False):
     schematic = subcircuits(sources)
     if block not in schematic:
         raise ProbeError(f"no subcircuit {block} in {', '.join(sources)}")
-    lines = ["*ng_script"]
+    lines, missing = ["*ng_script"], []
     for pair in wanted:
         variable, _, path = pair.partition("=")
         if not re.fullmatch(r"[a-z]\w*", variable) or not path:
             raise ProbeError(f"'{pair}' is not NAME=DEVICE")
-        found = vectors(netlist, block, prefix, path, schematic)
-        total = " ".join(f"{'-' if sign < 0 else '+' if n else ''} {vector}" for n, (vector, sign) in enumerate(found))
-        lines.append(f"set {variable}_save = ( {' '.join(vector for vector, _ in found)} )")
-        lines.append(f'set {variable} = "{total.strip()}"')
+        try:
+            found = vectors(netlist, block, prefix, path, schematic)
+        except ProbeError as error:
+            if not missing_ok or "is not in the" not in str(error):
+                raise
+            missing.append(path)
+            lines += [f"echo device_probes: {path} is not in the extracted block",
+                      f"set {variable}_save = ( )", f"set {variable}_found = 0"]
+            continue
+        lines += [f"set {variable}_save = ( {' '.join(found)} )",
+                  f'set {variable} = "{" + ".join(found)}"', f"set {variable}_found = 1"]
+    if missing_ok:
+        lines.append(f"echo probes_missing = {len(missing)}")
     return "\n".join(lines) + "\n"
 
 
@@ -146,12 +166,14 @@ def main(argv=None):
     parser.add_argument("prefix", help="the block's instance path in the bench, such as xdut.xanalog")
     parser.add_argument("devices", nargs="+", help="NAME=DEVICE, such as iref_switch=xbias.xmiref_switch")
     parser.add_argument("--block", default="strathmix_analog")
+    parser.add_argument("--missing-ok", action="store_true",
+                        help="set NAME_found = 0 for a device that the netlist lacks, and print their count")
     parser.add_argument("--schematic", nargs="+", default=[
         os.path.join(ROOT, "cells", name) for name in
         ("strathmix_analog.sp", "bias.sp", "level_shifter.sp", "if_clamp.sp", "core.sp")])
     args = parser.parse_args(argv)
     try:
-        text = script(args.netlist, args.block, args.prefix.lower(), args.devices, args.schematic)
+        text = script(args.netlist, args.block, args.prefix.lower(), args.devices, args.schematic, args.missing_ok)
     except ProbeError as error:
         print(f"device_probes.py: error: {error}", file=sys.stderr)
         return 1

@@ -25,8 +25,10 @@ Xseq en clk rst_n seq_bias_en seq_clamp seq_ready dvdd 0 wake_seq_gates
 
 .control
 * The extracted block renumbers the bias bank's transistors, so each switch
-* is found by its nets.
-shell python3 $ROOT/benches/device_probes.py cells.spice switches.ngs xdut.xanalog iref_switch=xbias.xmiref_switch ref_pulldown=xbias.xmref_pulldown gate_pullup=xbias.xmgate_pullup lo_switch=xbias.xmlo_switch lo_pulldown=xbias.xmlo_pulldown ef_switch=xbias.xmef_switch ef_pulldown=xbias.xmef_pulldown divider_switch=xbias.xmdivider_switch
+* is found by its nets. A layout fault in the bank can rename those nets,
+* and the supply current must still be measured, so a switch that is not
+* found is left out and counted in probes_missing.
+shell python3 $ROOT/benches/device_probes.py cells.spice switches.ngs xdut.xanalog --missing-ok iref_switch=xbias.xmiref_switch ref_pulldown=xbias.xmref_pulldown gate_pullup=xbias.xmgate_pullup lo_switch=xbias.xmlo_switch lo_pulldown=xbias.xmlo_pulldown ef_switch=xbias.xmef_switch ef_pulldown=xbias.xmef_pulldown divider_switch=xbias.xmdivider_switch
 source switches.ngs
 save $iref_switch_save $ref_pulldown_save $gate_pullup_save $lo_switch_save $lo_pulldown_save $ef_switch_save $ef_pulldown_save $divider_switch_save
 tran 0.1n 500n 0 1n
@@ -53,22 +55,38 @@ end
 print ipd_stopped_ua ipd_running_ua idvdd_running_ua ipd_ua
 
 * each power-down switch and pull-down of the bias bank
-let switch = $iref_switch
-meas tran switch_iref_switch_a avg switch from=400n to=500n
-let switch = $ref_pulldown
-meas tran switch_ref_pulldown_a avg switch from=400n to=500n
-let switch = $gate_pullup
-meas tran switch_gate_pullup_a avg switch from=400n to=500n
-let switch = $lo_switch
-meas tran switch_lo_switch_a avg switch from=400n to=500n
-let switch = $lo_pulldown
-meas tran switch_lo_pulldown_a avg switch from=400n to=500n
-let switch = $ef_switch
-meas tran switch_ef_switch_a avg switch from=400n to=500n
-let switch = $ef_pulldown
-meas tran switch_ef_pulldown_a avg switch from=400n to=500n
-let switch = $divider_switch
-meas tran switch_divider_switch_a avg switch from=400n to=500n
+if $iref_switch_found
+  let switch = $iref_switch
+  meas tran switch_iref_switch_a avg switch from=400n to=500n
+end
+if $ref_pulldown_found
+  let switch = $ref_pulldown
+  meas tran switch_ref_pulldown_a avg switch from=400n to=500n
+end
+if $gate_pullup_found
+  let switch = $gate_pullup
+  meas tran switch_gate_pullup_a avg switch from=400n to=500n
+end
+if $lo_switch_found
+  let switch = $lo_switch
+  meas tran switch_lo_switch_a avg switch from=400n to=500n
+end
+if $lo_pulldown_found
+  let switch = $lo_pulldown
+  meas tran switch_lo_pulldown_a avg switch from=400n to=500n
+end
+if $ef_switch_found
+  let switch = $ef_switch
+  meas tran switch_ef_switch_a avg switch from=400n to=500n
+end
+if $ef_pulldown_found
+  let switch = $ef_pulldown
+  meas tran switch_ef_pulldown_a avg switch from=400n to=500n
+end
+if $divider_switch_found
+  let switch = $divider_switch
+  meas tran switch_divider_switch_a avg switch from=400n to=500n
+end
 
 * output state and sequencer outputs in power-down
 meas tran if_p_pd avg v(if_p) from=400n to=500n

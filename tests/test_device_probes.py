@@ -14,19 +14,19 @@ def run(netlist, *devices):
     return probes.script(os.path.join(CASES, netlist), "block", "xdut.xblock", list(devices), SCHEMATIC)
 
 
-def test_fingers_are_summed_from_the_schematic_drain():
-    # X1 has drain and source the other way round from the schematic, so
-    # its current counts negative.
+def test_fingers_are_summed_either_way_round():
+    # X1 has drain and source the other way round from the schematic.
     text = run("extracted.spice", "switch=xbank.xmswitch")
     assert text.startswith("*ng_script\n")
     assert "set switch_save = ( @n.xdut.xblock.x1.nsg13_hv_nmos[ids] @n.xdut.xblock.x2.nsg13_hv_nmos[ids] )" in text
-    assert 'set switch = "- @n.xdut.xblock.x1.nsg13_hv_nmos[ids] + @n.xdut.xblock.x2.nsg13_hv_nmos[ids]"' in text
+    assert "set switch_found = 1" in text
+    assert 'set switch = "@n.xdut.xblock.x1.nsg13_hv_nmos[ids] + @n.xdut.xblock.x2.nsg13_hv_nmos[ids]"' in text
 
 
 def test_each_device_by_its_own_nets():
     text = run("extracted.spice", "pulldown=xbank.xmpulldown", "source=xbank.xmsource")
     assert 'set pulldown = "@n.xdut.xblock.x0.nsg13_hv_nmos[ids]"' in text
-    assert 'set source = "- @n.xdut.xblock.x3.nsg13_hv_pmos[ids]"' in text
+    assert 'set source = "@n.xdut.xblock.x3.nsg13_hv_pmos[ids]"' in text
 
 
 def test_schematic_run_keeps_the_names():
@@ -37,6 +37,26 @@ def test_schematic_run_keeps_the_names():
 def test_block_left_to_the_deck_keeps_the_names():
     text = run("extracted_other_block.spice", "switch=xbank.xmswitch")
     assert 'set switch = "@n.xdut.xblock.xbank.xmswitch.nsg13_hv_nmos[ids]"' in text
+
+
+def test_device_with_its_gate_moved_is_found_by_its_other_nets():
+    text = run("extracted_gate_moved.spice", "switch=xbank.xmswitch")
+    assert 'set switch = "@n.xdut.xblock.x1.nsg13_hv_nmos[ids] + @n.xdut.xblock.x2.nsg13_hv_nmos[ids]"' in text
+
+
+def test_gate_tells_devices_on_the_same_nets_apart():
+    # The pull-down and the diode X5 share drain, source and body.
+    text = run("extracted_gate_moved.spice", "pulldown=xbank.xmpulldown")
+    assert 'set pulldown = "@n.xdut.xblock.x0.nsg13_hv_nmos[ids]"' in text
+
+
+def test_missing_device_is_counted_where_allowed():
+    text = probes.script(os.path.join(CASES, "extracted_missing.spice"), "block", "xdut.xblock",
+                         ["pulldown=xbank.xmpulldown", "switch=xbank.xmswitch"], SCHEMATIC, missing_ok=True)
+    assert "set pulldown_found = 0" in text and "set switch_found = 1" in text
+    assert "set pulldown_save = ( )" in text
+    assert text.endswith("echo probes_missing = 1\n")
+    assert "set pulldown =" not in text
 
 
 def test_missing_device_fails():
