@@ -213,9 +213,10 @@ $(MACRO_LEF): $(MACRO_GDS) layout/lef.tcl
 	CELL=strathmix_analog GDS=$< LEF=$@ $(MAGIC) layout/lef.tcl < /dev/null > $(dir $@)strathmix_analog.log 2>&1
 	test -s $@ || (tail -n 20 $(dir $@)strathmix_analog.log; exit 1)
 
-# The layout picture in doc/, made by hand when the layout changes, not by CI
-picture: $(CORE_GDS)
+# The layout pictures in doc/, made by hand when the layout changes, not by CI
+picture: $(CORE_GDS) $(MACRO_GDS)
 	$(PYTHON_EXE) layout/picture.py $(CORE_GDS) doc/core_layout.png
+	$(PYTHON_EXE) layout/picture.py $(MACRO_GDS) doc/strathmix_analog_layout.png 500 1150
 
 # d_cosim library
 # These are the steps of ngspice's vlnggen script, which only names its

@@ -17,6 +17,11 @@ VBIC_PARTS = ("_rc", "_rci", "_rb", "_rbi", "_re", "_rbp", "_rs", "_ic", "_ib",
 COLLECTOR_PARTS = ("_ic", "_rc", "_rci")
 CHECKS = {"rsil": "n.xcheck_rsil.nr1", "rhigh": "n.xcheck_rhigh.nr1",
           "rppd": "n.xcheck_rppd.nr1"}
+# the drawn block as extracted, its instance in the fixture, and the prefix
+# of the core's inner nets in its flat netlist
+EXTRACTED_BLOCK = "strathmix_analog"
+BLOCK_INSTANCE = "xanalog"
+CORE_NETS = "xcore_"
 
 EPILOG = """\
 The records are what "print all > FILE" writes after a noise analysis with
@@ -28,7 +33,9 @@ resistors' check. Relative names are taken from $SIGNOFF_DIR.
 
 At each RF frequency, the noise of every source except those at the RF
 pair's collectors (collector shot noise, collector resistance, and the
-core's resistors) is referred to the source voltage. The IF run's output
+core's resistors) is referred to the source voltage. In an extracted
+strathmix_analog the core's resistors are those on a net inside the core,
+read from the bench's cells.spice. The IF run's output
 noise, less the 50 ohm load's own, is referred to the source through the
 measured conversion gain (--gain-db, transducer gain into the 50 ohm
 load). The image band is taken to convert with the signal band's gain,
@@ -81,23 +88,46 @@ def device_totals(values, path):
     return totals
 
 
-def collector_side(name, values):
+def core_devices(folder):
+    """Instance names of the core's devices in an extracted strathmix_analog,
+    read from the bench's cells.spice: those on a net inside the core. The
+    extraction renumbers them, so their names no longer say where they are.
+    Without an extracted block the set is empty."""
+    path = os.path.join(folder, "cells.spice")
+    if not os.path.isfile(path):
+        return set()
+    found, inside = set(), False
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                inside = words[1].lower() == EXTRACTED_BLOCK
+            elif words[0].lower() == ".ends":
+                inside = False
+            elif inside and words[0][0] in "Xx" and any(word.lower().startswith(CORE_NETS) for word in words[1:]):
+                found.add(words[0].lower())
+    return found
+
+
+def collector_side(name, values, core=()):
     """Squared density of a device's sources at the RF pair's collectors."""
     if name.startswith("q"):
         return sum(values.get("onoise_" + name + part, 0.0) ** 2 for part in COLLECTOR_PARTS)
-    if ".xcore." in name:
+    if ".xcore." in name or any(f".{BLOCK_INSTANCE}.{device}." in name for device in core):
         return values["onoise_" + name] ** 2
     return 0.0
 
 
-def rf_input_noise(path):
+def rf_input_noise(path, core=()):
     """Noise at the source voltage from the RF side, in V^2/Hz."""
     values = read_densities(path)
     totals = device_totals(values, path)
     if values["inoise_spectrum"] <= 0:
         raise NoiseError(f"{path}: no gain to the output")
     gain_squared = (values["onoise_spectrum"] / values["inoise_spectrum"]) ** 2
-    rf_side = sum(total - collector_side(name, values) for name, total in totals.items())
+    rf_side = sum(total - collector_side(name, values, core) for name, total in totals.items())
     return rf_side / gain_squared
 
 
@@ -143,8 +173,9 @@ def estimate(folder, gain_db, kelvin, load="rload"):
     def path(name):
         return os.path.join(folder, name)
 
-    signal = rf_input_noise(path("noise_60.txt"))
-    image = rf_input_noise(path("noise_58.txt"))
+    core = core_devices(folder)
+    signal = rf_input_noise(path("noise_60.txt"), core)
+    image = rf_input_noise(path("noise_58.txt"), core)
     gain_squared = 10 ** (gain_db / 10) / 4
     if_side = if_output_noise(path("noise_if.txt"), load) / gain_squared
     total = signal + image + if_side

@@ -1,4 +1,4 @@
-"""Picture of the core layout for the design notes: picture.py GDS PNG."""
+"""Picture of a layout for the design notes: picture.py GDS PNG [WIDTH HEIGHT]."""
 
 import sys
 
@@ -9,7 +9,7 @@ import klayout.lay as lay
 SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (128, 0)}
 
 
-def main(gds, png):
+def main(gds, png, width=700, height=900):
     view = lay.LayoutView()
     view.load_layout(gds)
     view.max_hier()
@@ -19,8 +19,8 @@ def main(gds, png):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image(png, 700, 900)
+    view.save_image(png, int(width), int(height))
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:5])

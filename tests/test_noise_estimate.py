@@ -25,12 +25,12 @@ def write(path, densities):
             handle.write(f"{name} = {value:.9e}\n")
 
 
-def rf_record(path, collector_share=50.0, rb_share=1.0):
+def rf_record(path, collector_share=50.0, rb_share=1.0, load="n.xdut.xcore.xrl.nr1"):
     # gain of 10 to the collectors; source, base resistance, collector shot
     # noise and a core load, each as a multiple of the source's own noise
     squared = {"rrf": 1.0, "q.xdut.xcore.q1.qnpn13g2_rb": rb_share,
                "q.xdut.xcore.q1.qnpn13g2_ic": collector_share,
-               "n.xdut.xcore.xrl.nr1": 30.0}
+               load: 30.0}
     scale = 100 * SOURCE
     device = {"onoise_rrf": math.sqrt(scale), "onoise_rrf_thermal": math.sqrt(scale),
               "onoise_rrf_1overf": 0.0,
@@ -38,8 +38,8 @@ def rf_record(path, collector_share=50.0, rb_share=1.0):
               "onoise_q.xdut.xcore.q1.qnpn13g2_rb": math.sqrt(scale * rb_share),
               "onoise_q.xdut.xcore.q1.qnpn13g2_ic": math.sqrt(scale * collector_share),
               "onoise_q.xdut.xcore.q1.qnpn13g2_ib": 0.0,
-              "onoise_n.xdut.xcore.xrl.nr1": math.sqrt(scale * 30),
-              "onoise_n.xdut.xcore.xrl.nr1_body thermal noise": math.sqrt(scale * 30)}
+              f"onoise_{load}": math.sqrt(scale * 30),
+              f"onoise_{load}_body thermal noise": math.sqrt(scale * 30)}
     whole = math.sqrt(scale * sum(squared.values()))
     write(path, {"frequency": 6e10, "inoise_spectrum": whole / 10, **device,
                  "onoise_spectrum": whole})
@@ -107,6 +107,34 @@ def test_collector_noise_is_not_converted(folder, monkeypatch, capsys):
     assert status == 0
     assert figures["noise_figure_ssb_db"] == pytest.approx(
         10 * math.log10(1 + 4 * KELVIN / 290), abs=1e-3)
+
+
+EXTRACTED = """* cells of a bench
+.subckt strathmix_analog rf_p rf_n avdd gnd
+X11 avdd xcore_col_p gnd rsil l=85.5u w=2u
+X12 xbias_divider_1 vb_rf gnd rppd l=13.5u w=4u
+.ends strathmix_analog
+"""
+
+
+def test_core_load_of_the_extracted_block_is_not_converted(folder, monkeypatch, capsys):
+    # The load X11 is on the core's col_p, so it stays at the collectors as
+    # the schematic's core load does.
+    (folder / "cells.spice").write_text(EXTRACTED)
+    for name in ("noise_60.txt", "noise_58.txt"):
+        rf_record(folder / name, load="n.xdut.xanalog.x11.nr1")
+    status, figures, error = run(folder, monkeypatch, capsys)
+    assert status == 0, error
+    assert figures["noise_figure_ssb_db"] == pytest.approx(10 * math.log10(1 + 4 * KELVIN / 290), abs=1e-3)
+
+
+def test_bias_resistor_of_the_extracted_block_is_converted(folder, monkeypatch, capsys):
+    (folder / "cells.spice").write_text(EXTRACTED)
+    for name in ("noise_60.txt", "noise_58.txt"):
+        rf_record(folder / name, load="n.xdut.xanalog.x12.nr1")
+    status, figures, _ = run(folder, monkeypatch, capsys)
+    assert status == 0
+    assert figures["noise_figure_ssb_db"] > 10 * math.log10(1 + 4 * KELVIN / 290) + 3
 
 
 def test_more_gain_lowers_the_if_share(folder, monkeypatch, capsys):
