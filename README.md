@@ -28,11 +28,24 @@ is taken across 150 ohm rsil loads and buffered by emitter followers into a
  en, clk, rst_n ─[wake_seq, 1.2 V]─ bias_en, clamp ─[sg13g2_buf_2]─[level_shifter]─ avdd level
 ```
 
-Only the core is drawn (`layout/core.py`). The bias bank, level shifters,
-clamp and sequencer stay schematic, and the baluns, shunt inductor and
-tuning line are lumped models with a Q of 10.
+The macro is handed over as two hard blocks. strathmix_analog holds the
+core, the bias bank, both level shifters and the IF clamp, each drawn by
+its own script in `layout/` and placed by reference in the block by
+`layout/macro.py`, which writes the block's GDS and, through Magic, its LEF.
+The sequencer wake_seq is routed by the stock OpenROAD flow (`make
+wake-views` writes its GDS and LEF). The baluns, the shunt inductor and the
+tuning line are lumped models with a Q of 10 outside both blocks, and the
+straps from the block's RF and LO pins to the pairs are estimated as series
+inductors (`passives/strap.sp`), since extraction gives capacitance only.
 
-![Layout of the core](doc/core_layout.png)
+The RF and LO pins leave the core straight to the west and east edges, p
+to the west and n to the east, with vb_rf's decoupling split into two MIMs
+beside the RF pins. The bias bank, the shifters and the clamp sit in two
+rows above the core, and bias_en, clamp, dvdd, iref, avdd and gnd are
+pinned on the north edge, which faces wake_seq. e_rf and c_lo stay the
+core's own pins on its centre line, for the tuning line.
+
+![Layout of strathmix_analog](doc/strathmix_analog_layout.png)
 
 ## Results
 
@@ -122,8 +135,9 @@ make test        # what CI runs: the tests, then every configuration in signoff/
 make crossings   # each block's shortest bench at the crossings of the ranges, not in CI
 make mismatch    # branch currents over 20 samples and 2LO leakage over 50, not in CI
 make stages      # stage levels and balun loss for the design notes, not in CI
-make picture     # doc/core_layout.png from the GDS
+make picture     # doc/core_layout.png and doc/strathmix_analog_layout.png from the GDS
 make flow        # the sequencer through the stock OpenROAD flow into build/flow
+make wake-views  # the sequencer's final GDS and abstract LEF into build/gds and build/lef
 make curves      # the datasheet's sweeps, their CSV files in doc/curves and the curves, not in CI
 make noise       # the noise figure estimate at 60 GHz at each corner, not in CI
 make datasheet-table  # doc/electrical_table.rst from the values.csv of a whole make test
@@ -172,8 +186,8 @@ the sign-off run above.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| `tests/faults/divider_top_long.patch` | the vb_rf divider's top leg at twice its length, so vb_rf sits a third of a volt low and the RF pair's VCE passes 1.6 V | vce_lo_off (strathmix.toml) |
-| `tests/faults/iref_switch_on.patch` | iref switch's gate tied to avdd, so the reference keeps flowing in power-down; the model's fitted power-down current moves from 0.08 to 100 uA | pd_current (strathmix.toml) |
+| `tests/faults/divider_top_long.patch` | the vb_rf divider's top leg drawn at twice its length in `layout/bias.py`, so vb_rf sits a third of a volt low and the RF pair's VCE passes 1.6 V | vce_lo_off (strathmix.toml) |
+| `tests/faults/iref_switch_on.patch` | iref switch's gate drawn to avdd in `layout/bias.py`, so the reference keeps flowing in power-down and the model's fitted power-down current rises to about 100 uA | pd_current (strathmix.toml) |
 | `tests/faults/ready_with_release.patch` | ready decoded from the release count, on the clamp's release edge | seq_bench (strathmix.toml) |
 | `tests/faults/rf_riser_track.patch` | the RF pair's lower-row base risers ignore the track twist, so two pairs land on the other base net | LVS (core.toml) |
 
@@ -182,7 +196,7 @@ the sign-off run above.
 | Path | Contents |
 |---|---|
 | `cells/` | core, bias, level_shifter, if_clamp and the analog top strathmix, one subcircuit a file |
-| `layout/` | the core's layout script, the base coupling reader and the layout picture script |
+| `layout/` | the layout scripts of the core, the bias bank, the level shifter, the IF clamp and strathmix_analog, their shared drawing helpers, the block's LEF script, the base coupling reader and the layout picture script |
 | `passives/` | lumped balun, shunt inductor and tuning line, Q of 10 |
 | `rtl/` | wake_seq, its d_cosim wrapper, and the converter of its gate netlist to SPICE |
 | `model/` | the real-number model of the macro, its tone type and the model bench's driver testbench |
