@@ -64,8 +64,8 @@ class Placed:
 # The core keeps its own frame: its centre line is x = 0, the push-push pair
 # near y = -3.5 and the RF pair near y = 30. Its pins, as drawn in core.py:
 CORE_WEST, CORE_EAST, CORE_SOUTH, CORE_NORTH = -48.81, 48.81, -54.81, 142.07
-RF_PIN = (20.1, 37.88)       # Metal3, end of the RF pair's base track
-LO_PIN = (32.9, -2.45)       # Metal4, end of the push-push pair's base track
+RF_PIN = (20.1, 37.88)       # Metal3, end of the RF pair's base track, either side
+LO_PIN = (32.9, -2.45)       # Metal4, end of the push-push pair's base track, either side
 IF_PIN = {"if_p": (-31.0, 59.06), "if_n": (31.0, 61.86)}    # Metal3
 C_LO = (-1.0, 16.78, 1.0, 17.78)     # Metal3
 E_RF = (-0.5, 19.75, 0.5, 20.75)     # Metal2
@@ -77,6 +77,7 @@ GND_RING = (48.0, 48.78, -33.61, 15.96)   # Metal1, the push-push ring's sides
 TOP_RING = (-37.58, 37.58, 141.26, 142.04)  # Metal1, the top of the upper ring
 
 core = Placed("core", origin=(0, 0), instance="xcore")
+
 
 def sides(draw, x1, y1, x2, y2, *more):
     """Draw a west-side box and its mirror image about the centre line."""
@@ -148,7 +149,7 @@ for net, sign in (("if_p", -1), ("if_n", 1)):
 STRAPS["if"] = -IF_PIN["if_n"][0] - WEST
 
 # ---------------------------------------------------------------- bias lines into the core
-# i_lo: from the reference unit's collector bar west, under the ring, to a
+# i_lo: from the reference unit's collector bar west, across the ring, to a
 # riser at the west edge
 X_I_LO = WEST + 1.5
 drawing.bar_via(-5.0, I_LO_BAR[2], 1, I_LO_BAR[2], "M2")
@@ -160,6 +161,7 @@ X_I_EF = 1.0
 drawing.bar_via(I_EF_BAR[0], I_EF_BAR[1], 1, I_EF_BAR[1] + 1.8, "M2")
 rect("M2", X_I_EF - 0.4, I_EF_BAR[1] + 1.5, I_EF_BAR[0] + 0.4, I_EF_BAR[1] + 2.1)
 stack(X_I_EF - 0.4, I_EF_BAR[1] + 1.4, X_I_EF + 0.4, I_EF_BAR[1] + 2.2, "M2", "M3")
+
 
 def centre(box):
     return snap((box.left + box.right) / 2), snap((box.bottom + box.top) / 2)
@@ -328,3 +330,5 @@ top.transform(db.DTrans(db.DVector(-box.left, -box.bottom)))
 
 if __name__ == "__main__":
     drawing.write(os.path.join(BUILT, "strathmix_analog.gds"))
+    # The strap inductances in cells/strathmix.sp follow these lengths.
+    print("pin straps: " + ", ".join(f"{net} {length:.1f} um" for net, length in STRAPS.items()))
