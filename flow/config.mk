@@ -24,6 +24,7 @@ export SETUP_SLACK_MARGIN = 0.1
 export DIE_AREA = 0 0 100 100
 export CORE_AREA = 17.5 17.5 82.5 82.5
 export PLACE_DENSITY = 0.3
+export IO_CONSTRAINTS = $(DESIGN_DIR)/io.tcl
 
 # The platform's tracks miss the cells' grid. These match it and route in
 # about a third of the time.
