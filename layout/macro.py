@@ -72,6 +72,7 @@ E_RF = (-0.5, 19.75, 0.5, 20.75)     # Metal2
 VB_LO_PLATE = (-8.82, 8.82, -54.03)  # its MIM's top plate, Metal TM1: x span, lower edge
 I_LO_BAR = (-6.0, -1.45, -24.88)     # Metal1 bar, 0.24 um tall
 I_EF_BAR = (3.35, 75.39)             # Metal1, the upper tail row's base strap
+COL_BUS = {"col_p": 32.38, "col_n": 29.28}  # Metal3 across the centre line
 AVDD_RAIL = (44.5, 46.0, 27.68, 118.48)   # Metal5, one each side
 GND_RING = (48.0, 48.78, -33.61, 15.96)   # Metal1, the push-push ring's sides
 TOP_RING = (-37.58, 37.58, 141.26, 142.04)  # Metal1, the top of the upper ring
@@ -279,6 +280,20 @@ up_to_edge(shift_bias.pin("in"), "bias_en")
 up_to_edge(shift_clamp.pin("in"), "clamp")
 iref = bias.pin("iref")
 pin("iref", "M3", iref.left, NORTH - 1.0, iref.right, NORTH)
+
+# ---------------------------------------------------------------- inner nets
+# A layout fault renames every net that the top cell does not label, so the
+# inner nets that the benches probe are labelled here: the core's collector
+# buses, and the lines between the blocks on the straps above.
+label = drawing.label
+label("xcore_col_p", "M3", 0.0, COL_BUS["col_p"])
+label("xcore_col_n", "M3", 0.0, COL_BUS["col_n"])
+label("i_lo", "M2", X_I_LO, 0.0)
+label("i_ef", "M3", X_I_EF, CORE_NORTH)
+label("bias_on", "M4", X_ON["out"], Y_SHIFT["out"])
+label("bias_off", "M4", X_ON["out_b"], Y_SHIFT["out_b"])
+label("clamp_on", "M4", centre(clamp.pin("on"))[0], Y_ON["on"])
+label("clamp_off", "M4", centre(clamp.pin("on_b"))[0], Y_ON["on_b"])
 
 # ---------------------------------------------------------------- supplies
 # avdd: the upper row's Metal2 rails joined across the gaps, and Metal5
