@@ -270,7 +270,7 @@ $(GATES_SPICE): $(SEQ_SOURCES) rtl/gates_to_spice.py
 	  --top wake_seq --name wake_seq_gates --ports 'en clk rst_n bias_en clamp ready'
 
 clean:
-	rm -rf $(BUILD) build/gds build/seq $(MODEL_BUILD)
+	rm -rf $(BUILD) build/gds build/lef build/seq $(MODEL_BUILD)
 
 # Sequencer testbench around the model
 SEQ_BENCH := build/seq/Vseq_tb
