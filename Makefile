@@ -21,13 +21,16 @@ CORE_GDS := build/gds/core.gds
 BIAS_GDS := build/gds/bias.gds
 LEVEL_SHIFTER_GDS := build/gds/level_shifter.gds
 IF_CLAMP_GDS := build/gds/if_clamp.gds
+MACRO_GDS := build/gds/strathmix_analog.gds
+MACRO_LEF := build/lef/strathmix_analog.lef
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 MODEL_SOURCES := model/strathmix_pkg.sv $(SEQ_SOURCES) model/strathmix_model.sv model/strathmix_model_tb.sv
 MODEL_BUILD := build/model
 MODEL_TB := $(MODEL_BUILD)/strathmix_model_tb
 MODEL_VVP := $(MODEL_BUILD)/strathmix_model_tb.vvp
 
-.PHONY: all rtl gates layout model seq flow picture clean deps mixer stages mismatch crossings test \
+.PHONY: all rtl gates layout model seq flow wake-views picture clean deps mixer stages mismatch crossings test \
   plot-deps curve-runs curves noise datasheet-table model-band
 
 all: rtl gates layout model seq
@@ -201,7 +204,7 @@ rtl: $(COSIM_LIB)
 
 gates: $(GATES_SPICE)
 
-layout: $(CORE_GDS) $(BIAS_GDS) $(LEVEL_SHIFTER_GDS) $(IF_CLAMP_GDS)
+layout: $(CORE_GDS) $(BIAS_GDS) $(LEVEL_SHIFTER_GDS) $(IF_CLAMP_GDS) $(MACRO_GDS) $(MACRO_LEF)
 
 $(CORE_GDS): layout/core.py layout/draw.py
 	mkdir -p $(dir $@)
@@ -219,9 +222,21 @@ $(IF_CLAMP_GDS): layout/if_clamp.py layout/draw.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/if_clamp.py $@
 
-# The layout picture in doc/, made by hand when the layout changes, not by CI
-picture: $(CORE_GDS)
+# strathmix_analog places the blocks' GDS by reference, and its LEF comes
+# from Magic reading that GDS
+$(MACRO_GDS): layout/macro.py layout/draw.py $(CORE_GDS) $(BIAS_GDS) $(LEVEL_SHIFTER_GDS) $(IF_CLAMP_GDS)
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/macro.py $@
+
+$(MACRO_LEF): $(MACRO_GDS) layout/lef.tcl
+	mkdir -p $(dir $@)
+	CELL=strathmix_analog GDS=$< LEF=$@ $(MAGIC) layout/lef.tcl < /dev/null > $(dir $@)strathmix_analog.log 2>&1
+	test -s $@ || (tail -n 20 $(dir $@)strathmix_analog.log; exit 1)
+
+# The layout pictures in doc/, made by hand when the layout changes, not by CI
+picture: $(CORE_GDS) $(MACRO_GDS)
 	$(PYTHON_EXE) layout/picture.py $(CORE_GDS) doc/core_layout.png
+	$(PYTHON_EXE) layout/picture.py $(MACRO_GDS) doc/strathmix_analog_layout.png 500 1150
 
 # d_cosim library
 # These are the steps of ngspice's vlnggen script, which only names its
@@ -280,7 +295,7 @@ $(GATES_SPICE): $(SEQ_SOURCES) rtl/gates_to_spice.py
 	  --top wake_seq --name wake_seq_gates --ports 'en clk rst_n bias_en clamp ready'
 
 clean:
-	rm -rf $(BUILD) build/gds build/seq $(MODEL_BUILD)
+	rm -rf $(BUILD) build/gds build/lef build/seq $(MODEL_BUILD)
 
 # Sequencer testbench around the model
 SEQ_BENCH := build/seq/Vseq_tb
@@ -298,3 +313,14 @@ $(SEQ_BENCH): $(SEQ_BENCH_SOURCES)
 flow:
 	rm -rf build/flow
 	SIGNOFF_DIR=build/flow bash flow/run.sh
+
+# wake_seq handed over as a hard block: the flow's final GDS and the abstract
+# LEF that OpenROAD writes from it, into build/gds and build/lef
+WAKE_RESULTS := build/flow/results/ihp-sg13g2/wake_seq/base
+
+wake-views: flow
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow \
+	  generate_abstract > build/flow/abstract.log 2>&1 || (tail -n 20 build/flow/abstract.log; exit 1)
+	mkdir -p build/gds build/lef
+	cp $(WAKE_RESULTS)/6_final.gds build/gds/wake_seq.gds
+	cp $(WAKE_RESULTS)/wake_seq.lef build/lef/wake_seq.lef

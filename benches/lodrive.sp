@@ -13,7 +13,7 @@ rlo lo_src lo_in 50
 
 .options reltol=1e-3 klu
 .save v(if_p) v(if_n) i(l.xdut.xtline.l1)
-+ @q.xdut.xanalog.xcore.xq3_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xq4_1.qnpn13g2[ic]
++ @q.xdut.xanalog.xcore_xq3_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq4_1.qnpn13g2[ic]
 
 .control
 * After 4 ns the gain and the unit peak read within 0.02 dB and 0.1 % of
@@ -24,8 +24,8 @@ wrdata if60.txt v(if_p) v(if_n)
 * unit peaks after 4 ns of settling
 * The extracted core keeps the RF pair's parallel units but not their
 * names, so their mean is taken from the tuning line's current.
-meas tran peak_lo_p max @q.xdut.xanalog.xcore.xq3_1.qnpn13g2[ic] from=4n to=6n
-meas tran peak_lo_n max @q.xdut.xanalog.xcore.xq4_1.qnpn13g2[ic] from=4n to=6n
+meas tran peak_lo_p max @q.xdut.xanalog.xcore_xq3_1.qnpn13g2[ic] from=4n to=6n
+meas tran peak_lo_n max @q.xdut.xanalog.xcore_xq4_1.qnpn13g2[ic] from=4n to=6n
 let pp_unit_peak_ma = 1e3*peak_lo_p
 if peak_lo_n > peak_lo_p
   let pp_unit_peak_ma = 1e3*peak_lo_n
