@@ -13,24 +13,29 @@ rlo lo_src lo_in 50
 .options reltol=1e-3 klu
 .save v(if_p) v(if_n)
 
+* settling before each read window, raised by --at settle_ns to check it
+.param settle_ns=2
+.csparam settle={settle_ns*1e-9}
+
 .control
-* 60 GHz
-* Each gain is read over the last 2 ns (1 ns at 57 GHz) after 4 ns of
-* settling. At slow_cold that window read within 0.01 dB of one after 6 ns.
-tran 0.5p 6n 0 0.5p
+* 60 GHz, read over the last 2 ns
+let stop = settle + 2e-9
+tran 0.5p $&stop 0 0.5p
 wrdata if60.txt v(if_p) v(if_n)
 
 * 57 GHz, whose common period is 1 ns
 alterparam frf=57e9
 alterparam flo=28e9
 reset
-tran 0.5p 5n 0 0.5p
+let stop = settle + 1e-9
+tran 0.5p $&stop 0 0.5p
 wrdata if57.txt v(if_p) v(if_n)
 
 alterparam frf=64e9
 alterparam flo=31.5e9
 reset
-tran 0.5p 6n 0 0.5p
+let stop = settle + 2e-9
+tran 0.5p $&stop 0 0.5p
 wrdata if64.txt v(if_p) v(if_n)
 .endc
 .end

@@ -13,9 +13,13 @@ rlo lo_src lo_in 50
 .options reltol=1e-3 klu
 .save v(if_p) v(if_n)
 
+* settling before each read window, raised by --at settle_ns to check it
+.param settle_ns=2
+.csparam settle={settle_ns*1e-9}
+
 .control
-* read over 4 to 6 ns, within 0.01 dB of 6 to 8 ns at slow_hot
-tran 0.5p 6n 0 0.5p
+let stop = settle + 2e-9
+tran 0.5p $&stop 0 0.5p
 wrdata if.txt v(if_p) v(if_n)
 .endc
 .end

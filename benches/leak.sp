@@ -14,12 +14,15 @@ rlo lo_src lo_in 50
 .options reltol=1e-3 klu
 .save i(vrf_sense) i(l.xdut.xlshunt.l1) i(l.xdut.xlshunt.l2) i(l.xdut.xbalun_rf.ls1) i(l.xdut.xbalun_rf.ls2)
 
+* The 2LO is read over 1 ns after 1 ns, inside a unit's 4.9 ns thermal time
+* constant, because the leakage follows the LO swing and hardly the
+* self-heating.
+.param settle_ns=1
+.csparam settle={settle_ns*1e-9}
+
 .control
-* The 2LO is read over 2 to 4 ns, inside a unit's 4.9 ns thermal time
-* constant. Over 10 samples at fast_hot and at slow_cold that window read
-* within 0.02 dB of the 4 to 6 ns one, since the leakage follows the LO swing
-* and hardly the self-heating.
-tran 0.5p 4n 0 0.5p
+let stop = settle + 1e-9
+tran 0.5p $&stop 0 0.5p
 * common-mode base current returning to vb_rf through the shunt inductors and the balun centre tap
 let icm = i(l.xdut.xlshunt.l1) - i(l.xdut.xlshunt.l2) + i(l.xdut.xbalun_rf.ls1) - i(l.xdut.xbalun_rf.ls2)
 wrdata leak.txt i(vrf_sense) icm

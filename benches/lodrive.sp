@@ -15,23 +15,26 @@ rlo lo_src lo_in 50
 .save v(if_p) v(if_n) i(l.xdut.xtline.l1)
 + @q.xdut.xanalog.xcore_xq3_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq4_1.qnpn13g2[ic]
 
+* settling before each read window, raised by --at settle_ns to check it
+.param settle_ns=2
+.csparam settle={settle_ns*1e-9}
+
 .control
-* After 4 ns the gain and the unit peak read within 0.02 dB and 0.1 % of
-* their values after 6 ns, at fast_hot (+2 dBm) and slow_hot (-2 dBm).
-tran 0.5p 6n 0 0.5p
+let stop = settle + 2e-9
+tran 0.5p $&stop 0 0.5p
 wrdata if60.txt v(if_p) v(if_n)
 
-* unit peaks after 4 ns of settling
+* unit peaks over the read window
 * The extracted core keeps the RF pair's parallel units but not their
 * names, so their mean is taken from the tuning line's current.
-meas tran peak_lo_p max @q.xdut.xanalog.xcore_xq3_1.qnpn13g2[ic] from=4n to=6n
-meas tran peak_lo_n max @q.xdut.xanalog.xcore_xq4_1.qnpn13g2[ic] from=4n to=6n
+meas tran peak_lo_p max @q.xdut.xanalog.xcore_xq3_1.qnpn13g2[ic] from=$&settle to=$&stop
+meas tran peak_lo_n max @q.xdut.xanalog.xcore_xq4_1.qnpn13g2[ic] from=$&settle to=$&stop
 let pp_unit_peak_ma = 1e3*peak_lo_p
 if peak_lo_n > peak_lo_p
   let pp_unit_peak_ma = 1e3*peak_lo_n
 end
 let rf_unit_mean = abs(i(l.xdut.xtline.l1))/16
-meas tran rf_unit_mean_peak max rf_unit_mean from=4n to=6n
+meas tran rf_unit_mean_peak max rf_unit_mean from=$&settle to=$&stop
 let rf_unit_mean_peak_ma = 1e3*rf_unit_mean_peak
 let unit_peak_ma = pp_unit_peak_ma
 if rf_unit_mean_peak_ma > unit_peak_ma

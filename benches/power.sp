@@ -10,9 +10,19 @@ rlo lo_src lo_in 50
 
 .options reltol=1e-3 klu
 .save i(vdd) i(vdvdd) i(viref)
-.tran 0.5p 6n 0 0.5p
-.meas tran iavdd avg i(vdd) from=4n to=6n
-.meas tran idvdd avg i(vdvdd) from=4n to=6n
-.meas tran iiref_pin avg i(viref) from=4n to=6n
-.meas tran pdc_mw param='-1e3*((iavdd + iiref_pin)*vdd + idvdd*dvdd)'
+
+* settling before each read window, raised by --at settle_ns to check it
+.param settle_ns=2
+.csparam settle={settle_ns*1e-9}
+.csparam vdd_v={vdd} dvdd_v={dvdd}
+
+.control
+let stop = settle + 2e-9
+tran 0.5p $&stop 0 0.5p
+meas tran iavdd avg i(vdd) from=$&settle to=$&stop
+meas tran idvdd avg i(vdvdd) from=$&settle to=$&stop
+meas tran iiref_pin avg i(viref) from=$&settle to=$&stop
+let pdc_mw = -1e3*((iavdd + iiref_pin)*vdd_v + idvdd*dvdd_v)
+print pdc_mw
+.endc
 .end

@@ -22,7 +22,9 @@ The record is the text that "wrdata FILE v(a) v(b) ..." writes, with or
 without "linearize" first: one line a sample, and a pair of columns
 "time value" for every vector. Columns are counted by vector, so
 --column 1 is v(a) and --column 2 is v(b) above. --minus 2 reads
-v(a) - v(b) and --mean 2 reads (v(a) + v(b))/2. A relative FILE is
+v(a) - v(b) and --mean 2 reads (v(a) + v(b))/2. --last takes the window
+at the record's end, so that the same post serves a run of any length. A
+relative FILE is
 taken from $SIGNOFF_DIR when it is set.
 
 Several tones can be read from one record in one call: give --name and
@@ -60,10 +62,13 @@ def parse_arguments(argv):
                         help="vector subtracted from the signal (differential)")
     parser.add_argument("--mean", type=int, metavar="K",
                         help="vector averaged with the signal (common mode)")
-    parser.add_argument("--from", dest="start", type=float, required=True,
+    parser.add_argument("--from", dest="start", type=float,
                         metavar="SECONDS", help="window start")
-    parser.add_argument("--to", dest="stop", type=float, required=True,
+    parser.add_argument("--to", dest="stop", type=float,
                         metavar="SECONDS", help="window end")
+    parser.add_argument("--last", type=float, metavar="SECONDS",
+                        help="window of this length at the record's end, "
+                             "in place of --from and --to")
     parser.add_argument("--name", action="append", required=True,
                         help="figure name, once per tone")
     parser.add_argument("--freq", action="append", type=float, required=True,
@@ -91,7 +96,14 @@ def parse_arguments(argv):
         parser.error("figure names must differ")
     if any(not freq > 0 for freq in args.freq):
         parser.error("--freq must be positive")
-    if not args.stop > args.start:
+    if args.last is not None:
+        if args.start is not None or args.stop is not None:
+            parser.error("--last excludes --from and --to")
+        if not args.last > 0:
+            parser.error("--last must be positive")
+    elif args.start is None or args.stop is None:
+        parser.error("give --from and --to, or --last")
+    elif not args.stop > args.start:
         parser.error("--to must be later than --from")
     if args.column < 1 or any(vector is not None and vector < 1 for vector in (args.minus, args.mean)):
         parser.error("vectors are counted from 1")
@@ -245,9 +257,11 @@ def main(argv=None):
     try:
         time, values = read_record(path)
         signal = select_signal(values, args.column, args.minus, args.mean)
-        samples = check_window(time, args.start, args.stop, args.freq)
-        amplitudes = tone_amplitudes(time, signal, args.start, args.stop,
-                                     args.freq, samples)
+        start, stop = args.start, args.stop
+        if args.last is not None:
+            start, stop = time[-1] - args.last, time[-1]
+        samples = check_window(time, start, stop, args.freq)
+        amplitudes = tone_amplitudes(time, signal, start, stop, args.freq, samples)
         results = figure_values(args, amplitudes)
     except RecordError as error:
         print(f"tone.py: error: {error}", file=sys.stderr)

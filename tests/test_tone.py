@@ -170,6 +170,25 @@ def test_mean_and_minus_together_refused(tone_record, refused):
             "--peak", "--freq", "1e9", "--name", "x_v")
 
 
+def test_last_window_is_the_records_end(tmp_path, measure):
+    # 0.1 V before 11 ns and 0.3 V after, so only the end's window reads 0.3
+    time = uniform_time()
+    signal = np.where(time < 11e-9, 0.1, 0.3) * np.sin(2 * np.pi * IF_HZ * time)
+    path = write_record(tmp_path / "if.txt", time, signal)
+
+    figures = measure(path, "--column", "1", "--last", "1e-9", "--peak",
+                      "--freq", "1e9", "--name", "end_v")
+    assert figures["end_v"] == pytest.approx(0.3, rel=1e-3)
+    figures = measure(path, "--column", "1", "--from", "9.5e-9", "--to", "10.5e-9",
+                      "--peak", "--freq", "1e9", "--name", "start_v")
+    assert figures["start_v"] == pytest.approx(0.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("window", [["--last", "1e-9", "--from", "10e-9"], ["--last", "0"], []])
+def test_last_window_refused(tone_record, refused, window):
+    refused(tone_record, "--column", "1", *window, "--peak", "--freq", "1e9", "--name", "x_v")
+
+
 def test_tones_are_told_apart(tmp_path, measure):
     time = uniform_time()
     signal = (0.3 * np.sin(2 * np.pi * 1e9 * time)
