@@ -290,3 +290,102 @@ slope came out as -1.9 dB/dB. The step now falls at 4 ns, 118 LO periods,
 and the bench refuses any step off a whole period of the tones it adds to.
 The same rule holds for the drive steps and the pole tones of the core run,
 whose first step waits until 6 ns for the 59.5 GHz tone.
+
+Bias bank layout against the kit's DRC
+--------------------------------------
+
+The first cuts of the bias bank failed four rules. The rail's ptap was as
+wide as the thick-oxide box (TGO.a), so it now stops 0.3 um inside it. The
+switch row's P+ lay more than 20 um from the rail's ntap (LU.a), so the row
+got ntap strips at both ends. The ntap1 PCell's Metal1 follows its contact
+array and stops short of the tie's edge, where a stub met it 0.01 um away
+(M1.b), so ties are now covered with Metal1 over their whole area. Stub vias
+that landed among a tie's via array broke V1.b 214 times, and stubs to a
+tied rail now end on the tie's Metal1 without a via.
+
+IF clamp capacitance and spacing
+--------------------------------
+
+The clamp's first cut gave if_n 1.2 fF more wiring than if_p, because the
+riser of gate_n ran 0.8 um beside if_n. The gate straps now run on Metal4
+from risers inside the driver block, which leaves 0.15 fF of difference.
+DRC also found NBL.b, since the deck grows a buried layer 1 um inside any
+wide NWell and the drivers' ntap sat 1.46 um from it against 1.5 um, and
+V1 and M1 spacing faults where PMOS and NMOS gate stubs of the same net
+landed 0.025 to 0.3 um apart on one track. The arrays' well edge moved out,
+and a stub now shares a nearby via of its own net.
+
+A level shifter pin short of its edge
+-------------------------------------
+
+The level shifter's outline was taken before its dvdd rail was drawn, so the
+in pin stopped 0.35 um short of the bottom edge. DRC and LVS passed, and the
+gap showed only when the pin boxes were listed against the outline. The rail
+is now drawn first.
+
+Model bench broken by the split of the analog top
+-------------------------------------------------
+
+After cells/strathmix.sp was split into the passives and one
+strathmix_analog, the model bench stopped at every corner on an unknown
+subcircuit, because it writes the analog top into its decks without the top's
+includes. It now writes strathmix_analog from its schematic unless the
+netlist that signoff supplies already defines it, as it does once the block
+is listed with its layout.
+
+Model in Icarus
+---------------
+
+Icarus Verilog 13 refused the model ("sorry: Unpacked structs not
+supported") on the tone type and on an internal struct, and warned on reals
+assigned in always_comb. The tones became separate real ports, the internal
+struct plain reals, and the block always @*.
+
+Gain lost to the drawn block's wiring
+-------------------------------------
+
+The first whole extracted strathmix_analog gave 8.37 dB at 60 GHz at tt
+(lodrive bench, 0 dBm LO) against 9.67 dB on the extracted core alone. Runs
+with parts taken out traced it: the drawn IF clamp put about 97 fF of wiring
+on each IF node against the 5 fF that its schematic had estimated (8.97 dB
+without the clamp), and the RF and LO pin straps took most of the rest
+(8.78 dB with the straps' inductance zeroed). The straps also raised the
+nominal 2LO at tt by 3 dB and cut the RF return loss by 3.8 dB. Every row
+still held on the block. The clamp's wiring was then cut (see the clamp's
+redraw below).
+
+Push-push unit peak raised by the LO pin straps
+-----------------------------------------------
+
+With 15.5 pH in each 25.9 um LO pin strap, the unit peak at fast_hot with a
++2 dBm LO rose from 1.43 mA on the extracted core to 1.60 mA on the whole
+block, over the 1.5 mA of unit_peak_lo_strong. The straps raise the base
+swing by about 9 % (0.85 to 0.93 mA at tt with a 0 dBm LO). Shorter balun
+halves alone trade it for the weak-LO gain (81 pH gave 1.43 mA and 4.36 dB
+at slow_hot, -2 dBm). See the LO damping below for the fix.
+
+Block wiring that LVS found
+---------------------------
+
+The first LVS of strathmix_analog found a Metal2 to Metal5 avdd stack
+shorting bias_on, and the clamp's avdd rail floating because its Metal5
+strap stopped short of the via stack. A Metal3 to Metal4 spacing fault came
+from a wrong level-shifter offset. A divider leg drawn twice as long in
+place, for the planted fault, overlapped the switches and made junk devices
+until its vb_rf end was kept in line and the via stack moved.
+
+Probes on the extracted block
+-----------------------------
+
+Once the whole block was extracted, several probes read nothing or the wrong
+thing. The units of a pair lost their names, so the core's unit nets are
+labelled again in the top cell. A layout fault renamed every unlabelled net,
+which voided the pd and model runs of the fault copies, so every probed net
+is labelled in the top cell and the switch probes find their devices by
+model and nets (benches/device_probes.py). Summing a switch's fingers with a
+sign for drain and source swapped was wrong, since the kit's ids has the
+same sign either way round. A save inside a sourced ngspice script does not
+hold, so the benches save through variables. A dot .meas beside a .control
+block ran the transient twice in batch mode, so pd measures in its control
+section. ngspice only warns on a .nodeset of a missing node, so op_check.py
+now fails such a run.
