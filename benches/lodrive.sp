@@ -2,22 +2,10 @@
 
 .include fixture.inc
 .include enabled.inc
+.include stimulus60.inc
 
-* LO power available from 50 ohm, set by each row
-.param lo_dbm=0
-.param alo={2*sqrt(2*50*1e-3*10**(lo_dbm/10))}
-vrf rf_src 0 dc 0 sin(0 20m 60e9)
-rrf rf_src rf_in 50
-vlo lo_src 0 dc 0 sin(0 {alo} 29.5e9)
-rlo lo_src lo_in 50
-
-.options reltol=1e-3 klu
 .save v(if_p) v(if_n) i(l.xdut.xtline.l1)
 + @q.xdut.xanalog.xcore_xq3_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq4_1.qnpn13g2[ic]
-
-* settling before each read window, raised by --at settle_ns to check it
-.param settle_ns=2
-.csparam settle={settle_ns*1e-9}
 
 .control
 let stop = settle + 2e-9
