@@ -253,3 +253,166 @@ by reading and hand calculation, before the core was drawn.
      - Every terminal of a dummy on gnd, straps end at the outermost active
        unit, and the rppd is drawn with its PCell.
      - LVS of the drawn core in ``signoff/core.toml``.
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro (core drawn, other blocks as schematics) was read as
+netlists, layout and benches, its sign-off was rerun on a clean clone, and
+single runs were made on the extracted core outside the project's benches:
+the LO from -4 to +4 dBm at three corners, crossings of the ranges, larger
+RF inputs, the band edges with a weak LO and 40 more leakage samples under
+other seeds. These findings came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R18
+     - The whole sign-off cost about 250 core-minutes of simulation, so it
+       would not finish inside CI's 120 minutes on two cores, and a second
+       version would add as much again.
+     - serious
+     - A budget of 130 core-minutes for every configuration of this macro
+       together (see the README). KLU in every transient deck (not in
+       .noise), the core's own row on one 60 GHz transient (gain60 deck),
+       the RF decks' settling as a parameter (settle_ns, 2 ns, 1 ns for the
+       leak deck) read over the last window, each shortened bench proved
+       once against the long one at its worst corner (design notes, "Cost
+       of proof").
+     - CPU_TEST_PLACEHOLDER
+   * - R19
+     - The model returned its 0 dBm gain at any LO power. At slow_hot the
+       macro gave 7.6 dB with a 0 dBm LO and 5.6 dB at -2 dBm, so a chip
+       simulation with a weak LO read high.
+     - serious
+     - The model's conversion gain follows the LO power as G + a P + b P^2
+       in dBm, with G, a and b fitted at each corner from core-stage runs
+       at -2, 0 and +2 dBm of LO on the extracted block.
+     - model bench at every corner, project row model_gain_lo_weak (model
+       minus transistors at 60 GHz with the LO at -2 dBm, within 1 dB).
+   * - R20
+     - The model's 57 and 64 GHz gains came from a front end fitted with the
+       LO at 29.5 GHz, and missed the transistors by +0.6 and -0.7 dB at tt.
+     - minor
+     - The band edges are fitted with the LO at 28 and 31.5 GHz.
+     - ``make model-band`` (model_band bench at every corner, not in CI),
+       whose errors at 57 and 64 GHz are in the design notes.
+   * - R21
+     - The 2LO margin rests on one draw of mismatch. Three seeds at fast_hot
+       gave worst samples of -42.5, -44.8 and -46.4 dBm, because the
+       single-balanced stage turns its common-mode 2LO base current into
+       leakage through mismatch.
+     - minor
+     - The double-balanced version, which cancels that current on each RF
+       node (see DB1).
+     - Covered by the next version's configuration, not by this one. The
+       single-balanced rows stay at the specification's -40 dBm over 10
+       samples at every corner.
+   * - R22
+     - No document stated the LO power over which the rows hold. Outside
+       -2 to +2 dBm the gain fell to 3.1 dB at -4 dBm (slow_hot) and the
+       unit peak rose to about 1.75 mA at +3 dBm (fast_hot).
+     - minor
+     - The datasheet's operating conditions give the LO range with the
+       gain, unit peak and return loss at its ends.
+     - ``make curves`` sweeps the LO from -6 to +4 dBm at every corner and
+       plots the return loss beside the gain (``doc/curve_gain_lo.png``).
+   * - R23
+     - Icarus Verilog 13 refused the model's unpacked struct, so a team
+       simulating in Icarus could not use the model.
+     - minor
+     - Each tone's amplitude and frequency are separate real ports.
+     - model_simulators bench in CI, which builds the model's testbench in
+       Icarus and in Verilator and runs it at three LO powers, project row
+       model_simulators (within 0.01 dB of the model's equations).
+   * - R24
+     - The IF outputs carry RF feedthrough and 2LO beside the IF, and
+       nothing printed them.
+     - minor
+     - The conv bench prints the IF, the RF tone's feedthrough and 2LO
+       differential and 2LO in common mode, as peak volts from the
+       acceptance stimulus.
+     - conv bench at every corner (ifout_if_v, ifout_rf_v, ifout_2lo_diff_v,
+       ifout_2lo_cm_v), tabulated in the datasheet from the sign-off run.
+
+Review of the hard-macro and double-balanced plan
+-------------------------------------------------
+
+The plan for the hard blocks, the cost of proof and the double-balanced
+version was read with the built macro's netlists and records, by reading and
+hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - HM1
+     - RF pins and vb_rf's decoupling far from the RF pair. Two 100 um
+       straps would add 40 to 80 pH of common-mode inductance at the bases,
+       and a long vb_rf strap tens of ohms at 59 GHz. Extraction gives
+       capacitance only, so no run would see it.
+     - serious
+     - rf_p and rf_n leave the RF pair straight to the west and east edges,
+       vb_rf's 1.5 pF is two MIM halves beside the RF pins, and lo_p and
+       lo_n leave the push-push pair to the same edges. Each pin strap's
+       inductance is estimated at 0.6 pH/um and sits in the decks
+       (``passives/strap.sp``).
+     - leak and lodrive rows of ``signoff/strathmix.toml`` on the whole
+       extracted block with the straps in the decks. The strap lengths are
+       in the design notes.
+   * - HM2
+     - The tuning line had no pins. Straps from the core's centre line out
+       to a lumped line would add 50 to 100 pH to its 10 pH.
+     - serious
+     - e_rf and c_lo stay adjacent pins on the core's centre line, inside
+       the block, and the lumped 10 pH line joins them. A drawn strap
+       between them cannot be extracted as a line (the 'tool:' item
+       tuning_line_strap in ``signoff/pending``).
+     - leak rows on the whole extracted block.
+   * - HM3
+     - Only the gain row saw the wiring between blocks. 10 fF more on lo_p
+       had raised the +2 dBm unit peak at fast_hot from 1.39 to 1.54 mA on
+       the core alone.
+     - serious
+     - ``signoff/strathmix.toml`` lists strathmix_analog with its layout,
+       so every row runs on the whole extracted block. HM3_FIX_PLACEHOLDER
+     - every row of ``signoff/strathmix.toml``, unit_peak_lo_strong among
+       them.
+   * - CP1
+     - KLU alone left the budget about 30 core-minutes over, before any new
+       row, and shortening the 2LO runs too far would read inside a unit's
+       4.9 ns thermal time constant.
+     - serious
+     - Each bench is budgeted from its measured CPU time, each shortened
+       bench is proved at its worst corner against the long one, and an
+       overrun that three recorded attempts cannot close is listed with its
+       figures.
+     - CPU time of ``.ci/run`` and of each bench in the README, with the
+       run that gave it, and the settling proofs in the design notes.
+   * - DB1
+     - The double-balanced stage cancels the mean 2LO and the common-mode
+       current that mismatch turns into leakage, but not each unit's own
+       random residue, so a -55 dBm row is out of reach.
+     - serious
+     - The version's own row is -45 dBm in every sample, beside the
+       specification's -40 dBm, with the median printed for both versions.
+     - Covered by the next version's configuration (its leak bench over 10
+       samples at every corner), not by this one.
+   * - HY1
+     - A lumped branch-line hybrid with a Q of 10 loses about 2 dB of LO
+       drive, not 1 dB (2.9 dB at 31.5 GHz with the passives 10 % high).
+     - minor
+     - The double-balanced version's LO baluns are tuned for the real loss.
+     - Covered by the next version's lodrive rows and its crossings, not by
+       this one.

@@ -389,3 +389,14 @@ hold, so the benches save through variables. A dot .meas beside a .control
 block ran the transient twice in batch mode, so pd measures in its control
 section. ngspice only warns on a .nodeset of a missing node, so op_check.py
 now fails such a run.
+
+The core's gain row read the block's probe names
+------------------------------------------------
+
+The core's own row ran the lodrive deck, whose unit-peak probes were renamed
+for the flattened strathmix_analog (xdut.xanalog.xcore_xq3_1). In
+``signoff/core.toml`` the extracted core sits one level down
+(xdut.xanalog.xcore.xq3_1), so the probes read zero and signoff refused
+every run of core_gain_60, which failed CI. The core's row and the block's
+row now run the gain60 deck, which saves only the IF outputs, and lodrive
+shares its stimulus with it (``benches/stimulus60.inc``).
