@@ -1,6 +1,7 @@
 * pd: supply current in power-down, iref and the sequencer included, reached by transient from the enabled state
 
 .include fixture.inc
+.include bias_nodeset.inc
 .include logic.inc
 .include ../build/rtl/wake_seq_gates.sp
 

@@ -400,3 +400,16 @@ for the flattened strathmix_analog (xdut.xanalog.xcore_xq3_1). In
 every run of core_gain_60, which failed CI. The core's row and the block's
 row now run the gain60 deck, which saves only the IF outputs, and lodrive
 shares its stimulus with it (``benches/stimulus60.inc``).
+
+The iref switch fault hidden by the operating point
+---------------------------------------------------
+
+With the iref switch's gate drawn to avdd (the planted fault), the pd bench
+gave about 101 uA at tt and fast_hot, but at slow_cold and slow_hot at 85 C
+its operating point failed (NaN in an HBT's thermal node, then every
+stepping method), so signoff saw an error and not a failing row, and the
+faults check failed. The pd bench now starts from the same enabled-bias
+.nodeset as the RF benches (``benches/bias_nodeset.inc``), and the faulted
+copy gave 101.1 uA at both slow corners (``signoff sim
+signoff/strathmix.toml pd --corner slow_cold --at temp=85`` on a patched
+copy). The unfaulted bench reads 1.11 uA at slow_cold as before.
