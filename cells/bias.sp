@@ -9,22 +9,24 @@ XMref_n2 ref_n ref_n gnd gnd sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.6
 XMref_pulldown ref_n en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * nmos to pmos mirror, 50 uA
+* Every mirror device is drawn as one-finger units of 5 um, interdigitated
+* with the others between dummies, so ng counts its units.
 XMmirror_n gate_p ref_n gnd gnd sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMref_p gate_p gate_p avdd avdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMref_p gate_p gate_p avdd avdd sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
 XMgate_pullup gate_p en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * i_lo source, 50 uA
-XMlo drain_lo gate_p avdd avdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMlo drain_lo gate_p avdd avdd sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
 XMlo_switch i_lo en_b drain_lo avdd sg13_hv_pmos w=5u l=0.4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMlo_pulldown i_lo en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * i_ef source, 115 uA
 * The follower tail bases take about 15 uA of i_ef at tt. XMef3 supplies it,
 * so that the tail reference unit keeps the 100 uA that it is scaled for.
-XMef1 drain_ef gate_p avdd avdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMef2 drain_ef gate_p avdd avdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMef1 drain_ef gate_p avdd avdd sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+XMef2 drain_ef gate_p avdd avdd sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
 XMef3 drain_ef gate_p avdd avdd sg13_hv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMef_switch i_ef en_b drain_ef avdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMef_switch i_ef en_b drain_ef avdd sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMef_pulldown i_ef en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * vb_rf divider, decoupled beside the RF pair

@@ -13,10 +13,12 @@ rect, place, pcell = drawing.rect, drawing.place, drawing.pcell
 # ---------------------------------------------------------------- NMOS row
 # Reference pair R M R between dummies, then the switches. Sources and
 # drains go down to the channel above the gnd rail, and the gates up.
+# Every mirror unit is one finger with its source on the left, so that all
+# of them carry their current the same way.
 
-dummy_n = (UNIT, 1.0, ["gnd"] * 3, "gnd")
-reference_n = (UNIT, 1.0, ["gnd", "ref_n", "gnd"], "ref_n")
-mirror_n = (UNIT, 1.0, ["gnd", "gate_p", "gnd"], "ref_n")
+dummy_n = (UNIT, 1.0, ["gnd"] * 2, "gnd")
+reference_n = (UNIT, 1.0, ["gnd", "ref_n"], "ref_n")
+mirror_n = (UNIT, 1.0, ["gnd", "gate_p"], "ref_n")
 nmos = row(drawing, [dummy_n, reference_n, mirror_n, reference_n, dummy_n,
                      (10.0, 0.45, ["ref_n", "iref", "ref_n"], "en"),
                      (1.0, 0.45, ["gnd", "ref_n"], "en_b"),
@@ -39,7 +41,7 @@ for device in nmos[5:]:
 P2_BOTTOM = gates.top + 0.8
 switches_p = row(drawing, [(1.0, 0.4, ["avdd", "gate_p"], "en"),
                            (5.0, 0.4, ["drain_lo", "i_lo"], "en_b"),
-                           (10.0, 0.4, ["drain_ef", "i_ef", "drain_ef"], "en_b"),
+                           (10.0, 0.4, ["drain_ef", "i_ef"], "en_b"),
                            (8.0, 0.4, ["avdd", "divider_gate"], "en"),
                            (200.0, 0.4, ["avdd", "divider_top"] * 10 + ["avdd"], "divider_gate")],
                  0.0, P2_BOTTOM, "pmosHV", 1)
@@ -59,15 +61,15 @@ for x in (LEFT_TIE_X, TIE_X):
     above_p2.stub(x + 0.5, P2_BOTTOM + 1.0, "avdd")
 
 # ---------------------------------------------------------------- PMOS mirror row
-# EF LO EF REF EF3 REF EF LO EF between dummies, every unit two fingers
-# about its drain
+# EF LO EF REF EF3 REF EF LO EF between dummies, every unit one finger with
+# its source on the left, as in the NMOS row
 
 P1_BOTTOM = above_p2.top + 0.75
-dummy_p = (UNIT, 1.0, ["avdd"] * 3, "avdd")
-ef = (UNIT, 1.0, ["avdd", "drain_ef", "avdd"], "gate_p")
-lo = (UNIT, 1.0, ["avdd", "drain_lo", "avdd"], "gate_p")
-reference_p = (UNIT, 1.0, ["avdd", "gate_p", "avdd"], "gate_p")
-ef3 = (3.0, 1.0, ["avdd", "drain_ef", "avdd"], "gate_p")
+dummy_p = (UNIT, 1.0, ["avdd"] * 2, "avdd")
+ef = (UNIT, 1.0, ["avdd", "drain_ef"], "gate_p")
+lo = (UNIT, 1.0, ["avdd", "drain_lo"], "gate_p")
+reference_p = (UNIT, 1.0, ["avdd", "gate_p"], "gate_p")
+ef3 = (3.0, 1.0, ["avdd", "drain_ef"], "gate_p")
 units = [dummy_p, ef, lo, ef, reference_p, ef3, reference_p, ef, lo, ef, dummy_p]
 mirror = row(drawing, units, 0.0, P1_BOTTOM, "pmosHV", 1)
 join_bars(drawing, mirror[1], mirror[-2])

@@ -192,10 +192,11 @@ class Mos:
         drawing.rect("GatPoly", self.gates[0] - half, far - side * 0.18, self.gates[-1] + half, far - side * 0.5)
         for gate_x in self.gates:
             drawing.rect("Cont", gate_x - 0.08, self.bar - 0.08, gate_x + 0.08, self.bar + 0.08)
-        drawing.rect("M1", self.gates[0] - 0.13, self.bar - 0.12, self.gates[-1] + 0.13, self.bar + 0.12)
-        for column, net in zip(self.columns, nets):
-            if net == gate:
-                drawing.rect("M1", column - 0.08, far, column + 0.08, self.bar)
+        tied = [column for column, net in zip(self.columns, nets) if net == gate]
+        ends = [self.gates[0] - 0.13, self.gates[-1] + 0.13] + [column + step for column in tied for step in (-0.08, 0.08)]
+        drawing.rect("M1", min(ends), self.bar - 0.12, max(ends), self.bar + 0.12)
+        for column in tied:
+            drawing.rect("M1", column - 0.08, far, column + 0.08, self.bar)
 
     def centre(self):
         return snap((self.gates[0] + self.gates[-1]) / 2)
