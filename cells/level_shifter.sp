@@ -9,8 +9,8 @@ XMin_n in_b in gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 * pull-downs
 * Only 1.08 V of gate drive at slow_cold, so these are sized to beat the
 * fully-on latch loads by about three to one.
-XMset latch_b in gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMreset latch in_b gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMset latch_b in gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMreset latch in_b gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * cross-coupled loads
 XMload_b latch_b latch avdd avdd sg13_hv_pmos w=1.5u l=0.6u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u

@@ -35,7 +35,7 @@ def mirrored(kind, specs, y, side):
 # ---------------------------------------------------------------- NMOS row
 # reset, then the out_b pull-downs sharing their drain, and the mirror image
 # with set and the out pull-downs. Sources and drains go down, gates up.
-nmos = mirrored("nmosHV", [(10.0, 0.45, ["gnd", "latch", "gnd"], "in_b", False),
+nmos = mirrored("nmosHV", [(10.0, 0.45, ["gnd", "latch"], "in_b", False),
                            (2.0, 0.45, ["gnd", "out_b"], "latch", False),
                            (2.0, 0.45, ["out_b", "gnd"], "out", True)], 0.0, -1)
 HV_LEFT = min(device.left for device in nmos)
