@@ -32,14 +32,17 @@ XMef_pulldown i_ef en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p
 * vb_rf divider, decoupled beside the RF pair
 * The ratio is held near 0.796 because vb_rf must stay at 1.85 V or more at
 * 2.375 V with 40 uA of base current, and at 2.1 V or less at 2.625 V with
-* none. That leaves under 10 mV each side, so the legs are 4 um wide for
-* matching and the switch is made wide (about 30 ohm) to keep its spread out
-* of the ratio. The switch has its own driver to keep the load on en small.
+* none. That leaves about 5 mV each side, so the legs are 4 um wide for
+* matching. The switch is ten 10 um fingers (about 60 ohm), and the top leg
+* is trimmed to 12.8 um for it. A 200 um switch would spread 3 mV less over
+* the corners, but every finger is a device that the block's transients
+* evaluate at each step. The switch has its own driver to keep the load on
+* en small.
 * The bottom leg pulls vb_rf to gnd in power-down by itself.
 XMdivider_drive_p divider_gate en avdd avdd sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMdivider_drive_n divider_gate en gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMdivider_switch divider_top divider_gate avdd avdd sg13_hv_pmos w=200u l=0.4u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-XRtop divider_top vb_rf gnd rppd w=4u l=13.4u
+XMdivider_switch divider_top divider_gate avdd avdd sg13_hv_pmos w=100u l=0.4u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+XRtop divider_top vb_rf gnd rppd w=4u l=12.8u
 XRbottom1 vb_rf divider_1 gnd rppd w=4u l=13.5u
 XRbottom2 divider_1 divider_2 gnd rppd w=4u l=13.5u
 XRbottom3 divider_2 divider_3 gnd rppd w=4u l=13.5u

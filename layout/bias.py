@@ -43,7 +43,7 @@ switches_p = row(drawing, [(1.0, 0.4, ["avdd", "gate_p"], "en"),
                            (5.0, 0.4, ["drain_lo", "i_lo"], "en_b"),
                            (10.0, 0.4, ["drain_ef", "i_ef"], "en_b"),
                            (8.0, 0.4, ["avdd", "divider_gate"], "en"),
-                           (200.0, 0.4, ["avdd", "divider_top"] * 10 + ["avdd"], "divider_gate")],
+                           (100.0, 0.4, ["avdd", "divider_top"] * 5 + ["avdd"], "divider_gate")],
                  0.0, P2_BOTTOM, "pmosHV", 1)
 for device in switches_p:
     gates.gate(device)
@@ -53,8 +53,9 @@ above_p2 = Channel(drawing, ["i_lo", "i_ef", "divider_top", "divider_gate", "dra
                    bottom=P2_TOP + 0.3)
 above_p2.columns(*switches_p)
 
-# well ties at both ends of the switches, since the rail's is over 20 um away
-TIE_X = P2_RIGHT + 0.8
+# well ties at both ends of the switches, since the rail's is over 20 um away,
+# the right one clear of the NMOS row as well
+TIE_X = snap(max(P2_RIGHT, nmos[-1].right) + 0.8)
 LEFT_TIE_X = -1.9
 for x in (LEFT_TIE_X, TIE_X):
     drawing.tie("ntap1", x, P2_BOTTOM, x + 1.0, P2_TOP, rail=False)
@@ -81,18 +82,18 @@ above_p1.columns(*mirror)
 
 # ---------------------------------------------------------------- vb_rf divider
 # Five rppd legs on their sides, stacked from the bottom as B4 B3 T B1 B2,
-# so that the top leg is in the middle. Each leg is placed by the middle of
-# its body.
+# so that the top leg is in the middle. The legs' right ends, where vb_rf
+# and the bottom legs' joints lie, are in line.
 
 LEG_PITCH = 4.9
-LEGS = [("bottom4", 13.5), ("bottom3", 13.5), ("top", 13.4), ("bottom1", 13.5), ("bottom2", 13.5)]
-X_LEGS = snap(TIE_X + 1.0 + 0.62 + 1.5 + 0.43 + 6.75)
+LEGS = [("bottom4", 13.5), ("bottom3", 13.5), ("top", 12.8), ("bottom1", 13.5), ("bottom2", 13.5)]
+X_LEGS = snap(TIE_X + 1.0 + 0.62 + 1.5 + 0.43 + 13.5)
 Y_LEGS = snap(below_n.y["gnd"] + 0.5 + 1.0)
 HEAD = {}
 for k, (name, length) in enumerate(LEGS):
     y = snap(Y_LEGS + k * LEG_PITCH)
-    place(pcell("rppd", w=4, l=length), X_LEGS + length / 2, y, rotation=1)
-    HEAD[name] = (snap(X_LEGS - length / 2 - 0.28), snap(X_LEGS + length / 2 + 0.28), y + 2.0)
+    place(pcell("rppd", w=4, l=length), X_LEGS, y, rotation=1)
+    HEAD[name] = (snap(X_LEGS - length - 0.28), snap(X_LEGS + 0.28), y + 2.0)
 
 
 def head_via(x, y):
