@@ -13,10 +13,12 @@ rect, place, pcell = drawing.rect, drawing.place, drawing.pcell
 # ---------------------------------------------------------------- NMOS row
 # Reference pair R M R between dummies, then the switches. Sources and
 # drains go down to the channel above the gnd rail, and the gates up.
+# Every mirror unit is one finger with its source on the left, so that all
+# of them carry their current the same way.
 
-dummy_n = (UNIT, 1.0, ["gnd"] * 3, "gnd")
-reference_n = (UNIT, 1.0, ["gnd", "ref_n", "gnd"], "ref_n")
-mirror_n = (UNIT, 1.0, ["gnd", "gate_p", "gnd"], "ref_n")
+dummy_n = (UNIT, 1.0, ["gnd"] * 2, "gnd")
+reference_n = (UNIT, 1.0, ["gnd", "ref_n"], "ref_n")
+mirror_n = (UNIT, 1.0, ["gnd", "gate_p"], "ref_n")
 nmos = row(drawing, [dummy_n, reference_n, mirror_n, reference_n, dummy_n,
                      (10.0, 0.45, ["ref_n", "iref", "ref_n"], "en"),
                      (1.0, 0.45, ["gnd", "ref_n"], "en_b"),
@@ -39,9 +41,9 @@ for device in nmos[5:]:
 P2_BOTTOM = gates.top + 0.8
 switches_p = row(drawing, [(1.0, 0.4, ["avdd", "gate_p"], "en"),
                            (5.0, 0.4, ["drain_lo", "i_lo"], "en_b"),
-                           (10.0, 0.4, ["drain_ef", "i_ef", "drain_ef"], "en_b"),
+                           (10.0, 0.4, ["drain_ef", "i_ef"], "en_b"),
                            (8.0, 0.4, ["avdd", "divider_gate"], "en"),
-                           (200.0, 0.4, ["avdd", "divider_top"] * 10 + ["avdd"], "divider_gate")],
+                           (100.0, 0.4, ["avdd", "divider_top"] * 5 + ["avdd"], "divider_gate")],
                  0.0, P2_BOTTOM, "pmosHV", 1)
 for device in switches_p:
     gates.gate(device)
@@ -51,23 +53,24 @@ above_p2 = Channel(drawing, ["i_lo", "i_ef", "divider_top", "divider_gate", "dra
                    bottom=P2_TOP + 0.3)
 above_p2.columns(*switches_p)
 
-# well ties at both ends of the switches, since the rail's is over 20 um away
-TIE_X = P2_RIGHT + 0.8
+# well ties at both ends of the switches, since the rail's is over 20 um away,
+# the right one clear of the NMOS row as well
+TIE_X = snap(max(P2_RIGHT, nmos[-1].right) + 0.8)
 LEFT_TIE_X = -1.9
 for x in (LEFT_TIE_X, TIE_X):
     drawing.tie("ntap1", x, P2_BOTTOM, x + 1.0, P2_TOP, rail=False)
     above_p2.stub(x + 0.5, P2_BOTTOM + 1.0, "avdd")
 
 # ---------------------------------------------------------------- PMOS mirror row
-# EF LO EF REF EF3 REF EF LO EF between dummies, every unit two fingers
-# about its drain
+# EF LO EF REF EF3 REF EF LO EF between dummies, every unit one finger with
+# its source on the left, as in the NMOS row
 
 P1_BOTTOM = above_p2.top + 0.75
-dummy_p = (UNIT, 1.0, ["avdd"] * 3, "avdd")
-ef = (UNIT, 1.0, ["avdd", "drain_ef", "avdd"], "gate_p")
-lo = (UNIT, 1.0, ["avdd", "drain_lo", "avdd"], "gate_p")
-reference_p = (UNIT, 1.0, ["avdd", "gate_p", "avdd"], "gate_p")
-ef3 = (3.0, 1.0, ["avdd", "drain_ef", "avdd"], "gate_p")
+dummy_p = (UNIT, 1.0, ["avdd"] * 2, "avdd")
+ef = (UNIT, 1.0, ["avdd", "drain_ef"], "gate_p")
+lo = (UNIT, 1.0, ["avdd", "drain_lo"], "gate_p")
+reference_p = (UNIT, 1.0, ["avdd", "gate_p"], "gate_p")
+ef3 = (3.0, 1.0, ["avdd", "drain_ef"], "gate_p")
 units = [dummy_p, ef, lo, ef, reference_p, ef3, reference_p, ef, lo, ef, dummy_p]
 mirror = row(drawing, units, 0.0, P1_BOTTOM, "pmosHV", 1)
 join_bars(drawing, mirror[1], mirror[-2])
@@ -79,18 +82,18 @@ above_p1.columns(*mirror)
 
 # ---------------------------------------------------------------- vb_rf divider
 # Five rppd legs on their sides, stacked from the bottom as B4 B3 T B1 B2,
-# so that the top leg is in the middle. Each leg is placed by the middle of
-# its body.
+# so that the top leg is in the middle. The legs' right ends, where vb_rf
+# and the bottom legs' joints lie, are in line.
 
 LEG_PITCH = 4.9
-LEGS = [("bottom4", 13.5), ("bottom3", 13.5), ("top", 13.4), ("bottom1", 13.5), ("bottom2", 13.5)]
-X_LEGS = snap(TIE_X + 1.0 + 0.62 + 1.5 + 0.43 + 6.75)
+LEGS = [("bottom4", 13.5), ("bottom3", 13.5), ("top", 12.8), ("bottom1", 13.5), ("bottom2", 13.5)]
+X_LEGS = snap(TIE_X + 1.0 + 0.62 + 1.5 + 0.43 + 13.5)
 Y_LEGS = snap(below_n.y["gnd"] + 0.5 + 1.0)
 HEAD = {}
 for k, (name, length) in enumerate(LEGS):
     y = snap(Y_LEGS + k * LEG_PITCH)
-    place(pcell("rppd", w=4, l=length), X_LEGS + length / 2, y, rotation=1)
-    HEAD[name] = (snap(X_LEGS - length / 2 - 0.28), snap(X_LEGS + length / 2 + 0.28), y + 2.0)
+    place(pcell("rppd", w=4, l=length), X_LEGS, y, rotation=1)
+    HEAD[name] = (snap(X_LEGS - length - 0.28), snap(X_LEGS + 0.28), y + 2.0)
 
 
 def head_via(x, y):
