@@ -351,8 +351,9 @@ on each IF node against the 5 fF that its schematic had estimated (8.97 dB
 without the clamp), and the RF and LO pin straps took most of the rest
 (8.78 dB with the straps' inductance zeroed). The straps also raised the
 nominal 2LO at tt by 3 dB and cut the RF return loss by 3.8 dB. Every row
-still held on the block. The clamp's wiring was then cut (see the clamp's
-redraw below).
+still held on the block. The clamp keeps its wiring, because its 80 pass
+fingers are already at the kit's 10 um limit and its worst on-resistance is
+48.8 ohm against 50, so neither fewer fingers nor less width is open to it.
 
 Push-push unit peak raised by the LO pin straps
 -----------------------------------------------
@@ -413,3 +414,15 @@ faults check failed. The pd bench now starts from the same enabled-bias
 copy gave 101.1 uA at both slow corners (``signoff sim
 signoff/strathmix.toml pd --corner slow_cold --at temp=85`` on a patched
 copy). The unfaulted bench reads 1.11 uA at slow_cold as before.
+
+Fewer fingers in the bias bank
+------------------------------
+
+To cut the block's device count for the CPU budget, the bias bank's mirror
+units became one 5 um finger each and the vb_rf divider's switch ten
+fingers. The first one-finger dummies floated, because the gate bar spanned
+only the gates and never reached the end columns, which failed LVS and
+broke M1.d. The bar now runs out to every column on the gate's net
+(``layout/draw.py``). The narrower switch row then put the divider's well
+tie onto the NMOS row (Act.c, Cnt.j, and en shorted to gnd), and the tie is
+now placed past the longer of the two rows.
