@@ -10,6 +10,15 @@
 Xcore rf_p rf_n lo_p lo_n vb_lo e_rf c_lo if_p if_n i_lo i_ef avdd gnd core
 Xbias iref i_lo i_ef vb_rf bias_on bias_off avdd gnd bias
 
+* LO damping, 175 ohm across lo_p and lo_n at tt, in two halves beside the pins
+* It lowers the LO balun's loaded Q, so that the swing at the push-push bases
+* moves little with the passives' tolerance. The halves carry one current,
+* so their mismatch cannot unbalance lo_p against lo_n, and lo_mid stays off
+* vb_lo so that no LO current returns through the bias line. rhigh falls to
+* 1020 ohm/sq at fast_hot, where the swing is largest.
+XRdamp_p lo_p lo_mid gnd rhigh w=17u l=0.96u
+XRdamp_n lo_mid lo_n gnd rhigh w=17u l=0.96u
+
 * vb_rf decoupling, 1.5 pF in two mirror-image halves, one beside each side
 * of the RF pair, so that the base current's 2LO returns there and not
 * through a long strap from the bias bank

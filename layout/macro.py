@@ -127,6 +127,25 @@ for net, sign in (("lo_p", -1), ("lo_n", 1)):
     x = sign * -WEST
     pin(net, "M4", x - 0.5 * (1 + sign), LO_PIN[1] - 0.5, x + 0.5 * (1 - sign), LO_PIN[1] + 0.5)
 
+# LO damping: one rhigh turned upright in each strip under its LO strap,
+# the outer head to the strap and the inner heads joined on TopMetal1 across
+# the core. Each head gets a Metal2 bar with cuts along its length, since a
+# 17 um head of Metal1 fed at one end would add several ohms.
+DAMP_W = 17.0
+X_DAMP = WEST + 4.0                 # the body's west side
+Y_DAMP = LO_PIN[1] - 2.5            # the body's north end
+Y_DAMP_BAR = snap(Y_DAMP - DAMP_W / 2)
+damper = pcell("rhigh", w=DAMP_W, l=0.96)
+place(damper, X_DAMP, Y_DAMP, rotation=3)
+place(damper, X_DAMP, Y_DAMP, rotation=3, mirror=True)
+for head in (X_DAMP - 0.28, X_DAMP + 1.24):
+    side_rect("M2", head - 0.15, Y_DAMP - DAMP_W + 0.05, head + 0.15, Y_DAMP - 0.05)
+    sides(lambda *box: drawing.cuts("M1", *box), head - 0.13, Y_DAMP - DAMP_W + 0.1, head + 0.13, Y_DAMP - 0.1)
+side_rect("M2", X_DAMP - 0.43, Y_DAMP - 0.1, X_DAMP - 0.13, LO_PIN[1])
+side_stack(X_DAMP - 0.68, LO_PIN[1] - 0.4, X_DAMP + 0.12, LO_PIN[1] + 0.4, "M2", "M4")
+side_stack(X_DAMP + 1.09, Y_DAMP_BAR - 0.6, X_DAMP + 2.29, Y_DAMP_BAR + 0.6, "M2", "TM1")
+rect("TM1", X_DAMP + 0.59, Y_DAMP_BAR - 1.1, -X_DAMP - 0.59, Y_DAMP_BAR + 1.1)
+
 # vb_rf on each MIM's top plate at the edge, beside the RF strap
 for sign in (-1, 1):
     x = sign * -WEST
