@@ -10,12 +10,13 @@
 Xcore rf_p rf_n lo_p lo_n vb_lo e_rf c_lo if_p if_n i_lo i_ef avdd gnd core
 Xbias iref i_lo i_ef vb_rf bias_on bias_off avdd gnd bias
 
-* LO damping, 175 ohm across lo_p and lo_n at tt, in two halves beside the pins
-* It lowers the LO balun's loaded Q, so that the swing at the push-push bases
-* moves little with the passives' tolerance. The halves carry one current,
-* so their mismatch cannot unbalance lo_p against lo_n, and lo_mid stays off
-* vb_lo so that no LO current returns through the bias line. rhigh falls to
-* 1020 ohm/sq at fast_hot, where the swing is largest.
+* LO damping, two rhigh halves in series across lo_p and lo_n, one beside each pin
+* About 173 ohm across at tt lowers the LO balun's loaded Q, so the swing at
+* the push-push bases moves little with the passives' tolerance. rhigh's
+* spread helps here: 118 ohm at fast_hot, where the swing is largest, and
+* 185 to 246 ohm at the slow corners, where the weak LO needs it. The halves
+* carry one current, so their mismatch cannot unbalance lo_p against lo_n,
+* and lo_mid stays off vb_lo so that no LO current returns on the bias line.
 XRdamp_p lo_p lo_mid gnd rhigh w=17u l=0.96u
 XRdamp_n lo_mid lo_n gnd rhigh w=17u l=0.96u
 
