@@ -11,7 +11,7 @@ crf_ct rf_ct 0 10p
 * LO balun at 29.5 GHz
 vlo lo_src 0 dc 0 ac 2
 rlo lo_src lo_in 50
-Xlo lo_in lo_p lo_n lo_ct 0 balun lp=240p ls=190p k=0.8 kn=0.736 kh=0.6 f0=29.5e9 cp=10f cn=26.3f
+Xlo lo_in lo_p lo_n lo_ct 0 balun lp=240p ls=150p k=0.8 kn=0.726 kh=0.6 f0=29.5e9 cp=10f cn=35.2f
 rlo_p lo_p lo_ct 50
 rlo_n lo_n lo_ct 50
 clo_ct lo_ct 0 10p
