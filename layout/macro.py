@@ -130,7 +130,10 @@ for net, sign in (("lo_p", -1), ("lo_n", 1)):
 # LO damping: one rhigh turned upright in each strip under its LO strap,
 # the outer head to the strap and the inner heads joined on TopMetal1 across
 # the core. Each head gets a Metal2 bar with cuts along its length, since a
-# 17 um head of Metal1 fed at one end would add several ohms.
+# 17 um head of Metal1 fed at one end would add several ohms. The bar is
+# about 110 um long, some 65 pH or 12 ohm at 29.5 GHz against the damper's
+# 173 ohm, so the decks leave its inductance out. Its potential is the LO's
+# common mode, so it couples little LO swing into the core below.
 DAMP_W = 17.0
 X_DAMP = WEST + 4.0                 # the body's west side
 Y_DAMP = LO_PIN[1] - 2.5            # the body's north end
