@@ -21,9 +21,9 @@ Xlshunt rf_p rf_n vb_rf lshunt l=250p k=0.8 f0=60e9 lscale={inductance_scale}
 
 * LO balun, centre tap on the VBE-mirror line
 * Tuned into the damper across lo_p and lo_n inside strathmix_analog, which
-* lowers the loaded Q. The unit peak current then moves by 2 % or less with
+* lowers the loaded Q. The unit peak current then moves by less than 3 % with
 * every passive 10 % high or low. 150 pH halves with kh=0.6 put the swing's
-* flat top at the drawn values, so that the weak LO at slow_hot keeps its
+* flat top near the drawn values, so that the weak LO at slow_hot keeps its
 * gain with the passives high, where the RF input network loses most.
 * kn and cn set 0.5 dB and 5 degrees of imbalance at 29.5 GHz.
 Xbalun_lo lo_in lo_p lo_n vb_lo gnd balun lp=240p ls=150p k=0.8 kn=0.726 kh=0.6 f0=29.5e9 cp=10f cn=35.2f
