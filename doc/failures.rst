@@ -426,3 +426,21 @@ broke M1.d. The bar now runs out to every column on the gate's net
 (``layout/draw.py``). The narrower switch row then put the divider's well
 tie onto the NMOS row (Act.c, Cnt.j, and en shorted to gnd), and the tie is
 now placed past the longer of the two rows.
+
+LO damping
+----------
+
+The unit peak that the LO pin straps raised was mended with a damper across
+lo_p and lo_n inside strathmix_analog, two rhigh in series with their centre
+free, which lowers the Q of the LO network so that the swing hardly follows
+the passives' tolerance. The first trial took rhigh 4.25 um wide for 175 ohm,
+but that is about 350 ohm a resistor and 700 ohm across, and with the
+retuned balun the unit peak at fast_hot, +2 dBm reached 2.80 mA and the gain
+fell to -15.2 dB. At 17 um each gives 173 ohm across at tt. With LO balun
+halves of 190 pH the swing stayed flat over the passives, but at slow_hot
+with a -2 dBm LO and the passives 10 % high the gain kept only 0.11 dB over
+its 4 dB, because the RF network loses gain there. An ls sweep on the
+extracted block (210, 190, 170, 150 and 130 pH) put the swing's flat top at
+the drawn values with 150 pH halves: 4.94 dB in that case and 1.22 mA at
+fast_hot, +2 dBm. Before the damper the passives-high crossing gave
+1.94 mA on the whole block.
