@@ -14,6 +14,7 @@ rlo lo_src lo_in 50
 
 .options reltol=1e-3 klu
 .save v(if_p) v(if_n) v(rf_in) i(vrf) i(l.xdut.xtline.l1)
++ @q.xdut.xanalog.xcore_xq3_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq4_1.qnpn13g2[ic]
 
 .control
 tran 0.5p 8n 0 0.5p
@@ -26,6 +27,19 @@ wrdata port.txt v(rf_in) port_current
 * average current of the RF pair, pumped, for the noise estimate
 meas tran rf_pair_avg avg i(l.xdut.xtline.l1) from=6n to=8n
 let rf_pair_ma = 1e3*abs(rf_pair_avg)
-print rf_pair_ma
+
+* unit peaks, as the lodrive bench reads them
+meas tran peak_lo_p max @q.xdut.xanalog.xcore_xq3_1.qnpn13g2[ic] from=6n to=8n
+meas tran peak_lo_n max @q.xdut.xanalog.xcore_xq4_1.qnpn13g2[ic] from=6n to=8n
+let rf_unit_mean = abs(i(l.xdut.xtline.l1))/16
+meas tran rf_unit_mean_peak max rf_unit_mean from=6n to=8n
+let unit_peak_ma = 1e3*peak_lo_p
+if peak_lo_n > peak_lo_p
+  let unit_peak_ma = 1e3*peak_lo_n
+end
+if 1e3*rf_unit_mean_peak > unit_peak_ma
+  let unit_peak_ma = 1e3*rf_unit_mean_peak
+end
+print rf_pair_ma unit_peak_ma
 .endc
 .end

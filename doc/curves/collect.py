@@ -11,7 +11,7 @@ import numpy as np
 
 LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<settings>(?: \w+=\S+)*): (?P<figures>.*)$")
 GAIN_COLUMNS = ["corner", "lo_freq_ghz", "if_freq_ghz", "lo_dbm", "rf_dbm",
-                "rf_freq_ghz", "gain_db", "return_loss_db", "rf_pair_ma"]
+                "rf_freq_ghz", "gain_db", "return_loss_db", "rf_pair_ma", "unit_peak_ma"]
 GAIN_SWEEPS = {
     "gain_tt": 8, "gain_slow_cold": 8, "gain_slow_hot": 8, "gain_fast_hot": 8,
     "lodrive_tt": 6, "lodrive_slow_cold": 6, "lodrive_slow_hot": 6, "lodrive_fast_hot": 6,
@@ -104,7 +104,8 @@ def gain_rows(runs, expected):
             raise SweepError(f"{corner} {settings}: RF at {figures['rf_freq_ghz']} GHz")
         rows.append([corner, lo_freq / 1e9, if_freq / 1e9, float(settings["lo_dbm"]),
                      float(settings["rf_dbm"]), figures["rf_freq_ghz"],
-                     figures["gain_db"], figures["return_loss_db"], figures["rf_pair_ma"]])
+                     figures["gain_db"], figures["return_loss_db"], figures["rf_pair_ma"],
+                     figures.get("unit_peak_ma", "")])
     rows.sort(key=lambda row: (row[5], row[3], row[4]))
     return rows
 
