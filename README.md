@@ -184,13 +184,14 @@ that the design notes record.
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, and
-each must turn a passing row into a failing one. All four were caught in
-the sign-off run above.
+each must turn a passing row or check into a failing one. All five were
+caught in the sign-off run above.
 
 | Patch | Slip | Caught by |
 |---|---|---|
 | `tests/faults/divider_top_long.patch` | the vb_rf divider's top leg drawn at twice its length in `layout/bias.py`, so vb_rf sits a third of a volt low and the RF pair's VCE passes 1.6 V | vce_lo_off (strathmix.toml) |
-| `tests/faults/iref_switch_on.patch` | iref switch's gate drawn to avdd in `layout/bias.py`, so the reference keeps flowing in power-down and the model's fitted power-down current rises to about 100 uA | pd_current (strathmix.toml) |
+| `tests/faults/iref_switch_on.patch` | the iref switch's gate drawn to avdd in `layout/bias.py`, so the reference keeps flowing in power-down, about 100 uA | pd_current (strathmix.toml) |
+| `tests/faults/mirror_finger_drain.patch` | a PMOS mirror unit of i_lo strapped to i_ef's drain in `layout/bias.py` | LVS (bias.toml) |
 | `tests/faults/ready_with_release.patch` | ready decoded from the release count, on the clamp's release edge | seq_bench (strathmix.toml) |
 | `tests/faults/rf_riser_track.patch` | the RF pair's lower-row base risers ignore the track twist, so two pairs land on the other base net | LVS (core.toml) |
 
@@ -198,9 +199,9 @@ the sign-off run above.
 
 | Path | Contents |
 |---|---|
-| `cells/` | core, bias, level_shifter, if_clamp and the analog top strathmix, one subcircuit a file |
+| `cells/` | core, bias, level_shifter, if_clamp, the drawn block strathmix_analog and the analog top strathmix with the lumped passives, one subcircuit a file |
 | `layout/` | the layout scripts of the core, the bias bank, the level shifter, the IF clamp and strathmix_analog, their shared drawing helpers, the block's LEF script, the base coupling reader and the layout picture script |
-| `passives/` | lumped balun, shunt inductor and tuning line, Q of 10 |
+| `passives/` | lumped balun, shunt inductor and tuning line, Q of 10, and the pin straps' series inductance |
 | `rtl/` | wake_seq, its d_cosim wrapper, and the converter of its gate netlist to SPICE |
 | `model/` | the real-number model of the macro, its tone type and the model bench's driver testbench |
 | `flow/` | the sequencer's stock OpenROAD flow: configuration, constraints, corner script and report reader |
