@@ -44,22 +44,28 @@ POLE_DBM = -40.0
 DRIVE_DBM = (-20.0, -12.0)
 
 # 0.5 ps steps and a 2 ns window of whole periods after 2 ns of settling
-# from the LO's start. --at settle_ns=4 (SIGNOFF_SETTLE_NS) lengthens every
-# gain run, to check that settling against a longer one. It must stay a
-# multiple of 2 ns, or the core run's drive steps leave whole periods, which
-# its deck refuses.
+# from the LO's start. Each step of the LO settles for half as long.
+# --at settle_ns=4 (SIGNOFF_SETTLE_NS) lengthens both in every gain run, to
+# check that settling against a longer one. It must stay a multiple of 2 ns,
+# or the core run's drive steps leave whole periods, which its deck refuses.
 STEP = "0.5p"
 SETTLE = 2e-9
 WINDOW = 2e-9
+LO_STEP_SHARE = 0.5
 
-# core run: drive steps after the small-signal window
+# core run: drive steps after the small-signal window, then the RF back at
+# the acceptance level and the LO weak and strong, each read over the same
+# short window as a drive step
 CORE_STEP_SETTLE = 0.5e-9
 CORE_STEP_WINDOW = 1e-9
+CORE_LO_DBM = (LO_WEAK_DBM, LO_STRONG_DBM)
 
-# leak run: 0 dBm, then 2 dB more after the first window
-LEAK_SETTLE = 2e-9
+# whole chain: the LO weak after the window at 0 dBm
+CHAIN_LO_DBM = (LO_DBM, LO_WEAK_DBM)
+
+# leak run: 0 dBm, then 2 dB more, each read over 1 ns as the leak bench
+LEAK_WINDOW = 1e-9
 LEAK_STEP_DBM = 2.0
-LEAK_STEP_SETTLE = 1e-9
 
 # power-down run: bias_en falls at 20 ns. The supply current still falls
 # slowly for hundreds of nanoseconds as the bias lines discharge, so it is
@@ -202,9 +208,43 @@ def preamble(title):
             + analog_block(netlist))
 
 
-def lo_source(lo_hz=LO_HZ, lo_dbm=LO_DBM):
-    return (f"vlo lo_src 0 dc 0 sin(0 {source_amplitude(lo_dbm):.6g} {lo_hz:g})\n"
+def lo_source(lo_hz=LO_HZ, levels=((0.0, LO_DBM),)):
+    """The LO behind its 50 ohm as one sine whose amplitude steps. levels
+    holds (start, dBm), the first at 0 s. Each step falls on a zero crossing
+    of the sine, so the drive keeps its phase and has no jump."""
+    if not levels or levels[0][0] != 0:
+        raise BenchError("the LO's first level must start at 0 s")
+    terms = []
+    previous = 0.0
+    for start, dbm in levels:
+        if abs(2 * start * lo_hz - round(2 * start * lo_hz)) > 1e-6:
+            raise BenchError(f"an LO step at {start:g} s is not on a zero crossing "
+                             f"of {lo_hz:g} Hz")
+        amplitude = source_amplitude(dbm)
+        change = amplitude - previous
+        if start == 0:
+            terms.append(f"{change:.6g}")
+        else:
+            sign = "-" if change < 0 else "+"
+            terms.append(f" {sign} {abs(change):.6g}*u(time-{start:g})")
+        previous = amplitude
+    omega = 2 * math.pi * lo_hz
+    return (f"blo lo_src 0 v=({''.join(terms)})*sin({omega:.12g}*time)\n"
             "rlo lo_src lo_in 50\n")
+
+
+def step_windows(start, settle, window, count):
+    """Read windows of count levels that follow each other from start, each
+    level settling before its window."""
+    windows = []
+    for _ in range(count):
+        windows.append((start + settle, start + settle + window))
+        start += settle + window
+    return windows
+
+
+def lo_step_settle():
+    return LO_STEP_SHARE * SETTLE
 
 
 def tone_chain(prefix, first, last, tones):
@@ -340,30 +380,31 @@ def core_fixture():
 
 
 def core_timing():
-    """Start of the core run's small-signal window, of each drive step, and
-    the end of the run."""
-    small = SETTLE
-    steps = []
-    start = SETTLE + WINDOW
-    for _ in DRIVE_DBM:
-        steps.append(start)
-        start += CORE_STEP_SETTLE + CORE_STEP_WINDOW
-    return small, steps, start
+    """Read windows of the core run: the small-signal one, one for each drive
+    step and one for each LO step. The run ends with the last."""
+    small = (SETTLE, SETTLE + WINDOW)
+    drive = step_windows(small[1], CORE_STEP_SETTLE, CORE_STEP_WINDOW, len(DRIVE_DBM))
+    lo = step_windows(drive[-1][1], lo_step_settle(), CORE_STEP_WINDOW, len(CORE_LO_DBM))
+    return small, drive, lo
 
 
 def core_deck(source, scale):
     """The core stage from the source that stands for the RF balun. scale is
     the source voltage for 1 V of source at rf_in, so that each drive level
     is given as available power at rf_in."""
-    small, steps, stop = core_timing()
-    on_periods = [(steps[0], freq) for freq in POLE_RF_HZ] + [(start, RF_HZ) for start in steps]
+    small, drive, lo = core_timing()
+    steps = [start - CORE_STEP_SETTLE for start, _ in drive]
+    lo_steps = [start - lo_step_settle() for start, _ in lo]
+    on_periods = ([(steps[0], freq) for freq in POLE_RF_HZ]
+                  + [(start, RF_HZ) for start in steps + lo_steps[:1]])
     for start, freq in on_periods:
         if abs(start * freq - round(start * freq)) > 1e-6:
             raise BenchError(f"a step at {start:g} s is not on a whole period of {freq:g} Hz")
 
     # Each side's source is half the differential voltage. Both pole tones
-    # stop at the first drive step and the 60 GHz tone rises at each step.
-    # The steps fall on whole periods of every tone, so the phase holds.
+    # stop at the first drive step, the 60 GHz tone rises at each step and
+    # falls back to the acceptance level as the LO steps begin. The steps
+    # fall on whole periods of every tone, so the phase holds.
     def amplitude(dbm):
         return source_amplitude(dbm) * scale / 2
 
@@ -372,10 +413,11 @@ def core_deck(source, scale):
         tones.append((amplitude(POLE_DBM), freq, 0))
         tones.append((-amplitude(POLE_DBM), freq, steps[0]))
     level = amplitude(RF_DBM)
-    for dbm, start in zip(DRIVE_DBM, steps):
+    for dbm, start in zip(DRIVE_DBM + (RF_DBM,), steps + lo_steps[:1]):
         tones.append((amplitude(dbm) - level, RF_HZ, start))
         level = amplitude(dbm)
     negative = [(-value, freq, delay) for value, freq, delay in tones]
+    lo_levels = [(0.0, LO_DBM)] + list(zip(lo_steps, CORE_LO_DBM))
 
     return (preamble("model: core stage and shunt inductor from the RF balun's source, LO on")
             + core_stage_subckt() + "\n" + core_fixture() + "\n"
@@ -383,8 +425,8 @@ def core_deck(source, scale):
             + tone_chain("sp", "vb_rf", "src_p", tones)
             + tone_chain("sn", "vb_rf", "src_n", negative)
             + source_lines(*source)
-            + lo_source()
-            + transient(stop, "core.txt", ["v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)"]))
+            + lo_source(LO_HZ, lo_levels)
+            + transient(lo[-1][1], "core.txt", ["v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)"]))
 
 
 def tone_core_deck(name, source, scale, rf_hz, lo_hz, lo_dbm, window):
@@ -398,26 +440,25 @@ def tone_core_deck(name, source, scale, rf_hz, lo_hz, lo_dbm, window):
             + tone_chain("sp", "vb_rf", "src_p", [(amplitude, rf_hz, 0)])
             + tone_chain("sn", "vb_rf", "src_n", [(-amplitude, rf_hz, 0)])
             + source_lines(*source)
-            + lo_source(lo_hz, lo_dbm)
+            + lo_source(lo_hz, [(0.0, lo_dbm)])
             + transient(SETTLE + window, f"{name}.txt", ["v(if_p)", "v(if_n)"]))
+
+
+def leak_windows():
+    return step_windows(0.0, lo_step_settle(), LEAK_WINDOW, 2)
 
 
 def leak_deck():
     """LO only, as the leak bench, with the LO raised by LEAK_STEP_DBM after
     the first window."""
-    step_at = LEAK_SETTLE + WINDOW
-    stop = step_at + LEAK_STEP_SETTLE + WINDOW
-    if abs(step_at * LO_HZ - round(step_at * LO_HZ)) > 1e-6:
-        raise BenchError(f"the LO step at {step_at:g} s is not on a whole LO period")
-    low = source_amplitude(LO_DBM)
-    high = source_amplitude(LO_DBM + LEAK_STEP_DBM)
+    low, high = leak_windows()
+    step_at = high[0] - lo_step_settle()
     return (preamble("model: 2LO at the RF port and supply current, LO only")
             + fixture_text() + "\n" + enabled_text() + "\n"
             "rrf rf_in rf_sense 50\n"
             "vrf_sense rf_sense 0 0\n"
-            + tone_chain("lo", "0", "lo_src", [(low, LO_HZ, 0), (high - low, LO_HZ, step_at)])
-            + "rlo lo_src lo_in 50\n"
-            + transient(stop, "leak.txt", ["i(vrf_sense)", "i(vdd)", "i(viref)", "i(vdvdd)"]))
+            + lo_source(LO_HZ, [(0.0, LO_DBM), (step_at, LO_DBM + LEAK_STEP_DBM)])
+            + transient(high[1], "leak.txt", ["i(vrf_sense)", "i(vdd)", "i(viref)", "i(vdvdd)"]))
 
 
 def power_down_deck():
@@ -443,15 +484,25 @@ def power_down_deck():
             ".endc\n.end\n")
 
 
-def chain_deck(name, rf_hz, lo_hz, lo_dbm, window):
+def chain_windows(window, count):
+    """Read windows of a whole-chain run, the first after the settling from
+    the start and one for each step of the LO."""
+    first = (SETTLE, SETTLE + window)
+    return [first] + step_windows(first[1], lo_step_settle(), window, count - 1)
+
+
+def chain_deck(name, rf_hz, lo_hz, lo_dbms, window):
     """The whole macro with the RF at -30 dBm, as the conv and lodrive
-    benches."""
+    benches, and the LO stepping through lo_dbms."""
+    windows = chain_windows(window, len(lo_dbms))
+    starts = [0.0] + [start - lo_step_settle() for start, _ in windows[1:]]
+    levels = " then ".join(f"{dbm:g}" for dbm in lo_dbms)
     return (preamble(f"model: whole chain at {rf_hz / 1e9:g} GHz, "
-                     f"LO at {lo_hz / 1e9:g} GHz and {lo_dbm:g} dBm")
+                     f"LO at {lo_hz / 1e9:g} GHz and {levels} dBm")
             + fixture_text() + "\n" + enabled_text() + "\n"
             f"vrf rf_src 0 dc 0 sin(0 {source_amplitude(RF_DBM):.6g} {rf_hz:g})\n"
-            "rrf rf_src rf_in 50\n" + lo_source(lo_hz, lo_dbm)
-            + transient(SETTLE + window, f"{name}.txt", ["v(if_p)", "v(if_n)"]))
+            "rrf rf_src rf_in 50\n" + lo_source(lo_hz, list(zip(starts, lo_dbms)))
+            + transient(windows[-1][1], f"{name}.txt", ["v(if_p)", "v(if_n)"]))
 
 
 # Running
@@ -564,10 +615,9 @@ def measure(folder):
     time_s, values = record("core.txt")
     bases = fit.differential(values, 1, 2)
     output = fit.differential(values, 3, 4)
-    small, steps, _ = core_timing()
-    window = (small, small + WINDOW)
-    base_levels = fit.tone_dbm(time_s, bases, *window, [RF_HZ] + list(POLE_RF_HZ))
-    if_levels = fit.tone_dbm(time_s, output, *window,
+    small, drive, lo = core_timing()
+    base_levels = fit.tone_dbm(time_s, bases, *small, [RF_HZ] + list(POLE_RF_HZ))
+    if_levels = fit.tone_dbm(time_s, output, *small,
                              [IF_HZ] + [freq - 2 * LO_HZ for freq in POLE_RF_HZ],
                              ohms=LOAD_OHMS)
     front_end = base_levels[0] - RF_DBM
@@ -581,8 +631,7 @@ def measure(folder):
 
     # compression of the core, referred to rf_in through the front end
     points = []
-    for dbm, start in zip(DRIVE_DBM, steps):
-        window = (start + CORE_STEP_SETTLE, start + CORE_STEP_SETTLE + CORE_STEP_WINDOW)
+    for dbm, window in zip(DRIVE_DBM, drive):
         base = fit.tone_dbm(time_s, bases, *window, [RF_HZ])[0]
         out = fit.tone_dbm(time_s, output, *window, [IF_HZ], ohms=LOAD_OHMS)[0]
         compression = (out - base) - core_gain
@@ -600,9 +649,10 @@ def measure(folder):
     params["conversion_gain_60_db"] = gains[LO_DBM] - at_reference
     params["if_pole_hz"] = pole
 
-    # gain against LO power, from the same core stage with the LO weak and strong
-    for name, lo_dbm in (("core_lo_weak", LO_WEAK_DBM), ("core_lo_strong", LO_STRONG_DBM)):
-        gains[lo_dbm] = tone_core_gain(folder, name, source, scale, RF_HZ, LO_HZ, lo_dbm, WINDOW)
+    # gain against LO power, from the same run's LO steps
+    for lo_dbm, window in zip(CORE_LO_DBM, lo):
+        gains[lo_dbm] = fit.tone_dbm(time_s, output, *window, [IF_HZ],
+                                     ohms=LOAD_OHMS)[0] - RF_DBM
     for lo_dbm in (LO_WEAK_DBM, LO_STRONG_DBM):
         figure(f"core_gain_change_{'weak' if lo_dbm < LO_DBM else 'strong'}_db",
                gains[lo_dbm] - gains[LO_DBM])
@@ -621,9 +671,7 @@ def measure(folder):
     # 2LO leakage and supply current with the LO on
     run_ngspice(folder, "leak", leak_deck())
     time_s, values = record("leak.txt")
-    low = (LEAK_SETTLE, LEAK_SETTLE + WINDOW)
-    high_start = LEAK_SETTLE + 2 * WINDOW + LEAK_STEP_SETTLE
-    high = (high_start - WINDOW, high_start)
+    low, high = leak_windows()
     leak_low = fit.tone_dbm(time_s, values[:, 0], *low, [2 * LO_HZ], current=True)[0]
     leak_high = fit.tone_dbm(time_s, values[:, 0], *high, [2 * LO_HZ], current=True)[0]
     params["lo2_leakage_dbm"] = leak_low
@@ -681,20 +729,23 @@ def run_model_tb(folder, command, params, tag, rf_hz, lo_hz, lo_dbm, sweep_count
     return rows, gains
 
 
-def transistor_gain(folder, name, rf_hz, lo_hz, lo_dbm, window):
-    run_ngspice(folder, name, chain_deck(name, rf_hz, lo_hz, lo_dbm, window))
+def transistor_gains(folder, name, rf_hz, lo_hz, lo_dbms, window):
+    """Gain of the whole chain at each LO level of one run."""
+    run_ngspice(folder, name, chain_deck(name, rf_hz, lo_hz, lo_dbms, window))
     time_s, values = fit.read_record(os.path.join(folder, f"{name}.txt"))
     output = fit.differential(values, 1, 2)
-    return fit.tone_dbm(time_s, output, SETTLE, SETTLE + window, [abs(rf_hz - 2 * lo_hz)],
-                        ohms=LOAD_OHMS)[0] - RF_DBM
+    return [fit.tone_dbm(time_s, output, *read, [abs(rf_hz - 2 * lo_hz)],
+                         ohms=LOAD_OHMS)[0] - RF_DBM
+            for read in chain_windows(window, len(lo_dbms))]
 
 
 def run_model(folder, binary, params, band=False):
     if not os.access(binary, os.X_OK):
         raise BenchError(f"{binary}: not built, run make model")
 
-    # the whole chain on transistors, then the model over RF power
-    chain = transistor_gain(folder, "chain", RF_HZ, LO_HZ, LO_DBM, WINDOW)
+    # the whole chain on transistors with the LO at 0 dBm and then weak,
+    # then the model over RF power
+    chain, chain_weak = transistor_gains(folder, "chain", RF_HZ, LO_HZ, CHAIN_LO_DBM, WINDOW)
     figure("transistor_gain_60_db", chain)
     rows, gains = run_model_tb(folder, [binary], params, "", RF_HZ, LO_HZ, LO_DBM, SWEEP_COUNT)
     figure("model_gain_60_db", gains[0])
@@ -702,12 +753,13 @@ def run_model(folder, binary, params, band=False):
     figure("ip1db_dbm", fit.p1db_from_sweep([row[2] for row in rows[1:]], gains[1:]))
 
     # the weak LO, and the band edges when asked, at the acceptance level
-    cases = [("lo_weak", RF_HZ, LO_HZ, LO_WEAK_DBM, WINDOW)]
+    cases = [("lo_weak", RF_HZ, LO_HZ, LO_WEAK_DBM, chain_weak)]
     if band:
-        cases += [(f"{freq / 1e9:g}", freq, lo_hz, LO_DBM, EDGE_WINDOW[freq])
+        cases += [(f"{freq / 1e9:g}", freq, lo_hz, LO_DBM,
+                   transistor_gains(folder, f"chain_{freq / 1e9:g}", freq, lo_hz, [LO_DBM],
+                                    EDGE_WINDOW[freq])[0])
                   for freq, lo_hz in EDGE_LO_HZ.items()]
-    for tag, rf_hz, lo_hz, lo_dbm, window in cases:
-        chain = transistor_gain(folder, f"chain_{tag}", rf_hz, lo_hz, lo_dbm, window)
+    for tag, rf_hz, lo_hz, lo_dbm, chain in cases:
         figure(f"transistor_gain_{tag}_db", chain)
         _, gains = run_model_tb(folder, [binary], params, f"_{tag}", rf_hz, lo_hz, lo_dbm, 2)
         figure(f"model_gain_{tag}_db", gains[0])

@@ -293,3 +293,67 @@ def test_expected_gain_from_the_equations():
         7.65 - 2 * 0.87 + 4 * -0.069, abs=1e-6)
     compressed = simulators.expected_gain_db(dict(simulators.PARAMS), 0.0)
     assert -0.2 < compressed - 7.65 < 0
+
+
+# Timing of the stepped runs
+
+def lo_amplitude(line, time):
+    """Amplitude of the behavioural LO line at a time, from its expression."""
+    expression = line.split("v=", 1)[1].rsplit("*sin(", 1)[0]
+    return eval(expression, {"u": lambda x: 1.0 if x > 0 else 0.0, "time": time})
+
+
+def deck_stop(deck):
+    words = [line.split() for line in deck.splitlines() if line.startswith("tran ")]
+    assert len(words) == 1
+    return float(words[0][2])
+
+
+def test_lo_source_levels():
+    levels = [(0.0, 0.0), (7e-9, -2.0), (9e-9, 2.0)]
+    line = model.lo_source(model.LO_HZ, levels).splitlines()[0]
+    for time, dbm in ((1e-9, 0.0), (8e-9, -2.0), (10e-9, 2.0)):
+        assert lo_amplitude(line, time) == pytest.approx(model.source_amplitude(dbm), rel=1e-5)
+
+
+@pytest.mark.parametrize("levels", [[(0.0, 0.0), (7.01e-9, -2.0)], [(1e-9, 0.0)], []])
+def test_lo_source_bad_steps_fail(levels):
+    with pytest.raises(model.BenchError):
+        model.lo_source(model.LO_HZ, levels)
+
+
+@pytest.mark.parametrize("settle_ns", [2, 4, 6])
+def test_core_run_windows_in_order(monkeypatch, settle_ns):
+    monkeypatch.setattr(model, "SETTLE", settle_ns * 1e-9)
+    monkeypatch.setattr(model, "preamble", lambda title: f"* {title}\n")
+    small, drive, lo = model.core_timing()
+    windows = [small] + drive + lo
+    assert small[0] == pytest.approx(settle_ns * 1e-9)
+    for before, after in zip(windows, windows[1:]):
+        assert after[0] > before[1]
+    assert lo[0][0] - drive[-1][1] == pytest.approx(settle_ns * 1e-9 / 2)
+    deck = model.core_deck((40.0, 1e-10, 0.5), 1.0)
+    assert deck_stop(deck) == pytest.approx(lo[-1][1])
+    line = next(line for line in deck.splitlines() if line.startswith("blo "))
+    for (start, stop), dbm in zip(lo, model.CORE_LO_DBM):
+        assert lo_amplitude(line, start) == pytest.approx(model.source_amplitude(dbm), rel=1e-5)
+
+
+@pytest.mark.parametrize("levels, window", [((0.0, -2.0), 2e-9), ((0.0,), 1e-9)])
+def test_chain_run_ends_with_its_last_window(monkeypatch, levels, window):
+    monkeypatch.setattr(model, "preamble", lambda title: f"* {title}\n")
+    windows = model.chain_windows(window, len(levels))
+    assert len(windows) == len(levels)
+    deck = model.chain_deck("chain", model.RF_HZ, model.LO_HZ, levels, window)
+    assert deck_stop(deck) == pytest.approx(windows[-1][1])
+
+
+def test_leak_run_steps_after_its_first_window(monkeypatch):
+    monkeypatch.setattr(model, "preamble", lambda title: f"* {title}\n")
+    low, high = model.leak_windows()
+    deck = model.leak_deck()
+    assert deck_stop(deck) == pytest.approx(high[1])
+    line = next(line for line in deck.splitlines() if line.startswith("blo "))
+    assert lo_amplitude(line, low[1]) == pytest.approx(model.source_amplitude(model.LO_DBM))
+    assert lo_amplitude(line, high[0]) == pytest.approx(
+        model.source_amplitude(model.LO_DBM + model.LEAK_STEP_DBM))
