@@ -966,21 +966,22 @@ single-bin DFT over whole common periods.
        at the bases (differential at 60 GHz, common mode at 59 GHz) and the
        open-circuit voltage, then a check of the core stage's source
      - the source for the core run
-   * - front end
-     - the whole macro with the LO on, -30 dBm at 60 GHz and -40 dBm at 57
-       and 64 GHz, 2 ns window after 3 ns
-     - available power at rf_in to the differential base voltage at each
-       frequency
    * - core
      - the analog top without its RF balun, driven from a source that
        stands for the balun, LO on. -30 dBm at 60 GHz with -40 dBm at 59.5
-       and 63 GHz (window 4 to 6 ns), then 60 GHz alone at -20 dBm (6.5 to
-       7.5 ns) and -12 dBm (8 to 9 ns)
-     - gain from the bases to the IF load at 0.5, 1 and 4 GHz IF, and the
-       compression at two drive levels
+       and 63 GHz (window 2 to 4 ns), then 60 GHz alone at -20 dBm (4.5 to
+       5.5 ns) and -12 dBm (6 to 7 ns), then -30 dBm again with the LO at
+       -2 dBm (8 to 9 ns) and +2 dBm (10 to 11 ns)
+     - gain from rf_in to the bases at 60 GHz, and from the bases to the IF
+       load at 0.5, 1 and 4 GHz IF, the compression at two drive levels,
+       and the gain at three LO powers
+   * - core 57, core 64
+     - the same core stage with each band edge's own source and its LO at
+       28 or 31.5 GHz, window 2 to 3 ns or 2 to 4 ns
+     - the gain at 57 and 64 GHz
    * - leak
-     - the whole macro with the LO only, 0 dBm (window 2 to 4 ns), then
-       +2 dBm (5 to 7 ns), RF port in 50 ohm as the leak bench
+     - the whole macro with the LO only, 0 dBm (window 1 to 2 ns), then
+       +2 dBm (3 to 4 ns), RF port in 50 ohm as the leak bench
      - 2LO power into the RF termination at both levels, supply current
        with the LO on
    * - power down
@@ -990,8 +991,14 @@ single-bin DFT over whole common periods.
        500 ns)
    * - chain
      - the whole macro with the acceptance stimulus of the conv bench,
-       window 4 to 6 ns
-     - transistor_gain_60_db, for the comparison only
+       window 2 to 4 ns, then the LO at -2 dBm (5 to 7 ns)
+     - transistor_gain_60_db and transistor_gain_lo_weak_db, for the
+       comparison only
+
+Each run settles 2 ns from the LO's start before its first window, and
+1 ns after each step of the LO. The LO is one sine whose amplitude steps at
+zero crossings, so its phase holds through the steps. ``--at settle_ns=6``
+runs the same bench with 6 ns and 3 ns, to check the settling.
 
 The source of the core run keeps the real shunt inductor and stands in for
 the balun with a resistor across the bases and two inductors coupled in
@@ -1026,6 +1033,9 @@ the front end and core gains add.
      - the Rapp law through the core's compression at -20 and -12 dBm,
        relative to its gain at -30 dBm, referred to rf_in through the front
        end gain
+   * - lo_gain_slope_db_per_db, lo_gain_curvature_db_per_db2
+     - the parabola through the gain at -2, 0 and +2 dBm of LO, each less
+       the gain at 0 dBm
    * - lo2_leakage_dbm, lo2_leakage_slope_db_per_db
      - 2LO power at 0 dBm LO, and its change to +2 dBm over 2 dB
    * - supply_current_enabled_ma
