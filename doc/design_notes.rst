@@ -1000,6 +1000,23 @@ Each run settles 2 ns from the LO's start before its first window, and
 zero crossings, so its phase holds through the steps. ``--at settle_ns=6``
 runs the same bench with 6 ns and 3 ns, to check the settling.
 
+That check ran at slow_cold, slow_hot and fast_hot (``signoff sim
+signoff/strathmix.toml model --corner CORNER --at settle_ns=6``, commit
+0fbfbc8, extracted block, lumped passives). Against the same runs at
+2 ns, every gain and gain change moved by 0.06 dB or less, the supply
+currents by 0.7 % or less and the two gain error rows by 0.012 dB or
+less. The 2LO leakage moved 0.13 dB at slow_hot, where the leak run
+settles 1 ns as the leak bench does. ip1db_dbm moved 0.19 dB at slow_hot
+and if_pole_ghz 3 % at slow_cold and slow_hot. Both come from the
+small-signal window and the drive steps, whose timing the LO steps left as
+it was, and the bench before them gave the same figures at 2 ns.
+
+Stepping the LO cut the bench's CPU time at slow_cold from 665 s to 539 s
+and at tt from 526 s to 420 s (``/usr/bin/time`` around ``signoff sim``,
+each pair side by side on the shared machine). At 2 ns the core run takes
+11 ns, the chain run 7 ns and the leak run 4 ns, against 15, 8 and 7 ns in
+separate runs before.
+
 The source of the core run keeps the real shunt inductor and stands in for
 the balun with a resistor across the bases and two inductors coupled in
 antiphase from the source voltages to the bases. Together they give the
