@@ -395,7 +395,89 @@ that sets the IF response, and it would need a core port.
 Layout
 ------
 
-Only the core is drawn. ``make layout`` runs ``layout/core.py``, which places
+Every analog block is drawn, each by its own script in ``layout/``, and
+``layout/macro.py`` places the four cells by reference in strathmix_analog,
+the hard block that the chip takes with its LEF. The sequencer wake_seq is
+the second hard block, routed by the stock flow. The baluns, the shunt
+inductor and the tuning line stay lumped models outside both blocks.
+
+Hard blocks
+~~~~~~~~~~~
+
+.. image:: strathmix_analog_layout.png
+   :width: 45%
+
+strathmix_analog is 117.62 by 274.39 um. The core fills the lower
+197 um with its push-push pair at the bottom and its RF pair above it. The
+IF clamp sits in a row above the core's channel, and the bias bank and the
+two level shifters in the top row, under the north edge that faces
+wake_seq. rf_p and rf_n run straight out of the RF pair's base tracks to the
+west and east edges on Metal3, and lo_p and lo_n out of the push-push
+pair's base tracks on Metal4, p to the west and n to the east, because the
+halves of each pair lie on either side of the centre line. vb_rf's 1.5 pF is
+two 0.75 pF MIMs in strips beside the core at the RF pair's height, pinned
+on TopMetal1 at both edges, so that the base current's 2LO returns a few
+micrometres from the pins. vb_lo is pinned on its MIM at the south edge.
+e_rf and c_lo stay the core's own pins on its centre line for the tuning
+line (see the 'tool:' item tuning_line_strap in ``signoff/pending``).
+
+Extraction gives capacitance only, so each pin strap's inductance is
+estimated at 0.6 pH/um of its drawn length and put in series in
+``cells/strathmix.sp`` (``passives/strap.sp``). ``make layout`` prints the
+lengths.
+
+========  ======  ========  ==================
+Strap     Metal   Length    Series inductance
+========  ======  ========  ==================
+rf_p, rf_n  Metal3  38.7 um   23.2 pH each
+lo_p, lo_n  Metal4  25.9 um   15.5 pH each
+if_p, if_n  Metal3  27.8 um   none, at 1 GHz
+========  ======  ========  ==================
+
+The LO straps raised the push-push swing by about 9 %, which took the unit
+peak at fast_hot with a +2 dBm LO from 1.43 mA on the core alone to
+1.60 mA on the block. The LO pins are now damped by two rhigh of 17 by
+0.96 um in series across lo_p and lo_n (173 ohm at tt, 118 ohm at
+fast_hot, 185 to 246 ohm at the slow corners), drawn upright under the LO
+straps and joined by a TopMetal1 bar, with the centre node left free so
+that no LO current returns on the bias line. The damper lowers the LO
+network's Q, and the LO balun's halves went to 150 pH (lp 240 pH, kh 0.6,
+kn 0.726, cn 35.2 fF for 0.5 dB and 5 degrees of imbalance) to put the
+swing's flat top at the drawn passives. Design-time runs on the extracted
+block (lodrive bench) gave:
+
+========================================  ===========  ============
+Case                                      Undamped     Damped
+========================================  ===========  ============
+fast_hot, +2 dBm, unit peak               1.596 mA     1.220 mA
+fast_hot, +2 dBm, passives 10 % high      1.936 mA     1.245 mA
+slow_hot, -2 dBm, gain                    5.12 dB      5.35 dB
+slow_hot, -2 dBm, passives 10 % high      5.83 dB      4.94 dB
+slow_hot, -2 dBm, passives 10 % low       4.13 dB      5.60 dB
+========================================  ===========  ============
+
+The damper costs 0.8 mW (40.79 to 41.58 mW at tt, power bench) and 2 dB on
+the worst of 10 leakage samples at fast_hot (-45.7 to -43.7 dBm), both
+inside their limits.
+
+The leaves are drawn with the matching that the architecture asks for. The
+bias bank has its PMOS mirror (reference, i_lo and i_ef units, one 5 um
+finger each) interdigitated in one row between dummies, the NMOS reference
+pair likewise, and the vb_rf divider's five rppd legs in one row with the
+top leg in the middle. The IF clamp's pass devices are arrays of 10 um
+fingers, the kit's largest, drawn so that if_p and if_n see the same
+capacitance. The level shifter is a compact symmetric latch. Each leaf has a
+configuration of its own with DRC, LVS and one row. BLOCK_TABLE_PLACEHOLDER
+
+The whole block's wiring took 1.3 dB of gain at tt against the core alone
+(9.67 to 8.37 dB before the damper), mostly from the clamp's 97 fF on each
+IF node and the RF and LO straps (see the design failures), and the RF
+return loss fell to about 5 to 6 dB over the LO window.
+
+Drawn core
+~~~~~~~~~~
+
+``layout/core.py`` places
 the kit's fixed npn13G2 cell and draws rsil, rhigh, rppd and cap_cmim with
 the kit's SG13_dev PCells, joined by straight straps and via stacks. The
 picture is made by ``make picture``.
