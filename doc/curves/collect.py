@@ -70,9 +70,13 @@ def header(folder, name, runs, netlists):
     # mismatch samples run beside the printed runs, and share the CPU time
     count = len(list((folder / name / "spec").glob("*/*/run.log"))) or len(runs)
     netlist_folder = folder / name / "netlists"
-    extracted = ((netlist_folder / "core.spice").is_file()
-                 and not (netlist_folder / "core.schematic.spice").is_file())
-    core = "core extracted" if extracted else "core from its schematic"
+    if (netlist_folder / "strathmix_analog.spice").is_file():
+        core = "whole strathmix_analog extracted"
+    elif ((netlist_folder / "core.spice").is_file()
+          and not (netlist_folder / "core.schematic.spice").is_file()):
+        core = "core extracted"
+    else:
+        core = "core from its schematic"
     return (f"# {command} (make curves), tree {tree.strip() or 'unknown'}, "
             f"{count} runs, {cpu_seconds:.0f} s of CPU, {core}. {netlists.rstrip('.')}.")
 
