@@ -184,7 +184,9 @@ model-band: deps all
 RUN ?= sign-off run of $(shell git describe --always --dirty)
 datasheet-table:
 	$(PYTHON) doc/electrical_table.py --values build/signoff/strathmix/spec/values.csv \
-	  build/signoff/core/spec/values.csv --run "$(RUN)" --out doc/electrical_table.rst
+	  build/signoff/core/spec/values.csv \
+	  $(foreach block,strathmix_analog bias level_shifter if_clamp,--block $(block)=build/signoff/$(block)/spec/values.csv) \
+	  --run "$(RUN)" --out doc/electrical_table.rst
 
 # What CI runs: the measurement tests, then the whole sign-off
 # Every configuration runs whole, and the target fails if any of them did.

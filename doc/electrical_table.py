@@ -27,6 +27,8 @@ def read_rows(root, name, limits, project):
     """Every [[spec]] row of a configuration: the locked ones first."""
     rows = []
     for path, origin in ((limits, "specification"), (project, "project")):
+        if path is None:
+            continue
         try:
             with open(root / path, "rb") as handle:
                 data = tomllib.load(handle)
@@ -37,13 +39,15 @@ def read_rows(root, name, limits, project):
     return rows
 
 
-def has_layout(root, project, cell):
+def drawn_cell(root, project):
+    """The cell that a configuration lists with its layout, or None."""
     try:
         with open(root / project, "rb") as handle:
             data = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"{project}: {error}") from None
-    return any(entry.get("name") == cell and "layout" in entry for entry in data.get("cell", []))
+    drawn = [entry["name"] for entry in data.get("cell", []) if "layout" in entry]
+    return drawn[0] if drawn else None
 
 
 def read_values(path):
@@ -114,13 +118,12 @@ def netlist_text(row, drawn):
     bench = row["figure"].split(".")[0]
     if bench in SOURCES:
         return SOURCES[bench]
-    # signoff marks a row of the models configuration "schematic" when any of
-    # its blocks has no layout, and the bias, clamp, level shifters and
-    # passives have none by design. The core is extracted wherever its
-    # configuration gives it a layout, since a whole run never takes
-    # --schematic.
+    # signoff marks a row "schematic" when any block of its deck has no
+    # layout, and the passives and the kit's buffers have none by design. The
+    # drawn cell is extracted wherever its configuration gives it a layout,
+    # since a whole run never takes --schematic.
     if drawn[row["configuration"]]:
-        return "extracted core"
+        return f"extracted {drawn[row['configuration']]}"
     return "schematic"
 
 
@@ -172,28 +175,40 @@ def main(argv=None):
                        help="values.csv of signoff/strathmix.toml's run and of signoff/core.toml's")
     given.add_argument("--limits-only", action="store_true",
                        help="every row with its limit and no figures, before a whole run")
+    parser.add_argument("--block", action="append", default=[], metavar="NAME=VALUES",
+                        help="a configuration with no locked limits, signoff/NAME.toml, "
+                             "and the values.csv of its run")
     parser.add_argument("--run", required=True, help="the run's name, for the caption")
     parser.add_argument("--out", type=Path, required=True, help="the .rst include to write")
     args = parser.parse_args(argv)
 
     try:
+        configurations = list(CONFIGURATIONS)
+        block_values = []
+        for block in args.block:
+            name, equals, path = block.partition("=")
+            if not equals or not name or not path:
+                raise TableError(f"--block {block}: not NAME=VALUES")
+            configurations.append((name, None, f"signoff/{name}.toml"))
+            block_values.append(Path(path))
         rows = []
         values = {}
-        for name, limits, project in CONFIGURATIONS:
+        for name, limits, project in configurations:
             rows += read_rows(args.root, name, limits, project)
         if args.limits_only:
             lines = [[describe(row), limit_text(row), "after the whole run",
                       "", "", row["figure"].split(".")[0], ""] for row in rows]
             sources = ["the limits alone, before a whole sign-off run"]
         else:
-            for (name, _, _), path in zip(CONFIGURATIONS, args.values):
+            paths = [*args.values, *block_values]
+            for (name, _, _), path in zip(configurations, paths):
                 for row, found in read_values(path).items():
                     values[(name, row)] = found
             pending = read_pending(args.root / "signoff" / "pending")
-            drawn = {name: has_layout(args.root, project, "core")
-                     for name, _, project in CONFIGURATIONS}
+            drawn = {name: drawn_cell(args.root, project)
+                     for name, _, project in configurations}
             lines = table_lines(rows, values, pending, drawn)
-            sources = [str(path) for path in args.values]
+            sources = [str(path) for path in paths]
     except TableError as error:
         print(f"electrical_table.py: error: {error}", file=sys.stderr)
         return 1

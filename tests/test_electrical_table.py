@@ -147,3 +147,25 @@ def test_project_rows_missing_from_a_real_run_fail(tmp_path, capsys):
     assert status == 1
     assert "has no value and is not pending" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_block_without_locked_limits(root):
+    shutil.copy(CASES / "level_shifter.toml", root / "signoff" / "level_shifter.toml")
+    out = root / "table.rst"
+    status = TABLE.main(["--root", str(root), "--values", str(CASES / "strathmix_values.csv"),
+                         str(CASES / "core_values.csv"), "--block",
+                         f"level_shifter={CASES / 'level_shifter_values.csv'}",
+                         "--run", "test run", "--out", str(out)])
+    assert status == 0
+    row = rows_of(out.read_text())["Level shifter delay, in to out (project)"]
+    assert row[1:] == ["at most 3 ns", "1.93 (slow_hot)", "1.21", "0.88 (fast_hot)",
+                       "shift_delay", "extracted level_shifter"]
+    assert "level_shifter_values.csv" in out.read_text().splitlines()[0]
+
+
+def test_block_option_needs_a_name_and_a_file(root, capsys):
+    status = TABLE.main(["--root", str(root), "--values", str(CASES / "strathmix_values.csv"),
+                         str(CASES / "core_values.csv"), "--block", "level_shifter",
+                         "--run", "test run", "--out", str(root / "table.rst")])
+    assert status == 1
+    assert "not NAME=VALUES" in capsys.readouterr().err
