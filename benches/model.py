@@ -184,7 +184,15 @@ def fixture_text():
 
 
 def enabled_text(core_stage=False):
-    text = "\n".join(statements(ENABLED))
+    # The deck is written elsewhere, so the files that enabled.inc includes
+    # are written out in place.
+    lines = []
+    for line in statements(ENABLED):
+        if line.lower().startswith(".include"):
+            lines += statements(os.path.join(os.path.dirname(ENABLED), line.split()[1]))
+        else:
+            lines.append(line)
+    text = "\n".join(lines)
     if core_stage:
         text = text.replace("v(xdut.vb_rf)", "v(vb_rf)")
     return text

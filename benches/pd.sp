@@ -21,7 +21,9 @@ Xseq en clk rst_n seq_bias_en seq_clamp seq_ready dvdd 0 wake_seq_gates
 * there while the operating point is found.
 .ic v(xseq.xreg_sync_first.net5)={dvdd} v(xseq.xreg_sync_first.net2)=0 v(xseq.xreg_bias_en.net5)={dvdd} v(xseq.xreg_bias_en.net2)=0 v(xseq.xreg_count_0.net5)={dvdd} v(xseq.xreg_count_0.net2)=0 v(xseq.xreg_count_1.net5)={dvdd} v(xseq.xreg_count_1.net2)=0 v(xseq.xreg_count_2.net5)={dvdd} v(xseq.xreg_count_2.net2)=0 v(xseq.xreg_released.net5)={dvdd} v(xseq.xreg_released.net2)=0 v(xseq.xreg_ready.net5)={dvdd} v(xseq.xreg_ready.net2)=0
 
-.options reltol=1e-4 klu
+* KLU's operating point failed at tt and 85 C on the whole block, where the
+* default solver converges, so this deck keeps the default.
+.options reltol=1e-4
 .save i(vdd) i(vdvdd) i(viref) v(if_p) v(if_n) v(bias_en) v(seq_bias_en) v(seq_clamp)
 
 .control

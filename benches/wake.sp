@@ -2,6 +2,7 @@
 
 .include fixture.inc
 .include logic.inc
+.include bias_nodeset.inc
 
 rrf rf_in 0 50
 rlo lo_in 0 50

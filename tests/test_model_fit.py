@@ -357,3 +357,10 @@ def test_leak_run_steps_after_its_first_window(monkeypatch):
     assert lo_amplitude(line, low[1]) == pytest.approx(model.source_amplitude(model.LO_DBM))
     assert lo_amplitude(line, high[0]) == pytest.approx(
         model.source_amplitude(model.LO_DBM + model.LEAK_STEP_DBM))
+
+
+def test_enabled_bias_written_out_with_its_nodeset():
+    # the model bench's decks live in the run folder, so no include may stay
+    text = model.enabled_text(core_stage=True)
+    assert ".include" not in text.lower()
+    assert ".nodeset" in text and "v(vb_rf)=" in text and "v(xdut.vb_rf)" not in text
