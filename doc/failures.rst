@@ -444,3 +444,19 @@ extracted block (210, 190, 170, 150 and 130 pH) put the swing's flat top at
 the drawn values with 150 pH halves: 4.94 dB in that case and 1.22 mA at
 fast_hot, +2 dBm. Before the damper the passives-high crossing gave
 1.94 mA on the whole block.
+
+Operating points lost on the damped block
+-----------------------------------------
+
+The first clean-clone run after the LO damper and the bias bank's redraw
+failed three rows. The pd bench's operating point failed at tt and 85 C
+and the wake bench's at fast_hot, both with NaN in an HBT's thermal node,
+although neither had failed before the change. Neither the nodeset nor more
+iterations (itl1 1000, 100 gmin steps) or nodesets on the RF and LO pins
+helped pd under KLU, while ngspice's default solver converged at every
+corner, so the pd deck keeps the default (about 15 s more a run). The wake
+bench converged at every corner once it started from the enabled bias's
+nodeset, as the RF decks do. The model bench failed at every corner in the
+same run, because it writes enabled.inc into its own decks and the new
+include of ``bias_nodeset.inc`` had no path there. It now writes the
+included file out in place.
