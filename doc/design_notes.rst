@@ -2,12 +2,13 @@ Design notes
 ============
 
 These notes set the measured figures of strathmix beside the budgets of the
-plan. The run that made each figure is named with it. "Sign-off run" means
-``make test`` run as ``.ci/run`` on a clean clone of b00c3ff, which runs ``signoff run`` on ``signoff/core.toml`` and
-``signoff/strathmix.toml``.
-In that run the core is simulated from its extracted layout (capacitance
-only), and the bias bank, level shifters, clamp and the kit's buffers from
-their transistor schematics. The passives are lumped models with a Q of 10.
+plan. The run that made each figure is named with it. "Sign-off run of
+238416a" means ``make test`` run as ``.ci/run`` on a clean clone of
+238416a, which runs ``signoff run`` on all six configurations with the
+whole strathmix_analog drawn and extracted (capacitance only). Sections
+that still name the earlier "sign-off run" mean the run of b00c3ff, where
+only the core was drawn and the bias bank, level shifters and clamp were
+transistor schematics, and their figures belong to that circuit. The passives are lumped models with a Q of 10.
 "Stages run" means ``make stages`` and "crossings run" ``make crossings``,
 both on the same circuit and the extracted core. A "design-time run" is a
 single ``signoff sim`` of a project bench, and says which netlist it used.
@@ -28,7 +29,8 @@ degenerated tails buffer the IF into the 50 ohm load.
 We kept the plan's sizes except where noted. The push-push pair has 12 units
 a side, each over its own rhigh emitter resistor of about 170 ohm, and the
 VBE-mirror reference unit sits over the same resistor, so every unit idles
-at 50 uA. The LO balun has 88 pH halves. The shunt inductor is one coil with
+at 50 uA. The LO balun has 150 pH halves, into a 173 ohm damper across
+the LO pins inside the drawn block (see "Hard blocks"). The shunt inductor is one coil with
 coupled halves instead of two separate inductors, and the tuning line is
 10 pH, both to hold 2LO leakage down. The i_ef mirror gives 115 uA, so that
 the tail reference unit keeps its 100 uA after the tail bases take theirs.
@@ -80,35 +82,42 @@ unlisted losses, so 2.3 dB more than planned.
 Gain over corners
 -----------------
 
-From the sign-off run (conv bench, LO at 0 dBm, and lodrive bench, LO at -2
-and +2 dBm, all at 60 GHz unless named):
+From the sign-off run of 238416a (conv bench, LO at 0 dBm, and lodrive
+bench, LO at -2 and +2 dBm, all at 60 GHz unless named), whole block
+extracted:
 
 ==========  =======  =======  =======  ================  ================
 Corner      57 GHz   60 GHz   64 GHz   60 GHz, -2 dBm    60 GHz, +2 dBm
 ==========  =======  =======  =======  ================  ================
-tt          9.4 dB   9.7 dB   9.8 dB   8.2 dB            not printed
-slow_cold   7.4 dB   7.6 dB   7.8 dB   6.3 dB            not printed
-slow_hot    7.5 dB   7.6 dB   7.6 dB   5.6 dB            not printed
-fast_hot    11.0 dB  11.3 dB  11.4 dB  9.8 dB            not printed
+tt          8.94 dB  8.57 dB  8.28 dB  7.65 dB           8.84 dB
+slow_cold   7.27 dB  7.05 dB  7.10 dB  6.44 dB           7.18 dB
+slow_hot    7.56 dB  7.04 dB  6.13 dB  5.34 dB           8.02 dB
+fast_hot    9.74 dB  9.42 dB  8.99 dB  8.01 dB           9.96 dB
 ==========  =======  =======  =======  ================  ================
 
-The drawn core's own row, core_gain_60 in ``signoff/core.toml``, gave the
-same 7.6 dB worst at slow_cold. The gain with a +2 dBm LO is printed by the
-lodrive runs but judged by no row, and is left out here.
+The drawn core's own row, core_gain_60 in ``signoff/core.toml``, runs with
+the other blocks as schematics and without the pin straps, and gave 7.93 dB
+worst at slow_hot (9.92 dB at tt). The whole block costs about 1.3 dB of it
+at tt (see "Hard blocks").
 
-Each gain row keeps at least 1.5 dB over its limit on the extracted core, as
-the plan asked:
+Each gain row keeps at least 1.3 dB over its limit on the whole extracted
+block:
 
 =====================================  ========  ========  ========
 Row                                    Limit     Worst     Margin
 =====================================  ========  ========  ========
-gain_60_typ (tt)                       7 dB      9.7 dB    2.7 dB
-gain_60                                4 dB      7.6 dB    3.6 dB
-gain_57                                3 dB      7.4 dB    4.4 dB
-gain_64                                3 dB      7.6 dB    4.6 dB
-core_gain_60                           4 dB      7.6 dB    3.6 dB
-gain_60_lo_weak (project, -2 dBm LO)   4 dB      5.6 dB    1.6 dB
+gain_60_typ (tt)                       7 dB      8.57 dB   1.57 dB
+gain_60                                4 dB      7.04 dB   3.04 dB
+gain_57                                3 dB      7.27 dB   4.27 dB
+gain_64                                3 dB      6.13 dB   3.13 dB
+core_gain_60 (core alone)              4 dB      7.93 dB   3.93 dB
+block_gain_60 (strathmix_analog)       4 dB      7.04 dB   3.04 dB
+gain_60_lo_weak (project, -2 dBm LO)   4 dB      5.34 dB   1.34 dB
 =====================================  ========  ========  ========
+
+The plan asked 1.5 dB over each limit. The specification's rows keep it,
+and the project's weak-LO row falls 0.16 dB short of it on the whole block,
+which took 1.3 dB of gain with its wiring and straps.
 
 The weak-LO row is the tightest. Its lever is the LO balun's step-up, which
 the unit peak row bounds from the other side.
@@ -127,46 +136,53 @@ the transfer is sharpest, and weakens it at 85 C, where it is softest.
 rsil, which rises with temperature, did not widen the window (see the
 design failures).
 
-From the sign-off run (lodrive bench), the largest unit peak with the LO at
-+2 dBm. The push-push units are probed by name. The RF pair's units are
-parallel, and the extracted core keeps them but not their names, so their
-mean is taken from the tuning line's current over 16 units.
+From the sign-off run of 238416a (lodrive bench, whole block extracted),
+the largest unit peak with the LO at +2 dBm. The push-push units are probed
+by name. The RF pair's units are parallel, and the extraction keeps them
+but not their names, so their mean is taken from the tuning line's current
+over 16 units.
 
 ==========  ======================  ======================
 Corner      push-push unit, peak    RF pair, mean unit peak
 ==========  ======================  ======================
-tt          1.12 mA                 0.89 mA
-slow_cold   0.91 mA                 0.73 mA
-slow_hot    0.90 mA                 0.70 mA
-fast_hot    1.43 mA                 1.13 mA
+tt          1.22 mA                 1.07 mA
+slow_cold   1.14 mA                 1.06 mA
+slow_hot    0.96 mA                 0.81 mA
+fast_hot    1.22 mA                 1.01 mA
 ==========  ======================  ======================
 
+The damper flattens the peak over the corners. Before it, on the core
+alone, fast_hot reached 1.43 mA and slow_hot 0.90 mA.
+
 The LO balun's 0.5 dB of imbalance shows in the pair. The lo_p units peak
-about 40 % higher than the lo_n units, 1.43 mA against 1.02 mA at fast_hot.
-A single RF-pair unit runs above the mean when the RF swing adds to the 2LO
-pulse. In design-time runs on the schematic with a +2 dBm LO, where the
-units keep their names, the largest RF unit (XQ2_1) peaked 5 % above the
-mean at fast_hot (1.08 against 1.02 mA) and 7 % above it at tt, still
-under the push-push units (1.30 mA at fast_hot). At ff, 2.625 V and -40 C, the case of the review, the crossings run
+about 12 % higher than the lo_n units, 1.22 mA against 1.08 mA at fast_hot
+(about 40 % before the damper). A single RF-pair unit runs above the mean
+when the RF swing adds to the 2LO pulse. In design-time runs on the
+schematic with a +2 dBm LO, before the damper, where the units keep their
+names, the largest RF unit (XQ2_1) peaked 5 % above the mean at fast_hot
+and 7 % above it at tt, still under the push-push units. At ff, 2.625 V and -40 C, the case of the review, the crossings run
 gives the figures under "Range crossings".
 
 DC power
 --------
 
-From the sign-off run (power bench, tt, acceptance stimulus):
+From the sign-off run of 238416a (power bench, tt, acceptance stimulus,
+whole block extracted):
 
 ================================  ===========  ===========
 Branch                            Budget       Measured
 ================================  ===========  ===========
-avdd, every branch of the macro   14.8 mA      15.79 mA
+avdd, every branch of the macro   14.8 mA      16.50 mA
 iref pin, from avdd               0.1 mA       0.10 mA
 dvdd                              0            0.5 nA
-Total power                       37.3 mW      39.7 mW
+Total power                       37.3 mW      41.5 mW
 ================================  ===========  ===========
 
-The macro draws 1 mA more than the plan. The push-push pair has 24 units at
-50 uA of idle current, and the follower tails run 4.9 mA a side at tt. The
-total stays 8.3 mW under the 48 mW limit.
+The macro draws 1.7 mA more than the plan. The push-push pair has 24 units
+at 50 uA of idle current, the follower tails run 4.9 mA a side at tt, and
+the whole block with the damped LO drive draws 0.7 mA more than the
+core-only sign-off run of b00c3ff did (39.7 mW). The total stays 6.5 mW
+under the 48 mW limit.
 
 Follower tail current
 ---------------------
@@ -467,7 +483,24 @@ pair likewise, and the vb_rf divider's five rppd legs in one row with the
 top leg in the middle. The IF clamp's pass devices are arrays of 10 um
 fingers, the kit's largest, drawn so that if_p and if_n see the same
 capacitance. The level shifter is a compact symmetric latch. Each leaf has a
-configuration of its own with DRC, LVS and one row. BLOCK_TABLE_PLACEHOLDER
+configuration of its own with DRC, LVS and one row.
+From the sign-off run of 238416a (area_um2 and wiring_fF of each
+configuration's extraction):
+
+=================  ====================  ===========  ==================  ==============================
+Block              Size                  Area         Wiring capacitance  Own row, worst
+=================  ====================  ===========  ==================  ==============================
+strathmix_analog   117.62 by 274.39 um   32,274 um2   1,249 fF            60 GHz gain 7.04 dB (slow_hot)
+core               97.62 by 196.88 um    19,219 um2   641 fF              60 GHz gain 7.93 dB (slow_hot)
+bias               40.38 by 36.19 um     1,461 um2    135 fF              vb_rf 1.855 V and 2.095 V
+level_shifter      13.18 by 32.72 um     431 um2      45 fF               1.93 ns (slow_hot)
+if_clamp           50.32 by 26.12 um     1,314 um2    195 fF              48.8 ohm (slow_cold)
+=================  ====================  ===========  ==================  ==============================
+
+The bias bank's extracted netlist holds 46 devices where it held 63 before
+its mirror units became one finger each, and the block's 155 MOS where it
+held 186, against 86 HBTs. The vb_rf divider's switch is ten fingers, about
+60 ohm, with the top leg trimmed from 13.4 to 12.8 um to hold the ratio.
 
 The whole block's wiring took 1.3 dB of gain at tt against the core alone
 (9.67 to 8.37 dB before the damper), mostly from the clamp's 97 fF on each
@@ -993,6 +1026,58 @@ crashed in a fresh session on the routed block. It runs cleanly once a
 check report has been made, so ``flow/corner.tcl`` runs
 ``report_check_types`` first.
 
+Cost of proof
+-------------
+
+CI is budgeted at 130 core-minutes for every configuration of this macro
+together. The RF decks now use KLU, end each transient at the end of its
+read window, and settle for a parameter settle_ns before it: 2 ns for conv,
+lodrive, gain60, ifbw and power, and 0.5 ns for leak, which reads 15 LO
+periods (30 periods of 2LO, about 0.5 ns) where it read 1 ns. The core's
+own row runs one 60 GHz transient (gain60 deck) rather than the three of
+conv. Each shortened bench was run once more at its worst corner with a
+longer settling (``--at settle_ns``), on the final circuit, with the
+figures below. The conv, lodrive, ifbw and power pairs ran on trees
+b28e9cf and f83b3cf, which differ only in documents. The leak pairs ran on
+the working tree that became 238416a, the long fast_hot one on b28e9cf
+with the former 1 ns window. Each figure moved by less than the 0.2 dB (2 %
+for a current) allowed.
+
+==========================  ===========  =============  =============  ==========
+Bench and figure            Corner       Short          Long           Change
+==========================  ===========  =============  =============  ==========
+leak, p2lo_dbm, 10 samples  fast_hot     0.5 ns settle  3 ns settle    0.068 dB at most
+leak, icm_2lo_a             fast_hot     0.5 ns         3 ns           0.65 % at most
+leak_31p5, p2lo_dbm, 10     slow_cold    0.5 ns         3 ns           0.129 dB at most
+leak_31p5, icm_2lo_a        slow_cold    0.5 ns         3 ns           0.92 % at most
+conv, gain_57_db            slow_cold    7.2721 dB      7.2824 dB      0.010 dB
+conv, gain_60_db            slow_cold    7.0527 dB      7.0534 dB      0.001 dB
+conv, gain_64_db            slow_cold    7.1043 dB      7.1006 dB      0.004 dB
+conv, ifout_2lo_cm_v        slow_cold    41.225 mV      41.118 mV      0.26 %
+lodrive +2 dBm, unit peak   fast_hot     1.2195 mA      1.2199 mA      0.03 %
+lodrive +2 dBm, gain        fast_hot     9.9596 dB      9.9324 dB      0.027 dB
+lodrive -2 dBm, gain        slow_hot     5.3441 dB      5.3210 dB      0.023 dB
+ifbw, droop_db              slow_hot     1.9896 dB      1.9942 dB      0.005 dB
+power, pdc_mw               tt           41.490 mW      41.464 mW      0.06 %
+==========================  ===========  =============  =============  ==========
+
+With the leak deck's former 1 ns settling and 1 ns window, the fast_hot
+samples had moved by 0.037 dB at most against the same long run. The
+0.5 ns deck took 199 s of CPU for the 10 fast_hot samples against 275 s for
+1 ns of settling and the same window, side by side.
+
+The long runs of conv, lodrive, ifbw and power settled 6 ns. The records
+are ``signoff sim signoff/strathmix.toml BENCH --corner CORNER [--at
+settle_ns=N]`` runs. The model bench's own settling check is under
+"Real-number model" below. The CPU time of the whole CI and of each bench
+is in the README.
+
+Two further levers were tried and kept out. A 0.8 ps step limit in the leak
+deck saved 35 % of its CPU time but moved the 2LO by 0.5 dB (2 samples at
+fast_hot against 0.5 ps), and the IF clamp could not lose fingers, since
+they are at the kit's 10 um limit and its on-resistance is within 1.2 ohm
+of its row.
+
 Real-number model
 -----------------
 
@@ -1154,55 +1239,46 @@ record missing, and if the model fails to build or to run.
 Model figures at the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From design-time runs of the model bench at each corner (``signoff sim
-signoff/strathmix.toml model --corner CORNER``), extracted core, no
-mismatch. The sign-off run gave the same figures to the digits shown, and
-its model runs took 248 s (tt) to 313 s (slow_cold) of wall time with
-eight runs sharing 8 cores:
+From the model bench in the sign-off run of 238416a, whole strathmix_analog
+extracted, no mismatch. The CPU time is the sum over the bench's ngspice
+runs in that run, logged by a wrapper around ngspice (see the README).
 
 =====================================  ========  =========  ========  ========
 Figure                                 tt        slow_cold  slow_hot  fast_hot
 =====================================  ========  =========  ========  ========
-front end gain, 60 GHz                 4.07 dB   3.77 dB    4.28 dB   4.36 dB
-core gain, bases to IF load            5.61 dB   3.87 dB    3.37 dB   6.90 dB
-conversion_gain_57_db                  10.05     8.00       8.16      11.60
-conversion_gain_60_db                  9.71      7.65       7.68      11.31
-conversion_gain_64_db                  9.14      7.09       6.94      10.78
-if_pole_ghz                            10.8      11.7       7.08      11.2
-input_p1db_dbm                         -17.1     -16.2      -16.3     -17.8
-rapp_smoothness                        1.20      1.37       1.13      1.11
-lo2_leakage_dbm                        -55.3     -56.1      -55.6     -54.4
-lo2_leakage_slope_db_per_db            1.41      1.25       1.42      1.65
-supply_current_enabled_ma              15.89     14.99      12.96     17.29
-supply_current_lo_off_ma               11.89     11.64      9.87      12.56
-supply_current_power_down_ua           0.077     0.057      0.090     0.128
-transistor_gain_60_db                  9.68      7.62       7.63      11.27
-model gain, 60 GHz, -30 dBm            9.68      7.64       7.64      11.25
-gain_error_db (within 1 dB)            -0.002    +0.015     +0.016    -0.015
-ip1db_dbm (stretch, at least -20)      -17.1     -16.2      -16.3     -17.8
-CPU time of the bench                  199 s     251 s      241 s     235 s
+conversion_gain_57_db                  8.95      7.21       7.51      9.71
+conversion_gain_60_db                  8.41      6.77       7.00      9.35
+conversion_gain_64_db                  8.17      6.98       6.14      8.93
+lo_gain_slope_db_per_db                0.271     0.137      0.663     0.484
+lo_gain_curvature_db_per_db2           -0.091    -0.065     -0.104    -0.116
+if_pole_ghz                            14.3      15.5       7.73      15.5
+input_p1db_dbm                         -14.4     -12.7      -14.2     -15.8
+rapp_smoothness                        1.07      1.16       1.02      1.07
+lo2_leakage_dbm                        -51.7     -51.3      -51.8     -52.9
+lo2_leakage_slope_db_per_db            1.31      1.16       1.33      1.53
+supply_current_enabled_ma              16.60     16.27      13.52     16.83
+supply_current_lo_off_ma               11.88     11.63      9.86      12.54
+supply_current_power_down_ua           0.057     0.042      0.067     0.100
+transistor_gain_60_db                  8.57      7.05       7.04      9.42
+model gain, 60 GHz, -30 dBm            8.38      6.75       6.97      9.31
+gain_error_db (within 1 dB)            -0.19     -0.30      -0.08     -0.10
+transistor gain, LO at -2 dBm          7.64      6.46       5.30      8.00
+model gain, LO at -2 dBm               7.48      6.22       5.23      7.88
+gain_error_lo_weak_db (within 1 dB)    -0.16     -0.24      -0.08     -0.12
+ip1db_dbm (stretch, at least -20)      -14.4     -12.7      -14.2     -15.8
 =====================================  ========  =========  ========  ========
 
-The transistor gains agree with the conv bench's at 60 GHz in the sign-off
-run (9.7, 7.6, 7.6 and 11.3 dB). The power-down current is read at the
-corner's own temperature and without the sequencer, whose gates the pd row
-counts as well, and at 27 C and -40 C it is still falling slowly at 500 ns. The CPU times are from runs with two
-benches of the model at once on a shared machine. The core run is the
-longest, 67 to 83 s, then the leak, chain and front end runs at 32 to 64 s
-each, and the power-down run takes 3 s.
+The transistor gains agree with the conv bench's at 60 GHz in the same run
+(8.57, 7.05, 7.04 and 9.42 dB). The model reads 0.1 to 0.3 dB low, which
+the core stage's fit leaves against the whole chain, and the weak-LO error
+is about the same, so the gain law in LO power adds little of its own. The
+power-down current is read at the corner's own temperature and without the
+sequencer, whose gates the pd row counts as well. The leakage is that of
+the circuit without mismatch, which leaves the baluns' imbalance alone. It
+lies 5 to 7 dB under the worst of the leak row's 10 samples at each corner.
+``make model-band`` gives the model's error at 57 and 64 GHz (below).
 
-The band edges are not compared with a row. Against the conv bench in the
-sign-off run, the model's 57 GHz entry is 0.6 dB high at tt (10.05 against
-9.4 dB) and its 64 GHz entry 0.7 dB low (9.14 against 9.8 dB). The front end
-run holds the LO at 29.5 GHz, while conv moves it to 28 and 31.5 GHz. The
-same front end run with the LO at 31.5 GHz put the bases 0.35 dB lower at
-every tone (a run of the bench's deck at tt, extracted core), which would
-widen the miss at 64 GHz, so the difference lies in the core. Its gain
-moves with 2LO through the tuning line and e_rf, and the model takes it as
-flat over the band. The leakage is that
-of the circuit without mismatch, which leaves the baluns' imbalance alone.
-It lies 10 to 12 dB under the worst of the leak row's 10 samples at each
-corner and about 5 dB under their median.
+MODEL_BAND_PLACEHOLDER
 
 A planted circuit fault, ``tests/faults/iref_switch_on.patch``, ties the
 iref switch's gate to avdd, as for a bring-up with the switch held closed.
@@ -1233,49 +1309,53 @@ Datasheet curves and noise estimate
 
 ``make curves`` runs the gain bench (``benches/gain.sp``) over the band, the
 LO power, the IF and the RF power, and the wake bench at slow_cold, all on
-the extracted core. The gain bench is one 8 ns transient of the whole macro
-with the RF at twice lo_freq plus if_freq, read over 6 to 8 ns. It prints
-the conversion gain, the RF input return loss from the incident and
-reflected waves at rf_in, and the RF pair's average current. The datasheet
-shows the curves, and ``doc/curves/`` keeps their figures. The curve runs
-used the benches as committed in cba929f, and the noise runs those of
-b3c0acf.
+the whole extracted strathmix_analog with the LO damper. The gain bench is
+one 8 ns transient of the whole macro with the RF at twice lo_freq plus
+if_freq, read over 6 to 8 ns. It prints the conversion gain, the RF input
+return loss from the incident and reflected waves at rf_in, the RF pair's
+average current and the largest HBT unit peak. The datasheet shows the
+curves, and ``doc/curves/`` keeps their figures, each file naming its
+command and tree. The sweeps ran three at a time with two runs each, on
+trees c1a09ce, 7cd13a4 and f83b3cf, which hold the same circuit and benches
+(they differ in documents and in the model bench, which no curve runs). The
+tree 7cd13a4-dirty of two sweeps had an uncommitted datasheet edit.
 
-==================  =====================================  ====  =====
-Sweep               Points                                 Runs  CPU
-==================  =====================================  ====  =====
-gain, tt            RF 57 to 64 GHz in 1 GHz steps         8     573 s
-gain, slow_cold     same                                   8     615 s
-gain, slow_hot      same                                   8     628 s
-gain, fast_hot      same                                   8     712 s
-LO power, tt        -6 to +4 dBm in 2 dB steps             6     389 s
-LO power, slow_hot  same                                   6     388 s
-IF, tt              0.5, 1, 2, 3, 4, 5 and 6 GHz           7     471 s
-RF power, tt        -35 to -10 dBm                         8     485 s
-wake, slow_cold     nominal and the clamp row's 3 samples  4     50 s
-noise, 4 corners    one .noise set each (``make noise``)   4     79 s
-==================  =====================================  ====  =====
+===================  =====================================  ====  ======
+Sweep                Points                                 Runs  CPU
+===================  =====================================  ====  ======
+gain, tt             RF 57 to 64 GHz in 1 GHz steps         8     1404 s
+gain, slow_cold      same                                   8     1555 s
+gain, slow_hot       same                                   8     1365 s
+gain, fast_hot       same                                   8     1437 s
+LO power, tt         -6 to +4 dBm in 2 dB steps             6     869 s
+LO power, slow_cold  same                                   6     909 s
+LO power, slow_hot   same                                   6     858 s
+LO power, fast_hot   same                                   6     1030 s
+IF, tt               0.5, 1, 2, 3, 4, 5 and 6 GHz           7     1297 s
+RF power, tt         -35 to -10 dBm                         8     1470 s
+wake, slow_cold      nominal and the clamp row's 3 samples  4     118 s
+===================  =====================================  ====  ======
 
-One gain run took 72 s of CPU at tt and 89 s at fast_hot, with two runs at
-a time. The whole set took 73 CPU minutes. The LO power sweep at slow_hot
-was run after the others, on the benches of b64c6c1, which are the same.
+One gain run on the whole block took about 175 s of CPU, with up to eight
+runs sharing the machine. The figures:
 
-The gain over the band agrees with the conv bench of the sign-off run to
-0.1 dB at 57, 60 and 64 GHz at every corner, and the 4 GHz droop at tt
-(1.07 dB) with the ifbw bench's 1.08 dB. The new figures are these:
-
-- RF input return loss with the LO on, 7.2 dB at worst (64 GHz, slow_hot)
-  and 11.7 dB at best (57 GHz, fast_hot). It falls with frequency at every
-  corner. The review of the first whole circuit read a reflection of -9 to
-  -20 dB (R17), so the drawn circuit reflects more at the top of the band.
-- The input 1 dB compression point on transistors at tt, -16.0 dBm,
-  interpolated between the points at -17.5 and -15 dBm against the gain
-  at -35 dBm (9.70 dB).
-- The gain at 60 GHz against LO power, 3.9 dB at -6 dBm and 11.2 dB at
-  +4 dBm at tt. At slow_hot it is 3.1 dB at -4 dBm and 5.6 dB at -2 dBm,
-  so the gain reaches 4 dB at about -3.3 dBm of LO, 1.3 dB below the LO
-  level that gain_60_lo_weak holds.
-- The gain at a 6 GHz IF at tt, 7.72 dB, 2.04 dB under the gain at 0.5 GHz.
+- Conversion gain over 57 to 64 GHz with a 0 dBm LO: 8.26 to 8.93 dB at tt,
+  7.05 to 7.28 dB at slow_cold, 6.10 to 7.56 dB at slow_hot and 8.96 to
+  9.71 dB at fast_hot. The gain falls towards 64 GHz at every corner but
+  slow_cold.
+- RF input return loss with the LO on, 4.59 dB at worst (64 GHz, slow_hot)
+  and 7.21 dB at best (57 GHz, fast_hot). The drawn block reflects more
+  than the core alone did (7.2 to 11.7 dB), because the RF pin straps'
+  inductance and the wiring sit between the shunt inductor and the pair.
+  No row holds it, since the specification has none for the match.
+- The input 1 dB compression point on transistors at tt, -13.4 dBm,
+  interpolated between the points at -15 and -12.5 dBm against the gain at
+  -35 dBm (8.57 dB).
+- The gain at 60 GHz against LO power, with the window of the rows
+  (-2 to +2 dBm), is tabulated in the datasheet's operating conditions. At
+  slow_hot it is 2.99 dB at -4 dBm and 5.32 dB at -2 dBm.
+- The gain at a 6 GHz IF at tt, 6.41 dB, 2.28 dB under the gain at
+  0.5 GHz, and 1.25 dB of droop at 4 GHz.
 
 ``make noise`` runs the noise bench at each corner with the RF pair held at
 the average current that the gain sweep printed at 60 GHz, and
@@ -1289,11 +1369,8 @@ source between the emitter's internal and external nodes, where rbp itself
 does not sit. That source alone is 8 to 25 % of the 1 GHz output noise. We
 kept the figures as ngspice gives them, so the estimate leans pessimistic,
 by about 0.6 dB at tt if rbp's share were dropped.
+The noise runs were not repeated on the whole extracted block, so these
+figures belong to the circuit with the core alone extracted and the
+undamped LO.
 
-Not run: the LO power sweep at slow_cold and fast_hot, and the IF and RF
-power sweeps away from tt. The model's curve on the compression plot comes
-from a model run at tt on the merged tree (``doc/curves/model_tt.csv``,
-model bench, extracted core), which fitted an input P1dB of -17.1 dBm
-against the transistors' -16.0 dBm, so the model compresses about 1 dB
-early. It fits the Rapp law to the core alone at -20 and -12 dBm, while
-the transistor points hold the front end as well.
+MODEL_TT_PLACEHOLDER

@@ -5,9 +5,11 @@ Before design, concrete cases were worked through the plan by hand, with only
 the requirements and the plan to go on. A second reading of the plan and the
 specification added R11 and R12. The
 table keeps each finding that held, its fix, and the test or run that covers
-it now. Every run named here is a bench of ``signoff/strathmix.toml``. The
-analog benches run with the core extracted and the other blocks as
-schematics, and the seq bench runs the sequencer's RTL inside the model.
+it now. Every run named here is a bench of ``signoff/strathmix.toml``
+unless it says otherwise. The analog benches run on the whole extracted
+strathmix_analog (core, bias bank, level shifters and IF clamp, all drawn),
+with the passives and the kit's buffers as schematics, and the seq bench
+runs the sequencer's RTL inside the model.
 
 .. list-table::
    :header-rows: 1
@@ -285,7 +287,10 @@ other seeds. These findings came out of it.
        leak deck) read over the last window, each shortened bench proved
        once against the long one at its worst corner (design notes, "Cost
        of proof").
-     - CPU_TEST_PLACEHOLDER
+     - ``/usr/bin/time`` around ``.ci/run`` on a clean clone: 253.4
+       core-minutes before, 117.2 core-minutes in the sign-off run of
+       238416a with every block drawn and four more configurations, each
+       bench's CPU time in the README.
    * - R19
      - The model returned its 0 dBm gain at any LO power. At slow_hot the
        macro gave 7.6 dB with a 0 dBm LO and 5.6 dB at -2 dBm, so a chip
@@ -386,7 +391,11 @@ hand calculation.
        the core alone.
      - serious
      - ``signoff/strathmix.toml`` lists strathmix_analog with its layout,
-       so every row runs on the whole extracted block. HM3_FIX_PLACEHOLDER
+       so every row runs on the whole extracted block.
+       The LO pin straps took the +2 dBm unit peak at fast_hot to 1.60 mA
+       on the block, and a 173 ohm rhigh damper across lo_p and lo_n with
+       a retuned LO balun brought it to 1.22 mA (1.25 mA with the passives
+       10 % high).
      - every row of ``signoff/strathmix.toml``, unit_peak_lo_strong among
        them.
    * - CP1

@@ -102,7 +102,7 @@ def typical(found):
 
 
 def number(value):
-    return f"{value:.3g}" if abs(value) < 100 else f"{value:.0f}"
+    return f"{value:.4g}" if abs(value) < 100 else f"{value:.0f}"
 
 
 def limit_text(row):

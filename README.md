@@ -43,91 +43,171 @@ to the west and n to the east, with vb_rf's decoupling split into two MIMs
 beside the RF pins. The bias bank, the shifters and the clamp sit in two
 rows above the core, and bias_en, clamp, dvdd, iref, avdd and gnd are
 pinned on the north edge, which faces wake_seq. e_rf and c_lo stay the
-core's own pins on its centre line, for the tuning line.
+core's own pins on its centre line, for the tuning line. Two rhigh in
+series, 173 ohm at tt, damp lo_p against lo_n beside the LO pins, so that
+the LO swing and the push-push peak current hardly follow the LO straps
+and the passives' tolerance.
 
 ![Layout of strathmix_analog](doc/strathmix_analog_layout.png)
 
 ## Results
 
 Every figure below comes from the whole sign-off, `make test` run as
-`.ci/run` on a clean clone of b00c3ff (the sign-off run of b00c3ff). The
-commit after it changed only documents and the list of open items, and
-`.ci/run` on a clean clone of that commit (9c1455b) gave the same figures
-in 20.3 minutes. The core is simulated from its extracted
-layout (capacitance only), and every other analog block from its transistor
-schematic. signoff's table marks these rows "met on the schematic", because
-the blocks that stay schematic by design have no layout. Its run notes list
-those blocks, and the core is not among them. The model rows come from the
-real-number model, fitted at each corner by the model bench, and the
-sequencer rows from its RTL and its routed gates. The worst value over the
-four corners is given, and the leakage over 10 mismatch samples at each
-corner. Both configurations ended in SIGNOFF PASS.
+`.ci/run` on a clean clone of 238416a with an empty HOME (the sign-off run
+of 238416a). All six configurations ended in SIGNOFF PASS. Every analog row
+of `signoff/strathmix.toml` runs on the whole strathmix_analog as drawn and
+extracted (capacitance only), with the lumped passives, the pin straps'
+estimated inductance and the kit's buffers from their schematics.
+signoff's table marks these rows "met on the schematic", because the
+passives have no layout by design (the 'tool:' item extracted_status in
+`signoff/pending`). The model rows come from the real-number model, fitted
+at each corner by the model bench, and the sequencer rows from its RTL and
+its routed gates. The worst value over the four corners is given, and the
+leakage over 10 mismatch samples at each corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Conversion gain at 60 GHz, typical | at least 7 dB | 9.7 dB | tt |
-| Conversion gain at 60 GHz | at least 4 dB | 7.6 dB | slow_cold |
-| Conversion gain at 57 GHz | at least 3 dB | 7.4 dB | slow_cold |
-| Conversion gain at 64 GHz | at least 3 dB | 7.6 dB | slow_hot |
-| IF response, 4 GHz against 0.5 GHz | within 3 dB | 1.86 dB | slow_hot |
-| 2LO at the RF port, 0 dBm LO at 29.5 GHz | at most -40 dBm | -42.5 dBm | fast_hot, sample 6 |
-| DC power when enabled | at most 48 mW | 39.7 mW | tt |
-| Power-down current at 85 C, iref included | at most 5 uA | 1.76 uA | fast_hot |
+| Conversion gain at 60 GHz, typical | at least 7 dB | 8.57 dB | tt |
+| Conversion gain at 60 GHz | at least 4 dB | 7.04 dB | slow_hot |
+| Conversion gain at 57 GHz | at least 3 dB | 7.27 dB | slow_cold |
+| Conversion gain at 64 GHz | at least 3 dB | 6.13 dB | slow_hot |
+| IF response, 4 GHz against 0.5 GHz | within 3 dB | 1.99 dB | slow_hot |
+| 2LO at the RF port, 0 dBm LO at 29.5 GHz | at most -40 dBm | -45.7 dBm | slow_cold, sample 7 |
+| DC power when enabled | at most 48 mW | 41.5 mW | tt |
+| Power-down current at 85 C, iref included | at most 5 uA | 1.73 uA | fast_hot |
 | Enable edge to ready, LO and RF off | at most 100 ns | 90.2 ns | slow_hot |
-| Branch current error at ready | at most 2 % | 0.007 % | fast_hot |
-| Conversion gain at 60 GHz, drawn core (core.toml) | at least 4 dB | 7.6 dB | slow_cold |
-| Model gain against transistors, 60 GHz | within 1 dB | +0.016 dB | slow_hot |
-| Input 1 dB compression, from the model (stretch) | at least -20 dBm | -17.8 dBm | fast_hot |
+| Branch current error at ready | at most 2 % | 0.0072 % | fast_hot |
+| Conversion gain at 60 GHz, drawn core (core.toml) | at least 4 dB | 7.93 dB | slow_hot |
+| Model gain against transistors, 60 GHz | within 1 dB | -0.30 dB | slow_cold |
+| Input 1 dB compression, from the model (stretch) | at least -20 dBm | -15.8 dBm | fast_hot |
 | Sequencer self-checking bench, failed checks | none | 0 | Verilator |
 | Sequencer reset test, unknown outputs | none | 0 | Icarus |
 | Sequencer routed with the stock flow, violations | none | 0 | OpenROAD |
-| Worst setup slack, slow and fast, 5 % derate | at least 0 | 6.97 ns | slow |
-| Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.109 ns | fast |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 | 6.99 ns | slow |
+| Worst hold slack, slow and fast, 5 % derate | at least 0 | 0.103 ns | fast |
 
 The project adds rows of its own, held in the same run:
 
 | Project row | Limit | Worst | Where |
 |---|---|---|---|
-| Conversion gain at 60 GHz, LO at -2 dBm | at least 4 dB | 5.6 dB | slow_hot |
-| Largest HBT unit peak current, LO at +2 dBm | at most 1.5 mA | 1.43 mA | fast_hot |
-| 2LO at the RF port, LO at 28 GHz (slow_cold, 10 samples) | at most -40 dBm | -46.9 dBm | sample 6 |
-| 2LO at the RF port, LO at 31.5 GHz (slow_cold, 10 samples) | at most -40 dBm | -43.5 dBm | sample 6 |
+| Conversion gain at 60 GHz, LO at -2 dBm | at least 4 dB | 5.34 dB | slow_hot |
+| Largest HBT unit peak current, LO at +2 dBm | at most 1.5 mA | 1.22 mA | fast_hot |
+| 2LO at the RF port, LO at 28 GHz (slow_cold, 10 samples) | at most -40 dBm | -46.9 dBm | sample 7 |
+| 2LO at the RF port, LO at 31.5 GHz (slow_cold, 10 samples) | at most -40 dBm | -44.1 dBm | sample 7 |
 | Largest VCE, LO off, 2.625 V, -40 and 85 C | at most 1.6 V | 1.41 V | fast_hot, -40 C |
-| Share of the IF offset that the clamp holds back (3 samples a corner) | at least 0.1 | 0.24 | slow_cold |
+| Share of the IF offset that the clamp holds back (3 samples a corner) | at least 0.1 | 0.235 | slow_cold |
+| Model gain less transistors, 60 GHz, LO at -2 dBm | within 1 dB | -0.24 dB | slow_cold |
+| Model testbench in Icarus and Verilator, less the model's equations | within 0.01 dB | -0.0029 dB | both |
 | Base coupling difference, p against n (core.toml) | at most 0.5 fF | 0.051 fF | extracted |
+| Conversion gain at 60 GHz, whole block (strathmix_analog.toml) | at least 4 dB | 7.04 dB | slow_hot |
+| vb_rf at 2.375 V with 40 uA of base current (bias.toml) | at least 1.85 V | 1.855 V | slow_hot |
+| vb_rf at 2.625 V with no base current (bias.toml) | at most 2.10 V | 2.095 V | tt |
+| Level shifter, in to out (level_shifter.toml) | at most 3 ns | 1.93 ns | slow_hot |
+| IF clamp on-resistance, 1.15 to 2.35 V (if_clamp.toml) | at most 50 ohm | 48.8 ohm | slow_cold |
 
-The drawn core is 19,219 um2 (core.area_um2) with 641 fF of wiring
-capacitance (core.wiring_fF), from the same run. The routed sequencer has
-34 cells in 620.5 um2 and leaks 38.1 nW at the slow corner (1.08 V, 125 C)
-and 26.3 nW at the fast one, from the flow's power report.
+The drawn blocks, from the same run (area_um2 and wiring_fF of each
+configuration's extraction):
+
+| Block | Size | Area | Wiring capacitance |
+|---|---|---|---|
+| strathmix_analog | 117.62 x 274.39 um | 32,274 um2 | 1,249 fF |
+| core | 97.62 x 196.88 um | 19,219 um2 | 641 fF |
+| bias | 40.38 x 36.19 um | 1,461 um2 | 135 fF |
+| level_shifter (two placed) | 13.18 x 32.72 um | 431 um2 | 45 fF |
+| if_clamp | 50.32 x 26.12 um | 1,314 um2 | 195 fF |
+| wake_seq (stock flow, its own report) | 100 x 100 um | 34 cells, 620.5 um2 of cells | |
+
+The routed sequencer leaks 38.1 nW at the slow corner (1.08 V, 125 C) and
+26.3 nW at the fast one, from the flow's power report.
+
+With the acceptance stimulus (-30 dBm at 60 GHz, 0 dBm LO), the conv bench
+of the same run prints what the IF pair carries besides the IF, as peak
+volts. The 2LO sits mostly in common mode, so a next stage needs common-mode
+rejection at 59 GHz.
+
+| Corner | IF, 1 GHz, differential | RF feedthrough, 60 GHz, differential | 2LO, 59 GHz, differential | 2LO, 59 GHz, common mode |
+|---|---|---|---|---|
+| tt | 26.8 mV | 5.79 mV | 0.30 mV | 41.5 mV |
+| slow_cold | 22.5 mV | 5.72 mV | 0.28 mV | 41.2 mV |
+| slow_hot | 22.5 mV | 3.27 mV | 0.16 mV | 22.1 mV |
+| fast_hot | 29.6 mV | 6.51 mV | 0.30 mV | 40.6 mV |
 
 The datasheet (`doc/datasheet.rst`) carries every row in its electrical
 table with its worst, typical and best figure, which `make datasheet-table`
-generated from the `values.csv` files of the same run. The full tables, with every
-corner, are written to `build/signoff/strathmix/spec/table.md` and
-`build/signoff/core/spec/table.md` by each run. `doc/design_notes.rst` holds
-the figures of each stage against the budget, the range crossings and the
-long mismatch runs.
+generated from the `values.csv` files of the same run. The full tables, with
+every corner, are written to `build/signoff/NAME/spec/table.md` by each run.
+`doc/design_notes.rst` holds the figures of each stage against the budget,
+the hard blocks, the cost of proof, the range crossings and the long
+mismatch runs.
+
+## Cost of proof
+
+CI is budgeted at 130 core-minutes of CPU for every configuration of this
+macro together. Before this work, `.ci/run` on a clean clone of 893f5e2
+with an empty HOME took 15,109 s of user and 96 s of system time, 253.4
+core-minutes (51 minutes on 8 shared cores), with the drawn core alone and
+no configuration for the other blocks. The sign-off run of 238416a, with
+every block drawn, the whole block extracted in every row and four new
+configurations, took 6,955 s of user and 78 s of system time, 117.2
+core-minutes (20.2 minutes on 8 cores), measured with `/usr/bin/time -f
+'%U %S'` around `.ci/run`. Three recorded steps brought it there:
+
+1. KLU in every transient deck (not in .noise), and the core's own row on
+   one 60 GHz transient (gain60 deck) instead of conv's three.
+2. Settling as a parameter of each RF deck, 2 ns before a 2 ns window
+   (1 ns at 57 GHz), and for leak 0.5 ns before 15 LO periods, each proved
+   at its worst corner against a long run (design notes, "Cost of proof").
+3. Fewer MOS fingers in the bias bank and the level shifters (186 to 155 MOS
+   in the extracted block, about 9 % of an RF run), and the model bench's
+   LO powers as steps of one run (about 20 % of its time).
+
+The pd deck stays off KLU, whose operating point failed there (see the
+design failures). The CPU time of each bench in the same run was taken by
+a wrapper around ngspice on PATH, outside the project, which logged the
+user and system time of every ngspice process with its run folder. The
+rest, 447 s, is Python, the builds, DRC, LVS, extraction and the flow.
+
+| Configuration | Bench | Runs | CPU | Per run |
+|---|---|---|---|---|
+| strathmix | model (core stage, chain, leak, power-down, network and source runs) | 48 | 2,165 s | 45 s |
+| strathmix | conv | 4 | 763 s | 191 s |
+| strathmix | leak | 40 | 781 s | 20 s |
+| strathmix | leak_28, leak_31p5 | 20 | 451 s | 23 s |
+| strathmix | lodrive | 8 | 636 s | 80 s |
+| strathmix | wake | 16 | 334 s | 21 s |
+| strathmix | pd | 4 | 294 s | 74 s |
+| strathmix | ifbw | 4 | 288 s | 72 s |
+| strathmix | power | 1 | 73 s | 73 s |
+| strathmix | vce | 8 | 46 s | 6 s |
+| strathmix | faults: pd (iref_switch_on), vce (divider_top_long) | 12 | 257 s | |
+| strathmix_analog | gain60 | 4 | 314 s | 78 s |
+| core | conv (gain60 deck) | 4 | 147 s | 37 s |
+| level_shifter | shift_delay | 4 | 26 s | 7 s |
+| bias | vb_rf | 8 | 7 s | 1 s |
+| if_clamp | clamp_ron | 4 | 5 s | 1 s |
+| all | every ngspice run | 189 | 6,586 s | |
 
 ## Getting started
 
 The sign-off tool `signoff` is needed, together with ngspice, Verilator,
 Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under
 `$FLOW_HOME`, KLayout with its Python module, Magic, Netgen and the IHP
-SG13G2 kit under `$PDK_ROOT`. `signoff` runs every bench at every corner and judges
-each figure against the specification's limits, which are copied unchanged
-into `signoff/strathmix.limits.toml` and `signoff/core.limits.toml`. For the
-drawn core it also runs the kit's DRC, LVS and extraction. Its last line is
-the verdict, and only SIGNOFF PASS is signed off. Today both
-`signoff/core.toml` and `signoff/strathmix.toml` end in SIGNOFF PASS. The
-project's own open items are listed in `signoff/pending`: a crossing of the
-ranges that misses the unit peak rule, and a note on how signoff labels
-rows whose core alone is extracted.
+SG13G2 kit under `$PDK_ROOT`. `signoff` runs every bench at every corner
+and judges each figure against the specification's limits, which are
+copied unchanged into `signoff/strathmix.limits.toml` and
+`signoff/core.limits.toml`. For each drawn block it also runs the kit's
+DRC, LVS and extraction, and for strathmix_analog the check of its LEF. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. There are six
+configurations: `strathmix.toml` (the macro, every row on the whole
+extracted strathmix_analog), `core.toml`, `strathmix_analog.toml`,
+`bias.toml`, `level_shifter.toml` and `if_clamp.toml`. The project's own
+open items are listed in `signoff/pending`.
 
 Each of these commands does all of its own set-up (Python packages, the
 Verilator builds of the d_cosim wrapper, the model's testbench and the
-sequencer's testbench, the Icarus build of the model's testbench, the gate netlist of the sequencer and the core's
-GDS):
+sequencer's testbench, the Icarus build of the model's testbench, the gate
+netlist of the sequencer, and the GDS of every drawn block with the LEF of
+strathmix_analog):
 
 ```
 make mixer       # the whole mixer at tt, printing the gain at 57, 60 and 64 GHz
@@ -144,42 +224,37 @@ make model-band  # the model against the transistors at 57, 60 and 64 GHz at eac
 make datasheet-table  # doc/electrical_table.rst from the values.csv of a whole make test
 ```
 
-A whole `make test` took 20.3 minutes on 8 cores, run as `.ci/run` in a
-clean clone with an empty HOME (commit b00c3ff).
+A whole `make test` took 20.2 minutes on 8 cores, run as `.ci/run` in a
+clean clone with an empty HOME (commit 238416a).
 
 ## Benches
 
-Most benches are plain ngspice decks in `benches/`. model, seq, reset,
-flow and coupling are commands that run their own simulations or tools. The
-RF benches use 0.5 ps steps and measure over whole common periods after
-6 ns of settling. The time is the wall time of one run on the extracted
-core, read from the run folders of the sign-off run above, where eight
-single-threaded runs shared 8 cores (the flow runs on two threads). The times of
-gain and noise are CPU times from the `make curves` and `make noise` runs
-that the design notes record.
+Most benches are plain ngspice decks in `benches/`. model, model_band,
+model_simulators, seq, reset, flow and coupling are commands that run their
+own simulations or tools. The RF decks use 0.5 ps steps and KLU, settle for
+settle_ns (a parameter, raised with `--at settle_ns` to check it) and read
+whole common periods at the end of the record. The runs of each bench in CI
+and their CPU time are under "Cost of proof" above.
 
-| Bench | What it runs | Runs | Time, tt | Time, slowest corner |
-|---|---|---|---|---|
-| conv | whole macro, LO at 28, 29.5 and 31.5 GHz, gain at 57, 60 and 64 GHz, three transients in one deck | 4, and 4 more in core.toml | 194 s | 252 s at fast_hot |
-| lodrive | one 60 GHz transient with the LO at -2 and at +2 dBm, gain and unit peaks | 8 | 54 to 58 s | 78 s at fast_hot |
-| ifbw | LO at 29.5 GHz, RF tones at 59.5 and 63 GHz together, gain at 0.5 and 4 GHz IF | 4 | 62 s | 86 s at slow_cold |
-| leak | LO only, 2LO into the 50 ohm RF termination, 10 mismatch samples | 40 | 50 to 53 s | 68 s at slow_cold |
-| leak_28, leak_31p5 | the leak deck with the LO at 28 and 31.5 GHz, 10 samples at slow_cold | 20 | | 74 s |
-| power | acceptance stimulus, average of avdd, dvdd and the iref pin | 1 | 68 s | tt only |
-| pd | enabled, en low with clk stopped, then clk running, at 85 C, sequencer as kit transistors | 4 | 47 s | 47 s |
-| wake | power-down by transient, wake through d_cosim and Verilator, every branch at ready, the clamp's share and step over 3 mismatch samples | 16 | 9 to 16 s | 16 s |
-| vce | LO off at 2.625 V, -40 C and 85 C, largest VCE | 8 | 2 s | 2 s |
-| coupling | capacitance from e_rf and c_lo to each base net, read from the extracted core (`layout/coupling.py`) | 1 | | |
-| branches | bias branch currents with the LO off, for `make mismatch` | | | |
-| stages, balun | stage levels and balun loss for the design notes | | | |
-| model | the RF input network by .ac at 57, 60 and 64 GHz, the core stage from the network's source at 60 GHz with the LO at -2, 0 and +2 dBm and at 57 and 64 GHz with the LO at 28 and 31.5 GHz, LO-only and power-down runs, the fit, the model in Verilator, and the whole chain at 60 GHz with the LO at 0 and -2 dBm (`benches/model.py`) | 4 | | |
-| model_band | the model bench with the whole chain and the model at 57 and 64 GHz as well, for `make model-band` | outside CI | | |
-| model_simulators | the model's testbench built in Icarus and in Verilator, each run with the LO at -4, 0 and +8 dBm against the model's equations (`benches/model_simulators.py`) | 1 | under 5 s | no corner |
-| seq | the sequencer's self-checking testbench around the model, 7,330 checks (`tests/logic/seq_tb.sv`) | 1 | 1 s | no corner |
-| reset | the reset test of wake_seq in Icarus (`tests/logic/reset_tb.sv`) | 1 | under 1 s | no corner |
-| flow | the stock OpenROAD flow on wake_seq, then timing at the slow and fast Liberty corners (`flow/run.sh`) | 1 | 65 s | no corner |
-| gain | one 60 GHz-band transient at any LO frequency, IF, LO power and RF power, gain and RF return loss, for `make curves` | outside CI | 72 s | 89 s at fast_hot |
-| noise | .noise of the RF path at the pumped pair's average current, for `make noise` | outside CI | 17 s | 25 s at fast_hot |
+| Bench | What it runs |
+|---|---|
+| conv | whole macro, LO at 28, 29.5 and 31.5 GHz, gain at 57, 60 and 64 GHz, and the IF outputs' content at 60 GHz, three transients in one deck |
+| gain60 | one 60 GHz transient, gain only, for the core's row (core.toml) and the block's row (strathmix_analog.toml) |
+| lodrive | one 60 GHz transient with the LO at -2 and at +2 dBm, gain and unit peaks |
+| ifbw | LO at 29.5 GHz, RF tones at 59.5 and 63 GHz together, gain at 0.5 and 4 GHz IF |
+| leak, leak_28, leak_31p5 | LO only, 2LO into the 50 ohm RF termination, 10 mismatch samples, LO at 29.5, 28 and 31.5 GHz |
+| power | acceptance stimulus, average of avdd, dvdd and the iref pin |
+| pd | enabled, en low with clk stopped, then clk running, at 85 C, sequencer as kit transistors |
+| wake | power-down by transient, wake through d_cosim and Verilator, every branch at ready, the clamp's share and step over 3 mismatch samples |
+| vce | LO off at 2.625 V, -40 C and 85 C, largest VCE |
+| vb_rf, shift_delay, clamp_ron | the bias bank's vb_rf with and without base current, the level shifter's delay into the bias bank's switch gates, the clamp's on-resistance over its common-mode range, each on its own extracted leaf |
+| coupling | capacitance from e_rf and c_lo to each base net, read from the extracted core (`layout/coupling.py`) |
+| model | the RF input network by .ac at 57, 60 and 64 GHz, the core stage with the LO stepped through -2, 0 and +2 dBm and at 57 and 64 GHz with the LO at 28 and 31.5 GHz, LO-only and power-down runs, the fit, the model in Verilator, and the whole chain at 60 GHz with the LO at 0 and -2 dBm (`benches/model.py`) |
+| model_band | the model bench with the whole chain and the model at 57 and 64 GHz as well, for `make model-band`, outside CI |
+| model_simulators | the model's testbench built in Icarus and in Verilator, each run at three LO powers against the model's equations |
+| seq, reset, flow | the sequencer's self-checking testbench around the model, its reset test in Icarus, and the stock OpenROAD flow with timing at the slow and fast Liberty corners |
+| gain, noise | one transient at any LO frequency, IF, LO and RF power (gain, return loss and unit peak) for `make curves`, and .noise for `make noise`, outside CI |
+| branches, stages, balun | bias branch currents for `make mismatch`, stage levels and balun loss for the design notes, outside CI |
 
 ## Planted faults
 
