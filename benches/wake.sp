@@ -30,7 +30,9 @@ abridge_command [clamp_digital] [clamp_command] seq_out
 .model seq_clamp_out dac_bridge out_low=0 out_high={dvdd*(1-clamp_released)} out_undef={dvdd/2} input_load=1f t_rise=100p t_fall=100p
 .model seq_out_inverted dac_bridge out_low={dvdd} out_high=0 out_undef={dvdd/2} input_load=1f t_rise=100p t_fall=100p
 
-.options reltol=1e-4 klu
+* KLU's operating point failed for a mismatch draw at fast_hot, 2.375 V and
+* 85 C, where the default solver converges, so this deck keeps the default.
+.options reltol=1e-4
 .save v(dvdd) v(en) v(ready_out) v(clamp) v(clamp_command) v(if_p) v(if_n) i(vdd) i(viref)
 + v(avdd) v(xdut.xanalog.bias_on) v(xdut.xanalog.bias_off)
 + v(xdut.xanalog.xcore_col_p) v(xdut.xanalog.xcore_col_n) v(bias_en)
