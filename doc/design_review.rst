@@ -297,10 +297,12 @@ other seeds. These findings came out of it.
        simulation with a weak LO read high.
      - serious
      - The model's conversion gain follows the LO power as G + a P + b P^2
-       in dBm, with G, a and b fitted at each corner from core-stage runs
-       at -2, 0 and +2 dBm of LO on the extracted block.
+       in dBm, with G, a and b fitted at each corner from a core-stage run
+       on the extracted block with the LO stepped through -2, 0 and
+       +2 dBm.
      - model bench at every corner, project row model_gain_lo_weak (model
-       minus transistors at 60 GHz with the LO at -2 dBm, within 1 dB).
+       minus transistors at 60 GHz with the LO at -2 dBm, within 1 dB),
+       -0.24 dB at worst (slow_cold) in the sign-off run of 238416a.
    * - R20
      - The model's 57 and 64 GHz gains came from a front end fitted with the
        LO at 29.5 GHz, and missed the transistors by +0.6 and -0.7 dB at tt.

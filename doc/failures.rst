@@ -456,7 +456,10 @@ iterations (itl1 1000, 100 gmin steps) or nodesets on the RF and LO pins
 helped pd under KLU, while ngspice's default solver converged at every
 corner, so the pd deck keeps the default (about 15 s more a run). The wake
 bench converged at every corner once it started from the enabled bias's
-nodeset, as the RF decks do. The model bench failed at every corner in the
+nodeset, as the RF decks do, but ``make crossings`` then lost the
+operating point of one mismatch sample at fast_hot, 2.375 V and 85 C under
+KLU, and the default solver converged there for all three samples, so the
+wake deck keeps the default as well. The model bench failed at every corner in the
 same run, because it writes enabled.inc into its own decks and the new
 include of ``bias_nodeset.inc`` had no path there. It now writes the
 included file out in place.
