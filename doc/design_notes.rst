@@ -3,8 +3,8 @@ Design notes
 
 These notes set the measured figures of strathmix beside the budgets of the
 plan. The run that made each figure is named with it. "Sign-off run of
-238416a" means ``make test`` run as ``.ci/run`` on a clean clone of
-238416a, which runs ``signoff run`` on all six configurations with the
+95fffc0" means ``make test`` run as ``.ci/run`` on a clean clone of
+95fffc0, which runs ``signoff run`` on all six configurations with the
 whole strathmix_analog drawn and extracted (capacitance only). Sections
 that still name the earlier "sign-off run" mean the run of b00c3ff, where
 only the core was drawn and the bias bank, level shifters and clamp were
@@ -82,7 +82,7 @@ unlisted losses, so 2.3 dB more than planned.
 Gain over corners
 -----------------
 
-From the sign-off run of 238416a (conv bench, LO at 0 dBm, and lodrive
+From the sign-off run of 95fffc0 (conv bench, LO at 0 dBm, and lodrive
 bench, LO at -2 and +2 dBm, all at 60 GHz unless named), whole block
 extracted:
 
@@ -136,7 +136,7 @@ the transfer is sharpest, and weakens it at 85 C, where it is softest.
 rsil, which rises with temperature, did not widen the window (see the
 design failures).
 
-From the sign-off run of 238416a (lodrive bench, whole block extracted),
+From the sign-off run of 95fffc0 (lodrive bench, whole block extracted),
 the largest unit peak with the LO at +2 dBm. The push-push units are probed
 by name. The RF pair's units are parallel, and the extraction keeps them
 but not their names, so their mean is taken from the tuning line's current
@@ -166,7 +166,7 @@ gives the figures under "Range crossings".
 DC power
 --------
 
-From the sign-off run of 238416a (power bench, tt, acceptance stimulus,
+From the sign-off run of 95fffc0 (power bench, tt, acceptance stimulus,
 whole block extracted):
 
 ================================  ===========  ===========
@@ -442,13 +442,13 @@ estimated at 0.6 pH/um of its drawn length and put in series in
 ``cells/strathmix.sp`` (``passives/strap.sp``). ``make layout`` prints the
 lengths.
 
-========  ======  ========  ==================
-Strap     Metal   Length    Series inductance
-========  ======  ========  ==================
+==========  ======  ========  ==================
+Strap       Metal   Length    Series inductance
+==========  ======  ========  ==================
 rf_p, rf_n  Metal3  38.7 um   23.2 pH each
 lo_p, lo_n  Metal4  25.9 um   15.5 pH each
 if_p, if_n  Metal3  27.8 um   none, at 1 GHz
-========  ======  ========  ==================
+==========  ======  ========  ==================
 
 The LO straps raised the push-push swing by about 9 %, which took the unit
 peak at fast_hot with a +2 dBm LO from 1.43 mA on the core alone to
@@ -484,7 +484,7 @@ top leg in the middle. The IF clamp's pass devices are arrays of 10 um
 fingers, the kit's largest, drawn so that if_p and if_n see the same
 capacitance. The level shifter is a compact symmetric latch. Each leaf has a
 configuration of its own with DRC, LVS and one row.
-From the sign-off run of 238416a (area_um2 and wiring_fF of each
+From the sign-off run of 95fffc0 (area_um2 and wiring_fF of each
 configuration's extraction):
 
 =================  ====================  ===========  ==================  ==============================
@@ -657,9 +657,43 @@ and temp, because the vce row (2.625 V at -40 and 85 C) and the pd row
 cold and high once more at +2 dBm for the unit peak. The wake bench runs its
 3 mismatch samples as well as the nominal run.
 
-Every figure below is from one crossings run. Its three wake cases were run
-again with the same flags after the wake bench gained its clamp figures, and
-those are the ones shown. Each limit is the specification's, or the
+``make crossings`` was run again on the whole extracted strathmix_analog
+with the LO damper (trees ac97340, 3dd6ccd and 9846421, which hold the same
+circuit, with uncommitted documents; the three wake cases were run once
+more on 95fffc0, after the wake deck left KLU). Every case met its rows:
+
+===========================  ====================  ================  ==============  ================
+Bench, figure                Limit                 slow and cold     fast, hot, low  fast, cold, high
+===========================  ====================  ================  ==============  ================
+lodrive, 60 GHz gain         at least 4 dB         7.05 dB           9.33 dB         8.13 dB
+lodrive, unit peak           at most 1.5 mA        0.88 mA           0.88 mA         1.13 mA
+lodrive +2 dBm, unit peak    at most 1.5 mA                                          1.48 mA
+vce, largest VCE, LO off     at most 1.6 V         1.26 V            1.18 V          1.41 V
+wake, en to ready            at most 100 ns        90.17 ns          90.13 ns        90.11 ns
+wake, branch error           at most 2 %           0.004 %           0.005 %         0.008 %
+wake, clamp share            at least 0.1          0.24 to 0.27      0.39 to 0.41    0.43 to 0.48
+pd, power-down current       at most 5 uA at 85 C  1.08 uA           1.39 uA         1.41 uA
+conv, gain 57 / 60 / 64 GHz  3 / 4 / 3 dB                            9.65 / 9.33 /   8.46 / 8.13 /
+                                                                     8.89 dB         7.74 dB
+ifbw, 4 GHz droop            within 3 dB                             1.25 dB         0.78 dB
+leak, worst of 10 samples    at most -40 dBm                         -46.3 dBm       -46.0 dBm
+===========================  ====================  ================  ==============  ================
+
+The unit peak at fast, cold and high supply with a +2 dBm LO, 1.48 mA, is
+the closest that any case comes to its rule. With the passives 10 % high or
+low, the ifbw runs at slow_hot and slow_cold gave a lowest 4 GHz gain of
+4.88 dB and a largest droop of 1.99 dB, the weak-LO gain at slow_hot
+4.93 dB (high) and 5.59 dB (low), and the unit peak at fast_hot with a
++2 dBm LO 1.24 mA (high) and 1.19 mA (low). The leak_28 and leak_31p5
+cases gave -46.9 and -44.1 dBm, as in the sign-off run. In the first pass
+one wake mismatch sample at fast, hot and low lost its operating point
+under KLU (see the design failures).
+
+The rest of this section, and the sections below up to "Sequencer
+verification", are from the crossings run on the core-only circuit before
+the damper. Every figure below is from that run. Its three wake cases were
+run again with the same flags after the wake bench gained its clamp
+figures, and those are the ones shown. Each limit is the specification's, or the
 project's for the unit peak, the VCE and the clamp share. The pd limit binds
 at 85 C, so it holds only the fast, hot and low case, and the two cold cases
 are shown for scale.
@@ -1239,7 +1273,7 @@ record missing, and if the model fails to build or to run.
 Model figures at the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From the model bench in the sign-off run of 238416a, whole strathmix_analog
+From the model bench in the sign-off run of 95fffc0, whole strathmix_analog
 extracted, no mismatch. The CPU time is the sum over the bench's ngspice
 runs in that run, logged by a wrapper around ngspice (see the README).
 
@@ -1278,7 +1312,23 @@ the circuit without mismatch, which leaves the baluns' imbalance alone. It
 lies 5 to 7 dB under the worst of the leak row's 10 samples at each corner.
 ``make model-band`` gives the model's error at 57 and 64 GHz (below).
 
-MODEL_BAND_PLACEHOLDER
+``make model-band`` (the model_band bench at each corner, run four at a
+time on tree ac97340 with uncommitted documents, which holds the circuit of
+the sign-off run) gave the model's error against the whole chain at the
+band edges, each with the LO at its own frequency:
+
+==========  ==============  ==============  ==============  ==============
+Corner      57 GHz          60 GHz          64 GHz          60 GHz, -2 dBm
+==========  ==============  ==============  ==============  ==============
+tt          -0.022 dB       -0.187 dB       -0.137 dB       -0.165 dB
+slow_cold   -0.076 dB       -0.301 dB       -0.140 dB       -0.239 dB
+slow_hot    -0.079 dB       -0.077 dB       -0.012 dB       -0.078 dB
+fast_hot    -0.058 dB       -0.103 dB       -0.092 dB       -0.117 dB
+==========  ==============  ==============  ==============  ==============
+
+Fitting the band edges with the LO at 28 and 31.5 GHz took the errors at
+57 and 64 GHz from +0.6 and -0.7 dB at tt (R20) to under 0.15 dB at every
+corner.
 
 A planted circuit fault, ``tests/faults/iref_switch_on.patch``, ties the
 iref switch's gate to avdd, as for a bring-up with the switch held closed.
@@ -1373,4 +1423,9 @@ The noise runs were not repeated on the whole extracted block, so these
 figures belong to the circuit with the core alone extracted and the
 undamped LO.
 
-MODEL_TT_PLACEHOLDER
+The model's curve on the compression plot comes from a model run at tt on
+the same circuit (``doc/curves/model_tt.csv``, model bench, whole block
+extracted, tree ac97340 with uncommitted documents), which fitted an input
+P1dB of -14.4 dBm against the transistors' -13.4 dBm, so the model
+compresses about 1 dB early. It fits the Rapp law to the core stage at -20
+and -12 dBm, while the transistor points hold the front end as well.

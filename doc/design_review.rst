@@ -288,8 +288,8 @@ other seeds. These findings came out of it.
        once against the long one at its worst corner (design notes, "Cost
        of proof").
      - ``/usr/bin/time`` around ``.ci/run`` on a clean clone: 253.4
-       core-minutes before, 117.2 core-minutes in the sign-off run of
-       238416a with every block drawn and four more configurations, each
+       core-minutes before, 125.2 core-minutes in the sign-off run of
+       95fffc0 with every block drawn and four more configurations, each
        bench's CPU time in the README.
    * - R19
      - The model returned its 0 dBm gain at any LO power. At slow_hot the
@@ -302,7 +302,7 @@ other seeds. These findings came out of it.
        +2 dBm.
      - model bench at every corner, project row model_gain_lo_weak (model
        minus transistors at 60 GHz with the LO at -2 dBm, within 1 dB),
-       -0.24 dB at worst (slow_cold) in the sign-off run of 238416a.
+       -0.24 dB at worst (slow_cold) in the sign-off run of 95fffc0.
    * - R20
      - The model's 57 and 64 GHz gains came from a front end fitted with the
        LO at 29.5 GHz, and missed the transistors by +0.6 and -0.7 dB at tt.

@@ -53,8 +53,8 @@ and the passives' tolerance.
 ## Results
 
 Every figure below comes from the whole sign-off, `make test` run as
-`.ci/run` on a clean clone of 238416a with an empty HOME (the sign-off run
-of 238416a). All six configurations ended in SIGNOFF PASS. Every analog row
+`.ci/run` on a clean clone of 95fffc0 with an empty HOME (the sign-off run
+of 95fffc0). All six configurations ended in SIGNOFF PASS. Every analog row
 of `signoff/strathmix.toml` runs on the whole strathmix_analog as drawn and
 extracted (capacitance only), with the lumped passives, the pin straps'
 estimated inductance and the kit's buffers from their schematics.
@@ -146,13 +146,13 @@ CI is budgeted at 130 core-minutes of CPU for every configuration of this
 macro together. Before this work, `.ci/run` on a clean clone of 893f5e2
 with an empty HOME took 15,109 s of user and 96 s of system time, 253.4
 core-minutes (51 minutes on 8 shared cores), with the drawn core alone and
-no configuration for the other blocks. The sign-off run of 238416a, with
+no configuration for the other blocks. The sign-off run of 95fffc0, with
 every block drawn, the whole block extracted in every row and four new
-configurations, took 6,955 s of user and 78 s of system time, 117.2
-core-minutes (20.2 minutes on 8 cores), measured with `/usr/bin/time -f
+configurations, took 7,427 s of user and 84 s of system time, 125.2
+core-minutes (21.1 minutes on 8 cores), measured with `/usr/bin/time -f
 '%U %S'` around `.ci/run`. Three recorded steps brought it there:
 
-1. KLU in every transient deck (not in .noise), and the core's own row on
+1. KLU in the transient decks (not in .noise), and the core's own row on
    one 60 GHz transient (gain60 deck) instead of conv's three.
 2. Settling as a parameter of each RF deck, 2 ns before a 2 ns window
    (1 ns at 57 GHz), and for leak 0.5 ns before 15 LO periods, each proved
@@ -161,31 +161,35 @@ core-minutes (20.2 minutes on 8 cores), measured with `/usr/bin/time -f
    in the extracted block, about 9 % of an RF run), and the model bench's
    LO powers as steps of one run (about 20 % of its time).
 
-The pd deck stays off KLU, whose operating point failed there (see the
-design failures). The CPU time of each bench in the same run was taken by
-a wrapper around ngspice on PATH, outside the project, which logged the
-user and system time of every ngspice process with its run folder. The
-rest, 447 s, is Python, the builds, DRC, LVS, extraction and the flow.
+The pd and wake decks stay off KLU, whose operating points failed there
+(see the design failures), and cost about 5 core-minutes more for it. The
+CPU time of each bench in the same run was taken by a wrapper around
+ngspice on PATH, outside the project, which logged the user and system
+time of every ngspice process with its run folder. The rest, 467 s, is
+Python, the builds, DRC, LVS, extraction and the flow.
 
 | Configuration | Bench | Runs | CPU | Per run |
 |---|---|---|---|---|
-| strathmix | model (core stage, chain, leak, power-down, network and source runs) | 48 | 2,165 s | 45 s |
-| strathmix | conv | 4 | 763 s | 191 s |
-| strathmix | leak | 40 | 781 s | 20 s |
-| strathmix | leak_28, leak_31p5 | 20 | 451 s | 23 s |
-| strathmix | lodrive | 8 | 636 s | 80 s |
-| strathmix | wake | 16 | 334 s | 21 s |
-| strathmix | pd | 4 | 294 s | 74 s |
-| strathmix | ifbw | 4 | 288 s | 72 s |
-| strathmix | power | 1 | 73 s | 73 s |
-| strathmix | vce | 8 | 46 s | 6 s |
-| strathmix | faults: pd (iref_switch_on), vce (divider_top_long) | 12 | 257 s | |
-| strathmix_analog | gain60 | 4 | 314 s | 78 s |
-| core | conv (gain60 deck) | 4 | 147 s | 37 s |
-| level_shifter | shift_delay | 4 | 26 s | 7 s |
-| bias | vb_rf | 8 | 7 s | 1 s |
+| strathmix | model (core stage, chain, leak, power-down, network and source runs) | 48 | 2,134 s | 44 s |
+| strathmix | conv | 4 | 913 s | 228 s |
+| strathmix | leak | 40 | 904 s | 23 s |
+| strathmix | leak_28, leak_31p5 | 20 | 460 s | 23 s |
+| strathmix | lodrive | 8 | 561 s | 70 s |
+| strathmix | wake | 16 | 530 s | 33 s |
+| strathmix | ifbw | 4 | 351 s | 88 s |
+| strathmix | pd | 4 | 301 s | 75 s |
+| strathmix | power | 1 | 81 s | 81 s |
+| strathmix | vce | 8 | 36 s | 4 s |
+| strathmix | faults: pd (iref_switch_on), vce (divider_top_long) | 12 | 282 s | |
+| strathmix_analog | gain60 | 4 | 298 s | 74 s |
+| core | conv (gain60 deck) | 4 | 160 s | 40 s |
+| level_shifter | shift_delay | 4 | 21 s | 5 s |
+| bias | vb_rf | 8 | 6 s | 1 s |
 | if_clamp | clamp_ron | 4 | 5 s | 1 s |
-| all | every ngspice run | 189 | 6,586 s | |
+| all | every ngspice run | 189 | 7,043 s | |
+
+The run of 238416a, the same but with KLU in the wake deck, took 117.2
+core-minutes and gave the same figures in every row.
 
 ## Getting started
 
@@ -224,8 +228,8 @@ make model-band  # the model against the transistors at 57, 60 and 64 GHz at eac
 make datasheet-table  # doc/electrical_table.rst from the values.csv of a whole make test
 ```
 
-A whole `make test` took 20.2 minutes on 8 cores, run as `.ci/run` in a
-clean clone with an empty HOME (commit 238416a).
+A whole `make test` took 21.1 minutes on 8 cores, run as `.ci/run` in a
+clean clone with an empty HOME (commit 95fffc0).
 
 ## Benches
 
