@@ -28,18 +28,10 @@ wrdata port.txt v(rf_in) port_current
 meas tran rf_pair_avg avg i(l.xdut.xtline.l1) from=6n to=8n
 let rf_pair_ma = 1e3*abs(rf_pair_avg)
 
-* unit peaks, as the lodrive bench reads them
-meas tran peak_lo_p max @q.xdut.xanalog.xcore_xq3_1.qnpn13g2[ic] from=6n to=8n
-meas tran peak_lo_n max @q.xdut.xanalog.xcore_xq4_1.qnpn13g2[ic] from=6n to=8n
-let rf_unit_mean = abs(i(l.xdut.xtline.l1))/16
-meas tran rf_unit_mean_peak max rf_unit_mean from=6n to=8n
-let unit_peak_ma = 1e3*peak_lo_p
-if peak_lo_n > peak_lo_p
-  let unit_peak_ma = 1e3*peak_lo_n
-end
-if 1e3*rf_unit_mean_peak > unit_peak_ma
-  let unit_peak_ma = 1e3*rf_unit_mean_peak
-end
-print rf_pair_ma unit_peak_ma
+* unit peaks over the same window, as the lodrive bench reads them
+let settle = 6e-9
+let stop = 8e-9
+source $ROOT/benches/unit_peak.ngs
+print rf_pair_ma
 .endc
 .end
