@@ -289,8 +289,9 @@ other seeds. These findings came out of it.
        of proof").
      - ``/usr/bin/time`` around ``.ci/run`` on a clean clone: 253.4
        core-minutes before, 125.2 core-minutes in the sign-off run of
-       95fffc0 with every block drawn and four more configurations, each
-       bench's CPU time in the README.
+       95fffc0 with every block drawn and four more configurations (129.3
+       in a later run with the same figures), each bench's CPU time in the
+       README.
    * - R19
      - The model returned its 0 dBm gain at any LO power. At slow_hot the
        macro gave 7.6 dB with a 0 dBm LO and 5.6 dB at -2 dBm, so a chip

@@ -189,7 +189,12 @@ Python, the builds, DRC, LVS, extraction and the flow.
 | all | every ngspice run | 189 | 7,043 s | |
 
 The run of 238416a, the same but with KLU in the wake deck, took 117.2
-core-minutes and gave the same figures in every row.
+core-minutes and gave the same figures in every row. The run of 0d813f0,
+where the lodrive and gain benches share one unit-peak script and nothing
+else changed, gave the same figures in every row and took 7,672 s of user
+and 86 s of system time, 129.3 core-minutes (21.7 minutes). The same tree
+thus spreads by about 4 core-minutes from run to run on this shared
+machine, and the budget's margin is about that spread.
 
 ## Getting started
 
