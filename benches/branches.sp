@@ -6,7 +6,8 @@
 rrf rf_in 0 50
 rlo lo_in 0 50
 
-.options reltol=1e-4 klu
+.options reltol=1e-4
+.include solver.inc
 .save v(xdut.vb_rf)
 + @q.xdut.xanalog.xcore_xq3_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xqref_lo.qnpn13g2[ic] @q.xdut.xanalog.xcore_xqref_ef.qnpn13g2[ic]
 + @q.xdut.xanalog.xcore_xq7_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq7_2.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq7_3.qnpn13g2[ic]

@@ -12,7 +12,8 @@ rrf rf_src rf_in 50
 vlo lo_src 0 dc 0 sin(0 {2*sqrt(2*50*1e-3*10**(lo_dbm/10))} {lo_freq})
 rlo lo_src lo_in 50
 
-.options reltol=1e-3 klu
+.options reltol=1e-3
+.include solver.inc
 .save v(if_p) v(if_n) v(rf_in) i(vrf) i(l.xdut.xtline.l1)
 + @q.xdut.xanalog.xcore_xq3_1.qnpn13g2[ic] @q.xdut.xanalog.xcore_xq4_1.qnpn13g2[ic]
 

@@ -10,7 +10,8 @@ rrf rf_src rf_in 50
 vlo lo_src 0 dc 0 sin(0 632.5m 29.5e9)
 rlo lo_src lo_in 50
 
-.options reltol=1e-3 klu
+.options reltol=1e-3
+.include solver.inc
 .save v(if_p) v(if_n)
 
 * settling before each read window, raised by --at settle_ns to check it

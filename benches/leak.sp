@@ -11,7 +11,8 @@ vrf_sense rf_sense 0 0
 vlo lo_src 0 dc 0 sin(0 632.5m {lo_freq})
 rlo lo_src lo_in 50
 
-.options reltol=1e-3 klu
+.options reltol=1e-3
+.include solver.inc
 .save i(vrf_sense) i(l.xdut.xlshunt.l1) i(l.xdut.xlshunt.l2) i(l.xdut.xbalun_rf.ls1) i(l.xdut.xbalun_rf.ls2)
 
 * The 2LO is read over 15 LO periods after 0.5 ns, inside a unit's 4.9 ns
