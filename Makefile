@@ -208,27 +208,33 @@ gates: $(GATES_SPICE)
 
 layout: $(CORE_GDS) $(BIAS_GDS) $(LEVEL_SHIFTER_GDS) $(IF_CLAMP_GDS) $(MACRO_GDS) $(MACRO_LEF)
 
+# Each layout script runs with a temporary folder of its own. IHP's PCell
+# library writes its preprocessed modules there under fixed names and
+# deletes them after import, so two builds sharing one folder race on them.
+DRAW = scratch=$$(mkdir -p build/tmp && mktemp -d $(CURDIR)/build/tmp/layout.XXXXXX) && \
+  TMPDIR=$$scratch $(PYTHON_EXE)
+
 $(CORE_GDS): layout/core.py layout/draw.py
 	mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/core.py $@
+	$(DRAW) layout/core.py $@ && rm -rf $$scratch
 
 $(BIAS_GDS): layout/bias.py layout/draw.py
 	mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/bias.py $@
+	$(DRAW) layout/bias.py $@ && rm -rf $$scratch
 
 $(LEVEL_SHIFTER_GDS): layout/level_shifter.py layout/draw.py
 	mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/level_shifter.py $@
+	$(DRAW) layout/level_shifter.py $@ && rm -rf $$scratch
 
 $(IF_CLAMP_GDS): layout/if_clamp.py layout/draw.py
 	mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/if_clamp.py $@
+	$(DRAW) layout/if_clamp.py $@ && rm -rf $$scratch
 
 # strathmix_analog places the blocks' GDS by reference, and its LEF comes
 # from Magic reading that GDS
 $(MACRO_GDS): layout/macro.py layout/draw.py $(CORE_GDS) $(BIAS_GDS) $(LEVEL_SHIFTER_GDS) $(IF_CLAMP_GDS)
 	mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/macro.py $@
+	$(DRAW) layout/macro.py $@ && rm -rf $$scratch
 
 $(MACRO_LEF): $(MACRO_GDS) layout/lef.tcl
 	mkdir -p $(dir $@)
@@ -297,7 +303,7 @@ $(GATES_SPICE): $(SEQ_SOURCES) rtl/gates_to_spice.py
 	  --top wake_seq --name wake_seq_gates --ports 'en clk rst_n bias_en clamp ready'
 
 clean:
-	rm -rf $(BUILD) build/gds build/lef build/seq $(MODEL_BUILD)
+	rm -rf $(BUILD) build/gds build/lef build/seq build/tmp $(MODEL_BUILD)
 
 # Sequencer testbench around the model
 SEQ_BENCH := build/seq/Vseq_tb
