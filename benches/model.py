@@ -19,6 +19,7 @@ TOP = os.path.join(ROOT, "cells", "strathmix.sp")
 ANALOG = os.path.join(ROOT, "cells", "strathmix_analog.sp")
 FIXTURE = os.path.join(ROOT, "benches", "fixture.inc")
 ENABLED = os.path.join(ROOT, "benches", "enabled.inc")
+SOLVER = os.path.join(ROOT, "benches", "solver.inc")
 MODEL_BINARY = os.path.join(ROOT, "build", "model", "strathmix_model_tb")
 
 # acceptance stimulus
@@ -266,10 +267,15 @@ def tone_chain(prefix, first, last, tones):
     return "\n".join(lines) + "\n"
 
 
+def solver_text():
+    """benches/solver.inc, the decks' KLU options, written out in place."""
+    return "\n".join(statements(SOLVER)) + "\n"
+
+
 def transient(stop, record, vectors):
     # KLU gave the default solver's figures at about two thirds of its CPU
     # time. It breaks .noise, which no deck here runs.
-    return (".options reltol=1e-3 klu\n"
+    return (".options reltol=1e-3\n" + solver_text() +
             f".save {' '.join(vectors)}\n"
             ".control\n"
             f"tran {STEP} {stop:g} 0 {STEP}\n"
@@ -484,7 +490,7 @@ def power_down_deck():
     return (preamble("model: supply current enabled and in power-down")
             + fixture_text() + "\n" + enabled + "\n"
             "rrf rf_in 0 50\nrlo lo_in 0 50\n"
-            ".options reltol=1e-4 klu\n"
+            ".options reltol=1e-4\n" + solver_text() +
             f".save {' '.join(vectors)}\n"
             ".control\n"
             f"tran 0.1n {PD_WINDOW[1]:g} 0 1n\n"
