@@ -3,7 +3,7 @@
 * RF balun at 60 GHz
 vrf rf_src 0 dc 0 ac 2
 rrf rf_src rf_in 50
-Xrf rf_in rf_p rf_n rf_ct 0 balun lp=80p ls=110p k=0.8 kn=0.75 kh=0.8 f0=60e9 cp=4f cn=8f
+Xrf rf_in rf_p rf_n rf_ct 0 balun lp=130p ls=55p k=0.8 kn=0.724 kh=0.8 f0=60e9 cp=4f cn=27.3f
 rrf_p rf_p rf_ct 50
 rrf_n rf_n rf_ct 50
 crf_ct rf_ct 0 10p
@@ -11,7 +11,7 @@ crf_ct rf_ct 0 10p
 * LO balun at 29.5 GHz
 vlo lo_src 0 dc 0 ac 2
 rlo lo_src lo_in 50
-Xlo lo_in lo_p lo_n lo_ct 0 balun lp=240p ls=150p k=0.8 kn=0.726 kh=0.6 f0=29.5e9 cp=10f cn=35.2f
+Xlo lo_in lo_p lo_n lo_ct 0 balun lp=240p ls=130p k=0.8 kn=0.719 kh=0.6 f0=29.5e9 cp=10f cn=42.8f
 rlo_p lo_p lo_ct 50
 rlo_n lo_n lo_ct 50
 clo_ct lo_ct 0 10p

@@ -13,20 +13,21 @@
 .subckt strathmix rf_in lo_in if_p if_n iref bias_en clamp avdd dvdd gnd
 
 * RF input network: balun, centre-tapped shunt inductor to vb_rf
-* The balun's coupling and winding capacitance give 0.5 dB and 5 degrees of
-* imbalance at 60 GHz into 50 ohm a side.
-Xbalun_rf rf_in rf_p rf_n vb_rf gnd balun lp=80p ls=110p k=0.8 kn=0.75 kh=0.8 f0=60e9 cp=4f cn=8f
+* A 130 pH primary over 55 pH halves matches the pumped bases to 50 ohm, so
+* the slow HBTs' larger base capacitance keeps its gain at 64 GHz. The
+* coupling and winding capacitance give 0.5 dB and 5 degrees of imbalance at
+* 60 GHz into 50 ohm a side.
+Xbalun_rf rf_in rf_p rf_n vb_rf gnd balun lp=130p ls=55p k=0.8 kn=0.724 kh=0.8 f0=60e9 cp=4f cn=27.3f
 + lscale={inductance_scale} cscale={capacitance_scale}
 Xlshunt rf_p rf_n vb_rf lshunt l=250p k=0.8 f0=60e9 lscale={inductance_scale}
 
 * LO balun, centre tap on the VBE-mirror line
 * Tuned into the damper across lo_p and lo_n inside strathmix_analog, which
-* lowers the loaded Q. The unit peak current then moves by less than 3 % with
-* every passive 10 % high or low. 150 pH halves with kh=0.6 put the swing's
-* flat top near the drawn values, so that the weak LO at slow_hot keeps its
-* gain with the passives high, where the RF input network loses most.
-* kn and cn set 0.5 dB and 5 degrees of imbalance at 29.5 GHz.
-Xbalun_lo lo_in lo_p lo_n vb_lo gnd balun lp=240p ls=150p k=0.8 kn=0.726 kh=0.6 f0=29.5e9 cp=10f cn=35.2f
+* lowers the loaded Q, so the swing moves little with the passives'
+* tolerance. 130 pH halves with kh=0.6 set the swing between its two ends:
+* the weak LO at slow_hot_low_r and the unit peak at fast_hot with a strong
+* LO. kn and cn set 0.5 dB and 5 degrees of imbalance at 29.5 GHz.
+Xbalun_lo lo_in lo_p lo_n vb_lo gnd balun lp=240p ls=130p k=0.8 kn=0.719 kh=0.6 f0=29.5e9 cp=10f cn=42.8f
 + lscale={inductance_scale} cscale={capacitance_scale}
 
 * tuning line from the push-push collectors to the RF pair emitters

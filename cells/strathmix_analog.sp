@@ -10,15 +10,16 @@
 Xcore rf_p rf_n lo_p lo_n vb_lo e_rf c_lo if_p if_n i_lo i_ef avdd gnd core
 Xbias iref i_lo i_ef vb_rf bias_on bias_off avdd gnd bias
 
-* LO damping, two rhigh halves in series across lo_p and lo_n, one beside each pin
-* About 173 ohm across at tt lowers the LO balun's loaded Q, so the swing at
-* the push-push bases moves little with the passives' tolerance. rhigh's
-* spread helps here: 118 ohm at fast_hot, where the swing is largest, and
-* 185 to 246 ohm at the slow corners, where the weak LO needs it. The halves
-* carry one current, so their mismatch cannot unbalance lo_p against lo_n,
-* and lo_mid stays off vb_lo so that no LO current returns on the bias line.
-XRdamp_p lo_p lo_mid gnd rhigh w=17u l=0.96u
-XRdamp_n lo_mid lo_n gnd rhigh w=17u l=0.96u
+* LO damping, two rsil halves in series across lo_p and lo_n, one beside each pin
+* About 139 ohm across at tt lowers the LO balun's loaded Q, so the swing at
+* the push-push bases moves little with the passives' tolerance. rsil rises
+* with temperature: 142 to 185 ohm at 85 C, where the slow HBTs need the
+* swing, and 96 to 124 ohm at -40 C, where the fast ones peak highest. The
+* halves carry one current, so their mismatch cannot unbalance lo_p against
+* lo_n, and lo_mid stays off vb_lo so that no LO current returns on the bias
+* line.
+XRdamp_p lo_p lo_mid gnd rsil w=2u l=18.7u
+XRdamp_n lo_mid lo_n gnd rsil w=2u l=18.7u
 
 * vb_rf decoupling, 1.5 pF in two mirror-image halves, one beside each side
 * of the RF pair, so that the base current's 2LO returns there and not

@@ -127,27 +127,30 @@ for net, sign in (("lo_p", -1), ("lo_n", 1)):
     x = sign * -WEST
     pin(net, "M4", x - 0.5 * (1 + sign), LO_PIN[1] - 0.5, x + 0.5 * (1 - sign), LO_PIN[1] + 0.5)
 
-# LO damping: one rhigh turned upright in each strip under its LO strap,
-# the outer head to the strap and the inner heads joined on TopMetal1 across
-# the core. Each head gets a Metal2 bar with cuts along its length, since a
-# 17 um head of Metal1 fed at one end would add several ohms. The bar is
+# LO damping: one rsil upright in each strip under its LO strap. The upper
+# heads are the damper's centre, joined on TopMetal1 across the core, and
+# each lower head rises on Metal3 beside the body to its LO strap. The bar is
 # about 110 um long, some 65 pH or 12 ohm at 29.5 GHz against the damper's
-# 173 ohm, so the decks leave its inductance out. Its potential is the LO's
+# 139 ohm, so the decks leave its inductance out. Its potential is the LO's
 # common mode, so it couples little LO swing into the core below.
-DAMP_W = 17.0
+DAMP_W, DAMP_L = 2.0, 18.7
 X_DAMP = WEST + 4.0                 # the body's west side
-Y_DAMP = LO_PIN[1] - 2.5            # the body's north end
-Y_DAMP_BAR = snap(Y_DAMP - DAMP_W / 2)
-damper = pcell("rhigh", w=DAMP_W, l=0.96)
-place(damper, X_DAMP, Y_DAMP, rotation=3)
-place(damper, X_DAMP, Y_DAMP, rotation=3, mirror=True)
-for head in (X_DAMP - 0.28, X_DAMP + 1.24):
-    side_rect("M2", head - 0.15, Y_DAMP - DAMP_W + 0.05, head + 0.15, Y_DAMP - 0.05)
-    sides(lambda *box: drawing.cuts("M1", *box), head - 0.13, Y_DAMP - DAMP_W + 0.1, head + 0.13, Y_DAMP - 0.1)
-side_rect("M2", X_DAMP - 0.43, Y_DAMP - 0.1, X_DAMP - 0.13, LO_PIN[1])
-side_stack(X_DAMP - 0.68, LO_PIN[1] - 0.4, X_DAMP + 0.12, LO_PIN[1] + 0.4, "M2", "M4")
-side_stack(X_DAMP + 1.09, Y_DAMP_BAR - 0.6, X_DAMP + 2.29, Y_DAMP_BAR + 0.6, "M2", "TM1")
-rect("TM1", X_DAMP + 0.59, Y_DAMP_BAR - 1.1, -X_DAMP - 0.59, Y_DAMP_BAR + 1.1)
+Y_DAMP_TOP = LO_PIN[1] - 7.5        # centre of the upper head
+Y_DAMP = snap(Y_DAMP_TOP - DAMP_L - 0.2)    # the body's south end
+Y_DAMP_FOOT = Y_DAMP - 0.2          # centre of the lower head
+X_DAMP_RISER = X_DAMP - 0.6
+damper = pcell("rsil", w=DAMP_W, l=DAMP_L)
+place(damper, X_DAMP, Y_DAMP)
+place(damper, X_DAMP, Y_DAMP, mirror=True)
+for y in (Y_DAMP_TOP, Y_DAMP_FOOT):
+    side_rect("M2", X_DAMP + 0.05, y - 0.15, X_DAMP + DAMP_W - 0.05, y + 0.15)
+    sides(lambda *box: drawing.cuts("M1", *box), X_DAMP + 0.1, y - 0.13, X_DAMP + DAMP_W - 0.1, y + 0.13)
+side_stack(X_DAMP + 0.4, Y_DAMP_TOP - 0.6, X_DAMP + DAMP_W - 0.4, Y_DAMP_TOP + 0.6, "M2", "TM1")
+rect("TM1", X_DAMP + 0.5, Y_DAMP_TOP - 1.1, -X_DAMP - 0.5, Y_DAMP_TOP + 1.1)
+side_rect("M2", X_DAMP_RISER - 0.3, Y_DAMP_FOOT - 0.15, X_DAMP + 0.1, Y_DAMP_FOOT + 0.15)
+side_stack(X_DAMP_RISER - 0.3, Y_DAMP_FOOT - 0.3, X_DAMP_RISER + 0.3, Y_DAMP_FOOT + 0.3, "M2", "M3")
+side_rect("M3", X_DAMP_RISER - 0.3, Y_DAMP_FOOT - 0.3, X_DAMP_RISER + 0.3, LO_PIN[1])
+side_stack(X_DAMP_RISER - 0.4, LO_PIN[1] - 0.4, X_DAMP_RISER + 0.4, LO_PIN[1] + 0.4, "M3", "M4")
 
 # vb_rf on each MIM's top plate at the edge, beside the RF strap
 for sign in (-1, 1):
