@@ -65,11 +65,14 @@ FAST_HOT_LOW := --corner fast_hot --at vdd=2.375 --at dvdd=1.08 --at temp=85
 FAST_COLD_HIGH := --corner fast_hot --at vdd=2.625 --at temp=-40
 PASSIVES_HIGH := --at inductance_scale=1.1 --at capacitance_scale=1.1
 PASSIVES_LOW := --at inductance_scale=0.9 --at capacitance_scale=0.9
+# the kit's resistor and MIM corners against its HBT corners, at -40 and
+# 85 C, as corners of their own beside the locked ones
+KIT_CROSSINGS := signoff/crossings/strathmix.toml
 
 crossings: deps all
 	@failed=""; \
 	run() { out=$$1; shift; echo "== $$out"; \
-	  signoff sim signoff/strathmix.toml "$$@" -j 2 --out $(CROSSINGS)/$$out || failed="$$failed $$out"; }; \
+	  signoff sim $(KIT_CROSSINGS) "$$@" -j 2 --out $(CROSSINGS)/$$out || failed="$$failed $$out"; }; \
 	run slow_cold_lodrive lodrive $(SLOW_COLD) --at lo_dbm=0; \
 	run slow_cold_vce vce $(SLOW_COLD); \
 	run slow_cold_wake wake $(SLOW_COLD); \
@@ -99,6 +102,12 @@ crossings: deps all
 	run slow_hot_passives_low_lodrive_weak lodrive --corner slow_hot --at lo_dbm=-2 $(PASSIVES_LOW); \
 	run fast_hot_passives_high_lodrive_strong lodrive --corner fast_hot --at lo_dbm=2 $(PASSIVES_HIGH); \
 	run fast_hot_passives_low_lodrive_strong lodrive --corner fast_hot --at lo_dbm=2 $(PASSIVES_LOW); \
+	run slow_hot_low_r_passives_high_lodrive_weak lodrive --corner slow_hot_low_r --at lo_dbm=-2 $(PASSIVES_HIGH); \
+	run slow_hot_low_r_passives_low_lodrive_weak lodrive --corner slow_hot_low_r --at lo_dbm=-2 $(PASSIVES_LOW); \
+	for corner in $$(sed -n 's/^name = "\(.*\)"$$/\1/p' $(KIT_CROSSINGS)); do \
+	  run $${corner}_band band --corner $$corner; \
+	  run $${corner}_lodrive lodrive --corner $$corner; \
+	done; \
 	if [ -n "$$failed" ]; then echo "Crossings that failed or missed a row:$$failed"; exit 1; fi; \
 	echo "Every crossing ran and met its rows."
 
