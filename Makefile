@@ -118,7 +118,7 @@ crossings: deps all
 # Every gain point gives lo_freq, if_freq, lo_dbm and rf_dbm, which the
 # gain bench's post needs. The RF is at 2 lo_freq + if_freq.
 CURVES := build/curves
-CORNERS := tt slow_cold slow_hot fast_hot
+CORNERS := tt slow_cold slow_hot fast_hot slow_hot_low_r
 LO_BAND := 28e9,28.5e9,29e9,29.5e9,30e9,30.5e9,31e9,31.5e9
 GAIN_AT := --at if_freq=1e9 --at lo_dbm=0 --at rf_dbm=-30
 

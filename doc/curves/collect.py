@@ -13,9 +13,9 @@ LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<settings>(?: \w+=\S+)*): 
 GAIN_COLUMNS = ["corner", "lo_freq_ghz", "if_freq_ghz", "lo_dbm", "rf_dbm",
                 "rf_freq_ghz", "gain_db", "return_loss_db", "rf_pair_ma", "unit_peak_ma"]
 GAIN_SWEEPS = {
-    "gain_tt": 8, "gain_slow_cold": 8, "gain_slow_hot": 8, "gain_fast_hot": 8,
+    "gain_tt": 8, "gain_slow_cold": 8, "gain_slow_hot": 8, "gain_fast_hot": 8, "gain_slow_hot_low_r": 8,
     "lodrive_tt": 6, "lodrive_slow_cold": 6, "lodrive_slow_hot": 6, "lodrive_fast_hot": 6,
-    "ifresponse_tt": 7, "compression_tt": 8,
+    "lodrive_slow_hot_low_r": 6, "ifresponse_tt": 7, "compression_tt": 8,
 }
 NOISE_COLUMNS = ["corner", "pumped_ma", "conv_gain_db", "noise_figure_ssb_db",
                  "noise_figure_dsb_db", "if_side_share", "image_share", "pumped_error_pct",

@@ -12,8 +12,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
-STYLE = {"tt": "k-o", "slow_cold": "b-s", "slow_hot": "r-^", "fast_hot": "g-v"}
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot", "slow_hot_low_r"]
+STYLE = {"tt": "k-o", "slow_cold": "b-s", "slow_hot": "r-^", "fast_hot": "g-v", "slow_hot_low_r": "m-d"}
 SIZE = (6.0, 3.6)
 DPI = 100
 
