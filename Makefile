@@ -104,7 +104,7 @@ crossings: deps all
 	run fast_hot_passives_low_lodrive_strong lodrive --corner fast_hot --at lo_dbm=2 $(PASSIVES_LOW); \
 	run slow_hot_low_r_passives_high_lodrive_weak lodrive --corner slow_hot_low_r --at lo_dbm=-2 $(PASSIVES_HIGH); \
 	run slow_hot_low_r_passives_low_lodrive_weak lodrive --corner slow_hot_low_r --at lo_dbm=-2 $(PASSIVES_LOW); \
-	for corner in $$(sed -n 's/^name = "\(.*\)"$$/\1/p' $(KIT_CROSSINGS)); do \
+	for corner in $$(awk '/^\[\[corner\]\]/ { wanted = 1 } wanted && /^name = / { gsub(/"/, "", $$3); print $$3; wanted = 0 }' $(KIT_CROSSINGS)); do \
 	  run $${corner}_band band --corner $$corner; \
 	  run $${corner}_lodrive lodrive --corner $$corner; \
 	done; \

@@ -428,3 +428,32 @@ hand calculation.
      - The double-balanced version's LO baluns are tuned for the real loss.
      - Covered by the next version's lodrive rows and its crossings, not by
        this one.
+
+Review of the hard blocks
+-------------------------
+
+The landed hard blocks were rerun on a clean clone, and the whole extracted
+strathmix_analog was run at pairings outside the sign-off corners. The rows
+below are the findings that this version mends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R26
+     - Two layout builds at once raced on the PCell library's fixed
+       temporary files and one died.
+     - serious
+     - Every layout script gets its own TMPDIR under build/tmp.
+     - ``tests/test_layout_builds.py``, and ``.ci/run`` on a clean clone.
+   * - R27
+     - Slow HBTs with low-value resistors, 85 C: 2.62 dB at 64 GHz.
+     - serious
+     - Fifth corner slow_hot_low_r. RF balun matched to the pumped bases,
+       rsil LO damper, LO balun retuned.
+     - Every row at five corners, and ``make crossings``.
