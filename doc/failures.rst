@@ -463,3 +463,81 @@ wake deck keeps the default as well. The model bench failed at every corner in t
 same run, because it writes enabled.inc into its own decks and the new
 include of ``bias_nodeset.inc`` had no path there. It now writes the
 included file out in place.
+
+Gain lost with slow HBTs and low-value resistors
+------------------------------------------------
+
+At slow_hot_low_r (ss, HBTs slow, resistors at their low-value end, 2.375 V,
+85 C) the signed-off block gave 4.83, 4.09 and 2.62 dB at 57, 60 and
+64 GHz, and 2.00 dB with the LO at -2 dBm (design-time runs of conv and of
+the lodrive deck, whole block extracted). The sign-off corners had paired
+slow HBTs with high-value resistors, which hid it. A bench that set one
+resistor type's sheet resistance back to typical split the loss. At 85 C
+rsil gave back 1.33 dB with a 0 dBm LO and 1.34 dB at -2 dBm, rhigh 0.37 and
+0.61 dB, and rppd nothing. At -40 C rsil gave back 1.49 and 1.45 dB and
+rhigh nothing. The loads' share is the 150 ohm rsil loads themselves. The
+rest came from two places. fast_hot, with the same resistors, gave
+9.42 dB, because the slow HBTs' base capacitance pulled the RF input
+network off its match (4.6 dB of return loss at 64 GHz). And the rhigh
+damper across the LO pins fell to 112 ohm when hot, so the push-push units
+peaked at only 0.50 mA with a -2 dBm LO.
+
+Three changes mended it, each run on the whole extracted block:
+
+#. RF balun, 130 pH primary over 55 pH halves (80 over 110 before). With
+   the rest unchanged this gave 6.1 dB at 60 GHz and 5.3 dB at 64 GHz at
+   slow_hot_low_r, with 13 to 17 dB of return loss. A grid over 45 to 85 pH
+   halves, 100 to 160 pH primaries and shunt inductors of 200 and 250 pH
+   put the optimum there. kn 0.724 and 27.3 fF on the n end then restored
+   the 0.5 dB and 5 degrees of imbalance, which the new halves had moved.
+#. The damper of rsil. In schematic trials at the same 173 ohm, rppd raised
+   the weak-LO gain at slow_hot_low_r by 1.26 dB and rsil by 1.64 dB, and
+   rsil lowered the peak with fast HBTs, low-value resistors and -40 C by
+   12 %, where rppd left it. rsil rises with temperature, so it damps least
+   where the slow HBTs are hot.
+#. The LO balun and the damper's value, traded between the two ends of the
+   LO window: the gain at slow_hot_low_r with a -2 dBm LO against the unit
+   peak at fast_hot with +2 dBm. A 173 ohm damper with halves of 120, 110,
+   100, 90 and 80 pH gave 5.84 dB with 1.51 mA, 5.69 with 1.47, 5.46 with
+   1.43, 5.15 with 1.39 and 4.74 with 1.34 mA. A 139 ohm damper with 110,
+   120, 130 and 150 pH gave 4.92 with 1.32, 5.03 with 1.34, 5.08 with 1.36
+   and 4.97 with 1.39 mA, and held the peak at 1.40 mA with every passive
+   10 % high, where 173 ohm with 90 pH reached 1.47 mA. The 139 ohm damper
+   with 130 pH halves was taken.
+
+Operating points lost at the fifth corner
+-----------------------------------------
+
+With the fifth corner in the lock, every KLU deck lost its operating point
+at slow_hot_low_r ("timestep too small" after gmin and source stepping),
+with KLU reporting the dummy HBTs' internal base nodes singular and NaN in
+a thermal node. The default solver converged. A 1 Tohm shunt from every
+node to ground (rshunt) cured conv and lodrive and moved no figure at tt,
+but one leak sample of ten still failed, and ``make crossings`` then lost
+ifbw at slow_cold with the passives 10 % high. An operating-point run of
+the enabled block at all 17 corners of the crossings with 10 samples each
+fell back twice with a 10 Gohm shunt and never with gmin raised to 100 pS
+beside it, which the KLU decks now carry (``benches/solver.inc``). The
+model bench writes the same options into its decks.
+
+The core's row and the block's collector names
+----------------------------------------------
+
+Once every transient bench ran op_check, the core's row failed it: its
+deck's nodeset named the whole extracted block's collectors
+(xdut.xanalog.xcore_col_p), which the core's configuration names
+xdut.xanalog.xcore.col_p, so those two entries had been ignored at every
+corner. Dropping the collectors from every nodeset was tried, and one leak
+sample at slow_hot_low_r and both vce runs there lost their operating
+points, so the collectors stay. The core's row has a deck of its own with
+the core's names (``benches/core_gain60.sp``).
+
+Layout builds racing on the kit's temporary files
+-------------------------------------------------
+
+IHP's PCell library writes its preprocessed modules under fixed names in
+the temporary folder and deletes them after import. Two layout builds that
+started together, as signoff's fault copies do, raced on them, and one died
+with FileNotFoundError (bondpad_code_pre.py, via_stack_code_pre.py). Ten
+pairs of simultaneous builds with the shared /tmp failed 5 times in 20.
+Every layout script now runs with a fresh TMPDIR under build/tmp.
