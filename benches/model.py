@@ -487,10 +487,12 @@ def power_down_deck():
     if "pwl" not in enabled or enabled.count("pwl") != 2:
         raise BenchError(f"{ENABLED}: the enable and clamp sources were not found")
     vectors = ["i(vdd)", "i(viref)", "i(vdvdd)"]
+    # KLU without the decks' shunt and raised gmin, whose currents (about
+    # 0.2 uA at tt) the power-down figure would count
     return (preamble("model: supply current enabled and in power-down")
             + fixture_text() + "\n" + enabled + "\n"
             "rrf rf_in 0 50\nrlo lo_in 0 50\n"
-            ".options reltol=1e-4\n" + solver_text() +
+            ".options reltol=1e-4 klu\n"
             f".save {' '.join(vectors)}\n"
             ".control\n"
             f"tran 0.1n {PD_WINDOW[1]:g} 0 1n\n"

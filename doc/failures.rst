@@ -518,7 +518,9 @@ ifbw at slow_cold with the passives 10 % high. An operating-point run of
 the enabled block at all 17 corners of the crossings with 10 samples each
 fell back twice with a 10 Gohm shunt and never with gmin raised to 100 pS
 beside it, which the KLU decks now carry (``benches/solver.inc``). The
-model bench writes the same options into its decks.
+model bench writes the same options into its decks, except its power-down
+deck: in the first sign-off run with them its power-down current at tt
+read 0.241 uA against 0.057 uA, the shunt's and gmin's own current.
 
 The core's row and the block's collector names
 ----------------------------------------------
