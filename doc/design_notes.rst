@@ -3,14 +3,19 @@ Design notes
 
 These notes set the measured figures of strathmix beside the budgets of the
 plan. The run that made each figure is named with it. "Sign-off run of
-95fffc0" means ``make test`` run as ``.ci/run`` on a clean clone of
-95fffc0, which runs ``signoff run`` on all six configurations with the
-whole strathmix_analog drawn and extracted (capacitance only). Sections
-that still name the earlier "sign-off run" mean the run of b00c3ff, where
-only the core was drawn and the bias bank, level shifters and clamp were
-transistor schematics, and their figures belong to that circuit. The passives are lumped models with a Q of 10.
+d0e0cb7" means ``make test`` run as ``.ci/run`` on a clean clone of
+d0e0cb7, which runs ``signoff run`` on all six configurations at the five
+corners with the whole strathmix_analog drawn and extracted (capacitance
+only). That is the circuit re-centred for slow HBTs with low-value
+resistors (see "Resistor corners"). Sections that name the sign-off run of
+95fffc0 hold figures of the circuit before it, with a 173 ohm rhigh LO
+damper, an RF balun of 80 pH over 110 pH halves and LO balun halves of
+150 pH, at four corners. Sections that name the earlier "sign-off run" mean
+the run of b00c3ff, where only the core was drawn and the bias bank, level
+shifters and clamp were transistor schematics, and their figures belong to
+that circuit. The passives are lumped models with a Q of 10.
 "Stages run" means ``make stages`` and "crossings run" ``make crossings``,
-both on the same circuit and the extracted core. A "design-time run" is a
+each named with the tree it ran on. A "design-time run" is a
 single ``signoff sim`` of a project bench, and says which netlist it used.
 
 How the chain works
@@ -29,8 +34,10 @@ degenerated tails buffer the IF into the 50 ohm load.
 We kept the plan's sizes except where noted. The push-push pair has 12 units
 a side, each over its own rhigh emitter resistor of about 170 ohm, and the
 VBE-mirror reference unit sits over the same resistor, so every unit idles
-at 50 uA. The LO balun has 150 pH halves, into a 173 ohm damper across
-the LO pins inside the drawn block (see "Hard blocks"). The shunt inductor is one coil with
+at 50 uA. The LO balun has 130 pH halves, into a 139 ohm rsil damper
+across the LO pins inside the drawn block (see "Hard blocks"), and the RF
+balun a 130 pH primary over 55 pH halves (see "Resistor corners"). The
+shunt inductor is one coil with
 coupled halves instead of two separate inductors, and the tuning line is
 10 pH, both to hold 2LO leakage down. The i_ef mirror gives 115 uA, so that
 the tail reference unit keeps its 100 uA after the tail bases take theirs.
@@ -39,11 +46,12 @@ The design failures say how each of these came about.
 Conversion gain by stage, tt, 60 GHz
 ------------------------------------
 
-The stages run prints each stage's signal as the power it would put into
-50 ohm, so a stage's gain is the difference of two lines. The bases and the
-collectors are differential, the bases at 60 GHz and the collectors and
-outputs at 1 GHz. The reference is the -30 dBm available at rf_in (10 mV
-peak across a matched port).
+The stages run (``make stages`` on tree d0e0cb7, whole block extracted)
+prints each stage's signal as the power it would put into 50 ohm, so a
+stage's gain is the difference of two lines. The bases and the collectors
+are differential, the bases at 60 GHz and the collectors and outputs at
+1 GHz. The reference is the -30 dBm available at rf_in (10 mV peak across a
+matched port).
 
 .. list-table::
    :header-rows: 1
@@ -56,71 +64,94 @@ peak across a matched port).
      - see below
    * - Input network step-up (balun, shunt inductor, base resonance)
      - +8 dB
-     - +4.1 dB with the balun (bases at -25.9 dBm)
+     - +2.7 dB with the balun (bases at -27.3 dBm)
    * - Mixing stage, bases to collectors
      - +9.5 dB
-     - +8.8 dB (collectors at -17.1 dBm)
+     - +11.0 dB (collectors at -16.3 dBm)
    * - Losses at 60 GHz not counted above
      - -3 dB
      - inside the two lines above
    * - Emitter followers into 50 ohm
      - -3.3 dB
-     - -3.2 dB (outputs at -20.3 dBm)
+     - -3.7 dB (outputs at -20.0 dBm)
    * - Total
      - +9.7 dB
-     - +9.7 dB (sign-off run, conv at tt)
+     - +10.0 dB (sign-off run of d0e0cb7, conv at tt)
 
-The input network and balun together give 2.4 dB less than the plan's balun
-and step-up lines. The stages run reads the port at -33.5 dBm of voltage, so
-part of the available power is reflected (the datasheet will carry the
-return loss). The RF balun alone loses 3.5 dB between 50 ohm ports at
-60 GHz (balun bench, stages run), but in the circuit it works into the high
-resistance of the resonant bases, where the step-up makes up part of that.
-The mixing stage gives 8.8 dB against the plan's 9.5 dB less 3 dB of
-unlisted losses, so 2.3 dB more than planned.
+The input network and balun together give 3.8 dB less than the plan's
+balun and step-up lines. The stages run reads the port at -29.3 dBm of
+voltage, nearly the -30 dBm of a matched port, so little of the available
+power is reflected. The RF balun alone loses 2.8 dB between 50 ohm ports at
+60 GHz (balun bench, same run). The mixing stage gives 11.0 dB against the
+plan's 9.5 dB less 3 dB of unlisted losses, so 4.5 dB more than planned.
 
 Gain over corners
 -----------------
 
-From the sign-off run of 95fffc0 (conv bench, LO at 0 dBm, and lodrive
+From the sign-off run of d0e0cb7 (conv bench, LO at 0 dBm, and lodrive
 bench, LO at -2 and +2 dBm, all at 60 GHz unless named), whole block
 extracted:
 
-==========  =======  =======  =======  ================  ================
-Corner      57 GHz   60 GHz   64 GHz   60 GHz, -2 dBm    60 GHz, +2 dBm
-==========  =======  =======  =======  ================  ================
-tt          8.94 dB  8.57 dB  8.28 dB  7.65 dB           8.84 dB
-slow_cold   7.27 dB  7.05 dB  7.10 dB  6.44 dB           7.18 dB
-slow_hot    7.56 dB  7.04 dB  6.13 dB  5.34 dB           8.02 dB
-fast_hot    9.74 dB  9.42 dB  8.99 dB  8.01 dB           9.96 dB
-==========  =======  =======  =======  ================  ================
+==============  ========  ========  ========  ================  ================
+Corner          57 GHz    60 GHz    64 GHz    60 GHz, -2 dBm    60 GHz, +2 dBm
+==============  ========  ========  ========  ================  ================
+tt              9.72 dB   10.00 dB  10.13 dB  8.51 dB           10.90 dB
+slow_cold       7.56 dB   7.83 dB   8.08 dB   6.47 dB           8.77 dB
+slow_hot        8.90 dB   9.00 dB   8.83 dB   7.14 dB           10.18 dB
+fast_hot        11.06 dB  11.43 dB  11.67 dB  9.93 dB           12.06 dB
+slow_hot_low_r  6.92 dB   6.95 dB   6.59 dB   5.08 dB           8.12 dB
+==============  ========  ========  ========  ================  ================
 
 The drawn core's own row, core_gain_60 in ``signoff/core.toml``, runs with
-the other blocks as schematics and without the pin straps, and gave 7.93 dB
-worst at slow_hot (9.92 dB at tt). The whole block costs about 1.3 dB of it
-at tt (see "Hard blocks").
+the other blocks as schematics and without the pin straps, and gave 7.52 dB
+worst at slow_hot_low_r (10.54 dB at tt).
 
-Each gain row keeps at least 1.3 dB over its limit on the whole extracted
+Each gain row keeps at least 1 dB over its limit on the whole extracted
 block:
 
 =====================================  ========  ========  ========
 Row                                    Limit     Worst     Margin
 =====================================  ========  ========  ========
-gain_60_typ (tt)                       7 dB      8.57 dB   1.57 dB
-gain_60                                4 dB      7.04 dB   3.04 dB
-gain_57                                3 dB      7.27 dB   4.27 dB
-gain_64                                3 dB      6.13 dB   3.13 dB
-core_gain_60 (core alone)              4 dB      7.93 dB   3.93 dB
-block_gain_60 (strathmix_analog)       4 dB      7.04 dB   3.04 dB
-gain_60_lo_weak (project, -2 dBm LO)   4 dB      5.34 dB   1.34 dB
+gain_60_typ (tt)                       7 dB      10.00 dB  3.00 dB
+gain_60                                4 dB      6.95 dB   2.95 dB
+gain_57                                3 dB      6.92 dB   3.92 dB
+gain_64                                3 dB      6.59 dB   3.59 dB
+core_gain_60 (core alone)              4 dB      7.52 dB   3.52 dB
+block_gain_60 (strathmix_analog)       4 dB      6.95 dB   2.95 dB
+gain_60_lo_weak (project, -2 dBm LO)   4 dB      5.08 dB   1.08 dB
 =====================================  ========  ========  ========
 
-The plan asked 1.5 dB over each limit. The specification's rows keep it,
-and the project's weak-LO row falls 0.16 dB short of it on the whole block,
-which took 1.3 dB of gain with its wiring and straps.
+The plan asked 1.5 dB over each of the specification's gain rows, and each
+keeps it at the five corners. The project's weak-LO row keeps 1.08 dB. It
+is the tightest, because the unit peak row bounds the LO swing from the
+other side (see "Resistor corners").
 
-The weak-LO row is the tightest. Its lever is the LO balun's step-up, which
-the unit peak row bounds from the other side.
+Resistor corners
+~~~~~~~~~~~~~~~~
+
+The kit's resistors, MIM capacitors and HBTs have corners of their own.
+slow_hot_low_r takes the slow MOS and HBTs with the resistors at their
+low-value end, the MIM at its high end, 2.375 V and 85 C. The gain follows
+the 150 ohm rsil loads, which are 152 ohm there against 202 ohm at
+slow_hot, so this is the low end of the gain. The design failures give the
+circuit's figures there before the changes below, and how each type's share
+was split.
+
+Three changes re-centred the macro. The RF balun went to a 130 pH primary
+over 55 pH halves, which matches the pumped bases to 50 ohm (10.5 to 19 dB of
+RF return loss over the band at every corner in the ``make curves`` run,
+where it was 4.6 to 7.2 dB), so the slow HBTs' larger base capacitance no
+longer costs the top of the band. The LO damper is rsil, 139 ohm at tt,
+whose resistance rises with temperature: 142 to 185 ohm at 85 C, where the
+slow HBTs need the swing, and 96 to 124 ohm at -40 C, where fast HBTs peak
+highest. The LO balun's halves went to 130 pH, which sets the swing between
+the weak LO at slow_hot_low_r and the strong LO at fast_hot. The design
+failures list the trials behind each value.
+
+The damper keeps a single type, so its process spread follows the loads':
+at low-value resistors and -40 C it is lowest, and there the gain with a
+-2 dBm LO is the lowest of every case run, 4.22 dB (``make crossings``,
+section "Range crossings").
 
 LO drive
 --------
@@ -133,30 +164,31 @@ schematic). Each unit now has its own rhigh emitter resistor, so its pulse
 current follows the LO swing nearly linearly. rhigh's resistance falls by
 about 0.23 % a kelvin, which strengthens the degeneration at -40 C, where
 the transfer is sharpest, and weakens it at 85 C, where it is softest.
-rsil, which rises with temperature, did not widen the window (see the
-design failures).
+rsil emitter resistors, whose resistance rises with temperature, did not
+widen the window (see the design failures).
 
-From the sign-off run of 95fffc0 (lodrive bench, whole block extracted),
+From the sign-off run of d0e0cb7 (lodrive bench, whole block extracted),
 the largest unit peak with the LO at +2 dBm. The push-push units are probed
 by name. The RF pair's units are parallel, and the extraction keeps them
 but not their names, so their mean is taken from the tuning line's current
 over 16 units.
 
-==========  ======================  ======================
-Corner      push-push unit, peak    RF pair, mean unit peak
-==========  ======================  ======================
-tt          1.22 mA                 1.07 mA
-slow_cold   1.14 mA                 1.06 mA
-slow_hot    0.96 mA                 0.81 mA
-fast_hot    1.22 mA                 1.01 mA
-==========  ======================  ======================
+==============  ======================  ======================
+Corner          push-push unit, peak    RF pair, mean unit peak
+==============  ======================  ======================
+tt              1.05 mA                 0.89 mA
+slow_cold       0.80 mA                 0.72 mA
+slow_hot        0.95 mA                 0.79 mA
+fast_hot        1.36 mA                 1.11 mA
+slow_hot_low_r  1.07 mA                 0.87 mA
+==============  ======================  ======================
 
-The damper flattens the peak over the corners. Before it, on the core
-alone, fast_hot reached 1.43 mA and slow_hot 0.90 mA.
+The rsil damper takes least of the swing when hot, so the hot corners peak
+highest and slow_cold lowest. fast_hot sets the LO window's strong end.
 
 The LO balun's 0.5 dB of imbalance shows in the pair. The lo_p units peak
-about 12 % higher than the lo_n units, 1.22 mA against 1.08 mA at fast_hot
-(about 40 % before the damper). A single RF-pair unit runs above the mean
+about 17 % higher than the lo_n units, 1.36 mA against 1.16 mA at fast_hot.
+A single RF-pair unit runs above the mean
 when the RF swing adds to the 2LO pulse. In design-time runs on the
 schematic with a +2 dBm LO, before the damper, where the units keep their
 names, the largest RF unit (XQ2_1) peaked 5 % above the mean at fast_hot
@@ -166,23 +198,21 @@ gives the figures under "Range crossings".
 DC power
 --------
 
-From the sign-off run of 95fffc0 (power bench, tt, acceptance stimulus,
+From the sign-off run of d0e0cb7 (power bench, tt, acceptance stimulus,
 whole block extracted):
 
 ================================  ===========  ===========
 Branch                            Budget       Measured
 ================================  ===========  ===========
-avdd, every branch of the macro   14.8 mA      16.50 mA
+avdd, every branch of the macro   14.8 mA      15.72 mA
 iref pin, from avdd               0.1 mA       0.10 mA
-dvdd                              0            0.5 nA
-Total power                       37.3 mW      41.5 mW
+dvdd                              0            1.7 nA
+Total power                       37.3 mW      39.6 mW
 ================================  ===========  ===========
 
-The macro draws 1.7 mA more than the plan. The push-push pair has 24 units
-at 50 uA of idle current, the follower tails run 4.9 mA a side at tt, and
-the whole block with the damped LO drive draws 0.7 mA more than the
-core-only sign-off run of b00c3ff did (39.7 mW). The total stays 6.5 mW
-under the 48 mW limit.
+The macro draws 0.9 mA more than the plan. The push-push pair has 24 units
+at 50 uA of idle current, and the follower tails run 4.9 mA a side at tt.
+The total stays 8.4 mW under the 48 mW limit.
 
 Follower tail current
 ---------------------
@@ -227,73 +257,76 @@ vb_rf is 2.09 V at 2.625 V.
 IF response
 -----------
 
-From the sign-off run (ifbw bench, tones at 59.5 and 63 GHz with the LO at
-29.5 GHz):
+From the sign-off run of d0e0cb7 (ifbw bench, tones at 59.5 and 63 GHz
+with the LO at 29.5 GHz):
 
-==========  ================  ================  =======
-Corner      Gain, 0.5 GHz IF  Gain, 4 GHz IF    Droop
-==========  ================  ================  =======
-tt          9.70 dB           8.63 dB           1.08 dB
-slow_cold   7.68 dB           6.68 dB           0.99 dB
-slow_hot    7.72 dB           5.86 dB           1.86 dB
-fast_hot    11.26 dB          10.26 dB          1.00 dB
-==========  ================  ================  =======
+==============  ================  ================  =======
+Corner          Gain, 0.5 GHz IF  Gain, 4 GHz IF    Droop
+==============  ================  ================  =======
+tt              9.97 dB           9.21 dB           0.75 dB
+slow_cold       7.82 dB           7.14 dB           0.68 dB
+slow_hot        9.03 dB           7.56 dB           1.46 dB
+fast_hot        11.38 dB          10.70 dB          0.67 dB
+slow_hot_low_r  6.97 dB           5.95 dB           1.02 dB
+==============  ================  ================  =======
 
 The limit is 3 dB. The load pole is set by 150 ohm and the drawn collector
 capacitance (about 32 fF of wiring a side, plus the devices), and at
-slow_hot the input network's own slope between 59.5 and 63 GHz adds the
-rest. The 30 fF collector bypass of the first circuit is gone, since on the
+slow_hot, where the loads are largest, it takes most of the droop. The
+matched input network is flat between 59.5 and 63 GHz. The 30 fF collector bypass of the first circuit is gone, since on the
 extracted core it took the droop to 2.73 dB at slow_hot.
 
 2LO leakage
 -----------
 
-From the sign-off run (leak bench, 10 fixed-seed mismatch samples a corner,
-LO at 29.5 GHz, and the leak_28 and leak_31p5 benches at slow_cold):
+From the sign-off run of d0e0cb7 (leak bench, 10 fixed-seed mismatch
+samples a corner, LO at 29.5 GHz, and the leak_28 and leak_31p5 benches at
+slow_cold):
 
-====================  ===========  ===========
-Case                  Worst        Median
-====================  ===========  ===========
-tt                    -44.0 dBm    -50.3 dBm
-slow_cold             -45.4 dBm    -51.4 dBm
-slow_hot              -44.6 dBm    -50.7 dBm
-fast_hot              -42.5 dBm    -49.1 dBm
-slow_cold, 28 GHz     -46.9 dBm    -53.5 dBm
-slow_cold, 31.5 GHz   -43.5 dBm    -48.9 dBm
-====================  ===========  ===========
+======================  ===========  ===========
+Case                    Worst        Median
+======================  ===========  ===========
+tt                      -45.7 dBm    -48.7 dBm
+slow_cold               -47.9 dBm    -50.5 dBm
+slow_hot                -45.3 dBm    -47.9 dBm
+fast_hot                -43.5 dBm    -47.1 dBm
+slow_hot_low_r          -44.5 dBm    -47.2 dBm
+slow_cold, 28 GHz       -47.9 dBm    -51.4 dBm
+slow_cold, 31.5 GHz     -46.7 dBm    -49.6 dBm
+======================  ===========  ===========
 
 The limit is -40 dBm. The plan's target was -50 dBm in every sample, and the
-worst samples miss it by 5 to 7.5 dB. The common-mode 2LO current in the RF
-bases is 1.16 to 1.63 mA peak over the 40 samples at 29.5 GHz (icm_2lo_a).
+worst samples miss it by 2 to 6.5 dB. The common-mode 2LO current in the RF
+bases is 1.11 to 1.73 mA peak over the 50 samples at 29.5 GHz (icm_2lo_a).
 Mismatch of the RF pair turns it into a differential current, and the input
-network, tuned for the band, carries it to rf_in as it carries the RF. The
-upper band edge is the worst case at slow_cold (R16). The RF balun's
-imbalance is 0.51 dB and 5.0 degrees at 60 GHz, and the LO balun's 0.51 dB
-and 5.0 degrees at 29.5 GHz (balun bench, stages run).
+network, matched over the band, carries it to rf_in as it carries the RF.
+Against the run of 95fffc0, at the four corners that both ran, the median
+rose by 0.9 to 2.8 dB and the worst sample fell by 0.7 to 2.5 dB. The RF and LO
+baluns' imbalance is 0.5 dB and 5 degrees at 60 and 29.5 GHz.
 
 Power-down and wake-up
 ----------------------
 
-From the sign-off run (pd bench, 85 C, iref and dvdd included):
+From the sign-off run of d0e0cb7 (pd bench, 85 C, iref and dvdd included):
 
-==========  ==============  ==============
-Corner      clk stopped     clk running
-==========  ==============  ==============
-tt          0.21 uA         1.32 uA
-slow        0.18 uA         1.13 uA
-fast_hot    0.43 uA         1.76 uA
-==========  ==============  ==============
+==============  ==============  ==============
+Corner          clk stopped     clk running
+==============  ==============  ==============
+tt              0.17 uA         1.30 uA
+slow            0.13 uA         1.11 uA
+fast_hot        0.38 uA         1.73 uA
+slow_hot_low_r  0.13 uA         1.11 uA
+==============  ==============  ==============
 
 The pd row runs at 85 C, so slow_cold and slow_hot give the same run. The
 clock-gating cell (sg13g2_lgcp_1) takes most of the clk-running figure,
 1.23 uA of dvdd at tt, because its own clock input still switches. The
-macro's avdd and iref part is 0.1 to 0.4 uA, under the plan's 1 uA target.
-Every bias switch and pull-down carries about 1 nA or less in power-down at
-tt.
+macro's avdd and iref part is about 0.07 uA at every corner with clk running,
+under the plan's 1 uA target.
 
-From the sign-off run (wake bench), en to ready is 90.1 to 90.2 ns at every
-corner with en rising 0.3 ns after a clk edge, the worst phase. The clamp
-releases 9.94 to 9.95 ns before ready. At ready every branch checked is
+From the sign-off run of d0e0cb7 (wake bench), en to ready is 90.1 to
+90.2 ns at every corner with en rising 0.3 ns after a clk edge, the worst
+phase. The clamp releases 9.94 to 9.95 ns before ready. At ready every branch checked is
 within 0.008 % of its average 160 to 210 ns later: the avdd total, the iref
 pin, the drop across each side's IF loads (which carries the RF pair's
 current), one unit of each side of the push-push pair and of the tails
@@ -452,29 +485,16 @@ if_p, if_n  Metal3  27.8 um   none, at 1 GHz
 
 The LO straps raised the push-push swing by about 9 %, which took the unit
 peak at fast_hot with a +2 dBm LO from 1.43 mA on the core alone to
-1.60 mA on the block. The LO pins are now damped by two rhigh of 17 by
-0.96 um in series across lo_p and lo_n (173 ohm at tt, 118 ohm at
-fast_hot, 185 to 246 ohm at the slow corners), drawn upright under the LO
-straps and joined by a TopMetal1 bar, with the centre node left free so
-that no LO current returns on the bias line. The damper lowers the LO
-network's Q, and the LO balun's halves went to 150 pH (lp 240 pH, kh 0.6,
-kn 0.726, cn 35.2 fF for 0.5 dB and 5 degrees of imbalance) to put the
-swing's flat top at the drawn passives. Design-time runs on the extracted
-block (lodrive bench) gave:
-
-========================================  ===========  ============
-Case                                      Undamped     Damped
-========================================  ===========  ============
-fast_hot, +2 dBm, unit peak               1.596 mA     1.220 mA
-fast_hot, +2 dBm, passives 10 % high      1.936 mA     1.245 mA
-slow_hot, -2 dBm, gain                    5.12 dB      5.35 dB
-slow_hot, -2 dBm, passives 10 % high      5.83 dB      4.94 dB
-slow_hot, -2 dBm, passives 10 % low       4.13 dB      5.60 dB
-========================================  ===========  ============
-
-The damper costs 0.8 mW (40.79 to 41.58 mW at tt, power bench) and 2 dB on
-the worst of 10 leakage samples at fast_hot (-45.7 to -43.7 dBm), both
-inside their limits.
+1.60 mA on the block. The LO pins are damped by two rsil of 2 by 18.7 um in
+series across lo_p and lo_n (139 ohm at tt, 142 to 185 ohm at 85 C and 96
+to 124 ohm at -40 C over the kit's resistor corners), drawn upright under
+the LO straps and joined by a TopMetal1 bar, with the centre node left free
+so that no LO current returns on the bias line. The damper lowers the LO
+network's Q, and the LO balun's halves are 130 pH (lp 240 pH, kh 0.6, kn
+0.719, cn 42.8 fF for 0.5 dB and 5 degrees of imbalance). The design
+failures give the trials that set both, on the extracted block. In the
+crossings run the unit peak at fast_hot with a +2 dBm LO moved from 1.36 mA
+to 1.40 mA with every passive 10 % high and to 1.31 mA with them 10 % low.
 
 The leaves are drawn with the matching that the architecture asks for. The
 bias bank has its PMOS mirror (reference, i_lo and i_ef units, one 5 um
@@ -484,15 +504,15 @@ top leg in the middle. The IF clamp's pass devices are arrays of 10 um
 fingers, the kit's largest, drawn so that if_p and if_n see the same
 capacitance. The level shifter is a compact symmetric latch. Each leaf has a
 configuration of its own with DRC, LVS and one row.
-From the sign-off run of 95fffc0 (area_um2 and wiring_fF of each
-configuration's extraction):
+From the sign-off run of d0e0cb7 (area_um2 and wiring_fF of each
+configuration's extraction, 5th meaning slow_hot_low_r):
 
 =================  ====================  ===========  ==================  ==============================
 Block              Size                  Area         Wiring capacitance  Own row, worst
 =================  ====================  ===========  ==================  ==============================
-strathmix_analog   117.62 by 274.39 um   32,274 um2   1,249 fF            60 GHz gain 7.04 dB (slow_hot)
-core               97.62 by 196.88 um    19,219 um2   641 fF              60 GHz gain 7.93 dB (slow_hot)
-bias               40.38 by 36.19 um     1,461 um2    135 fF              vb_rf 1.855 V and 2.095 V
+strathmix_analog   117.62 by 274.39 um   32,274 um2   1,248 fF            60 GHz gain 6.95 dB (5th)
+core               97.62 by 196.88 um    19,219 um2   641 fF              60 GHz gain 7.52 dB (5th)
+bias               40.38 by 36.19 um     1,461 um2    135 fF              vb_rf 1.854 V and 2.095 V
 level_shifter      13.18 by 32.72 um     431 um2      45 fF               1.93 ns (slow_hot)
 if_clamp           50.32 by 26.12 um     1,314 um2    195 fF              48.8 ohm (slow_cold)
 =================  ====================  ===========  ==================  ==============================
@@ -503,9 +523,10 @@ held 186, against 86 HBTs. The vb_rf divider's switch is ten fingers, about
 60 ohm, with the top leg trimmed from 13.4 to 12.8 um to hold the ratio.
 
 The whole block's wiring took 1.3 dB of gain at tt against the core alone
-(9.67 to 8.37 dB before the damper), mostly from the clamp's 97 fF on each
-IF node and the RF and LO straps (see the design failures), and the RF
-return loss fell to about 5 to 6 dB over the LO window.
+in the run of 95fffc0, mostly from the clamp's 97 fF on each IF node and
+the RF and LO straps (see the design failures). In the sign-off run of
+d0e0cb7 the block gives 10.00 dB at tt against 10.54 dB for the core alone,
+since the RF balun is now matched with the straps in place.
 
 Drawn core
 ~~~~~~~~~~
@@ -635,10 +656,20 @@ run found it caught by LVS.
 Range crossings
 ---------------
 
-The four sign-off corners pair slow process with low supply and fast
-process with high supply. The specification's ranges also allow the other
-pairings, so ``make crossings`` runs each block's shortest bench once where
-the ranges cross, on the extracted core:
+The sign-off corners pair slow MOS and HBTs with low supply and fast ones
+with high supply, and slow HBTs with either end of the resistors. The
+specification's ranges and the kit's own corners allow the other pairings,
+so ``make crossings`` runs each block's shortest bench once where they
+cross, on the whole extracted strathmix_analog, outside CI
+(``signoff/crossings/strathmix.toml`` holds the kit's corners as corners of
+their own). It was run on a29c024, which holds the circuit and the benches
+of the sign-off run of d0e0cb7. The target reported one case as failed,
+fast, hot and low with the leak bench, because its folder held files of an
+interrupted earlier run. That case was run again with the same flags into
+an empty folder. Every case met its rows.
+
+Supply and temperature
+~~~~~~~~~~~~~~~~~~~~~~
 
 ==================  =======  ========  ======  ======
 Crossing            Process  avdd      dvdd    Temp
@@ -649,81 +680,32 @@ fast, cold, high    ff       2.625 V   1.32 V  -40 C
 ==================  =======  ========  ======  ======
 
 Slow and cold is the slow_cold corner itself. The other two are fast_hot
-with vdd and temp moved. signoff leaves dvdd at the corner's value when only
-vdd is moved, so the target sets dvdd to 1.08 V at fast, hot and low, and
-both supplies are at the bottom of their ranges there. Every case gives vdd
-and temp, because the vce row (2.625 V at -40 and 85 C) and the pd row
-(85 C) would otherwise move them. lodrive runs with a 0 dBm LO, and at fast,
-cold and high once more at +2 dBm for the unit peak. The wake bench runs its
-3 mismatch samples as well as the nominal run.
+with vdd and temp moved, and the target sets dvdd to 1.08 V at fast, hot
+and low. Every case gives vdd and temp, because the vce row (2.625 V at -40
+and 85 C) and the pd row (85 C) would otherwise move them. lodrive runs
+with a 0 dBm LO, and at fast, cold and high once more at +2 dBm. The pd
+limit binds at 85 C, so the two cold cases are shown for scale.
 
-``make crossings`` was run again on the whole extracted strathmix_analog
-with the LO damper (trees ac97340, 3dd6ccd and 9846421, which hold the same
-circuit, with uncommitted documents; the three wake cases were run once
-more on 95fffc0, after the wake deck left KLU). Every case met its rows:
+===========================  ====================  ================  ================  ================
+Bench, figure                Limit                 slow and cold     fast, hot, low    fast, cold, high
+===========================  ====================  ================  ================  ================
+lodrive, 60 GHz gain         at least 4 dB         7.83 dB           11.34 dB          9.39 dB
+lodrive, unit peak           at most 1.5 mA        0.62 mA           0.99 mA           0.82 mA
+lodrive +2 dBm, unit peak    at most 1.5 mA                                            1.08 mA
+vce, largest VCE, LO off     at most 1.6 V         1.26 V            1.18 V            1.41 V
+wake, en to ready            at most 100 ns        90.17 ns          90.13 ns          90.11 ns
+wake, branch error           at most 2 %           0.004 %           0.005 %           0.008 %
+wake, clamp share            at least 0.1          0.24 to 0.26      0.40              0.43 to 0.48
+pd, power-down current       at most 5 uA at 85 C  1.08 uA           1.39 uA           1.41 uA
+conv, gain 57 / 60 / 64 GHz  3 / 4 / 3 dB                            10.98 / 11.34 /   8.95 / 9.39 /
+                                                                     11.58 dB          9.67 dB
+ifbw, 4 GHz droop            within 3 dB                             0.67 dB           0.31 dB
+leak, worst of 10 samples    at most -40 dBm                         -43.5 dBm         -46.8 dBm
+leak, median                                                         -47.1 dBm         -50.1 dBm
+===========================  ====================  ================  ================  ================
 
-===========================  ====================  ================  ==============  ================
-Bench, figure                Limit                 slow and cold     fast, hot, low  fast, cold, high
-===========================  ====================  ================  ==============  ================
-lodrive, 60 GHz gain         at least 4 dB         7.05 dB           9.33 dB         8.13 dB
-lodrive, unit peak           at most 1.5 mA        0.88 mA           0.88 mA         1.13 mA
-lodrive +2 dBm, unit peak    at most 1.5 mA                                          1.48 mA
-vce, largest VCE, LO off     at most 1.6 V         1.26 V            1.18 V          1.41 V
-wake, en to ready            at most 100 ns        90.17 ns          90.13 ns        90.11 ns
-wake, branch error           at most 2 %           0.004 %           0.005 %         0.008 %
-wake, clamp share            at least 0.1          0.24 to 0.27      0.39 to 0.41    0.43 to 0.48
-pd, power-down current       at most 5 uA at 85 C  1.08 uA           1.39 uA         1.41 uA
-conv, gain 57 / 60 / 64 GHz  3 / 4 / 3 dB                            9.65 / 9.33 /   8.46 / 8.13 /
-                                                                     8.89 dB         7.74 dB
-ifbw, 4 GHz droop            within 3 dB                             1.25 dB         0.78 dB
-leak, worst of 10 samples    at most -40 dBm                         -46.3 dBm       -46.0 dBm
-===========================  ====================  ================  ==============  ================
-
-The unit peak at fast, cold and high supply with a +2 dBm LO, 1.48 mA, is
-the closest that any case comes to its rule. With the passives 10 % high or
-low, the ifbw runs at slow_hot and slow_cold gave a lowest 4 GHz gain of
-4.88 dB and a largest droop of 1.99 dB, the weak-LO gain at slow_hot
-4.93 dB (high) and 5.59 dB (low), and the unit peak at fast_hot with a
-+2 dBm LO 1.24 mA (high) and 1.19 mA (low). The leak_28 and leak_31p5
-cases gave -46.9 and -44.1 dBm, as in the sign-off run. In the first pass
-one wake mismatch sample at fast, hot and low lost its operating point
-under KLU (see the design failures).
-
-The rest of this section, and the sections below up to "Sequencer
-verification", are from the crossings run on the core-only circuit before
-the damper. Every figure below is from that run. Its three wake cases were
-run again with the same flags after the wake bench gained its clamp
-figures, and those are the ones shown. Each limit is the specification's, or the
-project's for the unit peak, the VCE and the clamp share. The pd limit binds
-at 85 C, so it holds only the fast, hot and low case, and the two cold cases
-are shown for scale.
-
-===========================  ====================  ================  ==============  ================
-Bench, figure                Limit                 slow and cold     fast, hot, low  fast, cold, high
-===========================  ====================  ================  ==============  ================
-lodrive, 60 GHz gain         at least 4 dB         7.61 dB           11.18 dB        9.87 dB
-lodrive, push-push peak      at most 1.5 mA        0.70 mA           1.05 mA         1.06 mA
-lodrive, RF pair mean peak                         0.56 mA           0.82 mA         0.84 mA
-lodrive +2 dBm, gain                                                                 10.42 dB
-lodrive +2 dBm, unit peak    at most 1.5 mA                                          1.39 mA
-vce, largest VCE, LO off     at most 1.6 V         1.26 V            1.18 V          1.41 V
-vce, vb_rf                                         1.89 V            1.89 V          2.09 V
-wake, en to ready            at most 100 ns        90.17 ns          90.13 ns        90.11 ns
-wake, branch error           at most 2 %           0.004 %           0.005 %         0.008 %
-wake, clamp share            at least 0.1          0.24 to 0.33      0.39 to 0.42    0.43 to 0.55
-wake, step left at ready                           2.3 to 3.4 %      3.4 to 3.7 %    4.1 to 5.3 %
-pd, power-down current       at most 5 uA at 85 C  1.10 uA           1.41 uA         1.43 uA
-pd, with clk stopped                               0.11 uA           0.38 uA         0.12 uA
-pd, enabled current                                11.64 mA          12.17 mA        13.38 mA
-===========================  ====================  ================  ==============  ================
-
-Every block worked and met its rows at every crossing. At ff, 2.625 V and
--40 C the review of the first whole circuit saw a push-push unit at 1.9 mA
-(R14), on the pair as it was before its emitter resistors. With them the
-unit peaks at 1.06 mA with a 0 dBm LO and 1.39 mA at +2 dBm. The largest
-VCE at fast, cold and high is the same 1.41 V that the vce row reaches at
-fast_hot and -40 C. The power-down current is the clock gate on dvdd with
-clk running, as at the corners.
+The leak_28 and leak_31p5 cases at slow_cold gave -47.9 and -46.7 dBm, as in
+the sign-off run.
 
 Passives against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -735,110 +717,63 @@ inductance and capacitance is multiplied by its factor, and the series
 resistors follow the inductance, so Q stays 10. A row or ``--at`` sets them.
 signoff writes its value on a .param line both before and after the deck, so
 the default line sits between two of signoff's, and ngspice keeps the last.
-To confirm it, the run.sp of the slow_hot case with every passive 10% high
-was run again with ``show`` in place of the transient. ngspice listed every
-inductor at 1.1 times its drawn value (the tuning line at 11 pH, the shunt
-inductor halves at 275 pH, the RF balun primary at 88 pH) and every winding
-and line capacitor at 1.1 times its own. The balun imbalance itself (0.5 dB
-and 5 degrees at band centre) is already in both balun models.
+The balun imbalance itself (0.5 dB and 5 degrees at band centre) is already
+in both balun models.
 
-The ifbw bench runs RF tones at 59.5 and 63 GHz with the LO at 29.5 GHz, so
-it gives the conversion gain at those two frequencies as well as the IF
-droop. The rows with drawn values are from the sign-off run.
+==============================  ===========  =============  =============  =============
+Case                            Limit        drawn          10 % high      10 % low
+==============================  ===========  =============  =============  =============
+slow_hot, ifbw, 4 GHz gain                   7.56 dB        7.55 dB        7.39 dB
+slow_hot, ifbw, droop           within 3 dB  1.46 dB        1.58 dB        1.32 dB
+slow_cold, ifbw, 4 GHz gain                  7.14 dB        7.27 dB        6.90 dB
+slow_cold, ifbw, droop          within 3 dB  0.68 dB        0.79 dB        0.55 dB
+slow_hot, -2 dBm LO, gain       at least 4   7.14 dB        7.22 dB        6.77 dB
+slow_hot_low_r, -2 dBm, gain    at least 4   5.08 dB        5.01 dB        4.85 dB
+fast_hot, +2 dBm, unit peak     at most 1.5  1.36 mA        1.40 mA        1.31 mA
+==============================  ===========  =============  =============  =============
 
-==============  ===========  ==================  ==================  ====================
-Corner          Passives     Gain, 0.5 GHz IF    Gain, 4 GHz IF      Droop (at most 3 dB)
-==============  ===========  ==================  ==================  ====================
-slow_hot        drawn        7.72 dB             5.86 dB             1.86 dB
-slow_hot        10% high     8.31 dB             6.41 dB             1.90 dB
-slow_hot        10% low      6.81 dB             5.06 dB             1.75 dB
-slow_cold       drawn        7.68 dB             6.68 dB             0.99 dB
-slow_cold       10% high     8.20 dB             7.16 dB             1.04 dB
-slow_cold       10% low      6.96 dB             6.07 dB             0.89 dB
-==============  ===========  ==================  ==================  ====================
+The drawn values are the sign-off run's. The matched RF network moves its
+gain by under 0.3 dB with the passives, and the damped LO network moves the
+unit peak by about 4 %.
 
-Every passive 10% high raises the gain by 0.5 to 0.6 dB, and 10% low
-lowers it by 0.6 to 0.9 dB. The droop moves by 0.1 dB at most. The lowest
-gain, 5.06 dB at 63 GHz, is well inside the gain rows (4 dB at 60 GHz, 3 dB
-at 64 GHz), and the largest droop, 1.90 dB, inside the 3 dB limit.
+The kit's resistors and MIM against the HBTs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-2LO leakage at the band edges
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each end of the kit's resistors and of its MIM capacitors runs against each
+HBT corner at -40 and 85 C: slow HBTs with the slow MOS at 2.375 V, fast
+ones with the fast MOS at 2.625 V. The band bench is conv without its
+typical-only row, with the LO at 0 dBm, and lodrive gives the gain with a
+-2 dBm LO and the unit peak with +2 dBm. The four pairings that are
+sign-off corners are in the sign-off run and are not repeated.
 
-The leak bench takes the LO frequency as ``lo_freq``. The benches leak_28
-and leak_31p5 run it with the LO at 28 and 31.5 GHz and read the 2LO tone
-at 56 and 63 GHz over 4 to 6 ns, a whole number of periods of both. Their
-rows (lo2_leakage_28 and lo2_leakage_31p5) hold it to -40 dBm over 10
-fixed-seed mismatch samples at slow_cold, in CI. The crossings run gave the
-same figures as the sign-off run:
+=====  ======  ==========  ====  ============================  ================  ==============
+HBTs   Temp    Resistors   MIM   Gain 57 / 60 / 64 GHz         60 GHz, -2 dBm    Peak, +2 dBm
+=====  ======  ==========  ====  ============================  ================  ==============
+slow   -40 C   low value   low   5.29 / 5.48 / 5.56 dB         **4.22 dB**       0.94 mA
+slow   -40 C   low value   high  5.44 / 5.64 / 5.73 dB         4.36 dB           0.94 mA
+slow   -40 C   high value  low   7.43 / 7.66 / 7.85 dB         6.31 dB           0.80 mA
+slow   85 C    low value   low   6.84 / 6.90 / 6.66 dB         5.07 dB           1.06 mA
+slow   85 C    high value  low   8.81 / 8.92 / 8.79 dB         7.08 dB           0.94 mA
+fast   -40 C   low value   low   8.95 / 9.39 / 9.67 dB         8.21 dB           1.08 mA
+fast   -40 C   low value   high  9.10 / 9.55 / 9.87 dB         8.37 dB           1.08 mA
+fast   -40 C   high value  low   10.86 / 11.34 / 11.61 dB      9.96 dB           0.89 mA
+fast   -40 C   high value  high  10.98 / 11.47 / 11.77 dB      10.09 dB          0.89 mA
+fast   85 C    low value   high  11.19 / 11.56 / 11.81 dB      10.05 dB          **1.37 mA**
+fast   85 C    high value  low   12.82 / 13.23 / 13.44 dB      11.60 dB          1.14 mA
+fast   85 C    high value  high  12.93 / 13.34 / 13.57 dB      11.71 dB          1.14 mA
+=====  ======  ==========  ====  ============================  ================  ==============
 
-========  ===========  ===========  ============  ==================================
-LO        Worst        Median       Worst sample  Common-mode 2LO base current, peak
-========  ===========  ===========  ============  ==================================
-28 GHz    -46.9 dBm    -53.5 dBm    6             0.99 to 1.05 mA
-31.5 GHz  -43.5 dBm    -48.9 dBm    6             1.44 to 1.53 mA
-========  ===========  ===========  ============  ==================================
+Every case meets the specification's gain rows and the project's LO rows.
+The low-value resistors at -40 C with slow HBTs are the weakest: the rsil
+loads are about 102 ohm there and the rsil damper 96 ohm, so the gain with
+a -2 dBm LO keeps 0.22 dB over its 4 dB. The MIM corner moves the gain by
+0.2 dB at most. The strongest peak is at fast HBTs and 85 C with low-value
+resistors, 1.37 mA, as at fast_hot.
 
-The upper edge is worse, as the review of the first whole circuit found
-(R16), and the common-mode 2LO current in the RF bases is larger there.
-Both edges meet the limit, by 3.5 dB at the upper one, and miss the plan's
--50 dBm target in their worst samples.
-
-Gain, IF response and leakage at the crossings
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The conversion, IF response and leakage benches were run at the two
-crossings that no sign-off corner covers, with the same flags as
-``make crossings`` (conv and ifbw without mismatch, leak over the row's 10
-fixed-seed samples), on the extracted core. slow and cold is the slow_cold
-corner itself and is in the sign-off run.
-
-==============================  ================  ================  ================
-Figure                          Limit             fast, hot, low    fast, cold, high
-==============================  ================  ================  ================
-Conversion gain, 57 GHz         at least 3 dB     10.92 dB          9.56 dB
-Conversion gain, 60 GHz         at least 4 dB     11.18 dB          9.87 dB
-Conversion gain, 64 GHz         at least 3 dB     11.26 dB          10.16 dB
-IF droop, 4 against 0.5 GHz     within 3 dB       1.01 dB           0.52 dB
-2LO at rf_in, worst sample      at most -40 dBm   -42.5 dBm (6)     -44.1 dBm (6)
-2LO at rf_in, median                              -49.0 dBm         -50.2 dBm
-==============================  ================  ================  ================
-
-Each run took 224 to 284 s (conv), 66 to 88 s (ifbw) and 590 to 616 s
-(leak, 10 samples) of CPU time. Every figure meets its row, and the gain at
-fast, cold and high (9.9 dB at 60 GHz) is the lowest of the fast cases,
-because the cold HBTs need more LO swing for the same pulse current.
-
-LO drive with the passives moved
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The two LO-drive rows hold the window between a weak LO at slow_hot and a
-strong one at fast_hot. The LO balun's swing follows its inductance and
-capacitance, so the lodrive bench was run at both ends of the window with
-every passive 10 % high and 10 % low, on the extracted core:
-
-=========================  ==============  ================  ===========  ===========
-Case                       Limit           drawn (sign-off)  10 % high    10 % low
-=========================  ==============  ================  ===========  ===========
-slow_hot, LO -2 dBm, gain  at least 4 dB   5.60 dB           6.41 dB      4.44 dB
-fast_hot, LO +2 dBm, peak  at most 1.5 mA  1.43 mA           **1.70 mA**  1.18 mA
-=========================  ==============  ================  ===========  ===========
-
-With every passive 10 % high, a push-push unit at fast_hot peaks at
-1.70 mA with a +2 dBm LO, over the project's 1.5 mA rule. The same case gave
-1.26 mA at 0 dBm and 1.47 mA at +1 dBm, so the window there ends about 1 dB
-above the nominal LO instead of 2 dB. The p side's unit carries more than the
-n side's (1.70 against 1.21 mA), because the balun's imbalance grows as its
-resonance moves. With every passive 10 % low the weak-LO gain at slow_hot
-keeps 0.44 dB above its row. Moving the LO balun's swing down to cure the
-high case would take that margin, so the window cannot hold both rows
-against 10 % on every passive together with 2 dB on the LO. The case stands
-in signoff/pending as an unmet figure of the crossings, with the reason. It
-stays inside the kit's 3 mA model limit and under ikf (2.25 mA).
-
-Not run at the crossings: vce, wake and pd with the passives moved. They
-run with the LO and RF off, where the passives carry only DC through their
-series resistors.
+Not run at the crossings: vce, wake and pd with the passives moved, where
+the passives carry only DC through their series resistors, and vce, wake
+and pd at the kit's crossings. Those benches run at slow_hot_low_r in the
+sign-off, the one pairing there of slow HBTs with low-value resistors.
 
 Long mismatch runs
 ------------------
@@ -887,6 +822,15 @@ curves and noise estimate". The model's 57 and 64 GHz gain entries are not
 compared with the transistors by any row (see "Real-number model"). The
 figures of the stages bench, the balun bench and the branches bench come
 from single runs outside CI, named where they are given.
+
+Not rerun on the circuit re-centred for slow_hot_low_r: the follower tail
+currents (branches bench), the long mismatch runs, the bias switch edges,
+the IF clamp's figures, the model bench's settling check and the noise
+breakdown by device. Their figures belong to the circuit before it, in
+the runs that those sections name ("the sign-off run" there is the run of
+b00c3ff or of 95fffc0, as the section says). The re-centring changed the RF
+and LO baluns and the LO damper, none of which the bias, the switches or
+the clamp see with the LO and RF off.
 
 Sequencer verification
 ----------------------
@@ -1063,48 +1007,39 @@ check report has been made, so ``flow/corner.tcl`` runs
 Cost of proof
 -------------
 
-CI is budgeted at 130 core-minutes for every configuration of this macro
-together. The RF decks now use KLU, end each transient at the end of its
-read window, and settle for a parameter settle_ns before it: 2 ns for conv,
-lodrive, gain60, ifbw and power, and 0.5 ns for leak, which reads 15 LO
-periods (30 periods of 2LO, about 0.5 ns) where it read 1 ns. The core's
-own row runs one 60 GHz transient (gain60 deck) rather than the three of
-conv. Each shortened bench was run once more at its worst corner with a
-longer settling (``--at settle_ns``), on the final circuit, with the
-figures below. The conv, lodrive, ifbw and power pairs ran on trees
-b28e9cf and f83b3cf, which differ only in documents. The leak pairs ran on
-the working tree that became 238416a, the long fast_hot one on b28e9cf
-with the former 1 ns window. Each figure moved by less than the 0.2 dB (2 %
-for a current) allowed.
+The RF decks use KLU, end each transient at the end of its read window,
+and settle for a parameter settle_ns before it: 2 ns for conv, lodrive,
+gain60, ifbw and power, and 0.5 ns for leak, which reads 15 LO periods (30
+periods of 2LO, about 0.5 ns). The core's own row runs one 60 GHz
+transient (core_gain60 deck) rather than the three of conv. On the
+re-centred circuit each shortened bench was run once more at its worst
+corner of the sign-off run of d0e0cb7 with a longer settling (``--at
+settle_ns``), on the same tree, and each figure moved by less than the
+0.2 dB (2 % for a current) allowed:
 
-==========================  ===========  =============  =============  ==========
-Bench and figure            Corner       Short          Long           Change
-==========================  ===========  =============  =============  ==========
-leak, p2lo_dbm, 10 samples  fast_hot     0.5 ns settle  3 ns settle    0.068 dB at most
-leak, icm_2lo_a             fast_hot     0.5 ns         3 ns           0.65 % at most
-leak_31p5, p2lo_dbm, 10     slow_cold    0.5 ns         3 ns           0.129 dB at most
-leak_31p5, icm_2lo_a        slow_cold    0.5 ns         3 ns           0.92 % at most
-conv, gain_57_db            slow_cold    7.2721 dB      7.2824 dB      0.010 dB
-conv, gain_60_db            slow_cold    7.0527 dB      7.0534 dB      0.001 dB
-conv, gain_64_db            slow_cold    7.1043 dB      7.1006 dB      0.004 dB
-conv, ifout_2lo_cm_v        slow_cold    41.225 mV      41.118 mV      0.26 %
-lodrive +2 dBm, unit peak   fast_hot     1.2195 mA      1.2199 mA      0.03 %
-lodrive +2 dBm, gain        fast_hot     9.9596 dB      9.9324 dB      0.027 dB
-lodrive -2 dBm, gain        slow_hot     5.3441 dB      5.3210 dB      0.023 dB
-ifbw, droop_db              slow_hot     1.9896 dB      1.9942 dB      0.005 dB
-power, pdc_mw               tt           41.490 mW      41.464 mW      0.06 %
-==========================  ===========  =============  =============  ==========
-
-With the leak deck's former 1 ns settling and 1 ns window, the fast_hot
-samples had moved by 0.037 dB at most against the same long run. The
-0.5 ns deck took 199 s of CPU for the 10 fast_hot samples against 275 s for
-1 ns of settling and the same window, side by side.
+==========================  ==============  ==============  ==============  ===============
+Bench and figure            Corner          Short           Long            Change
+==========================  ==============  ==============  ==============  ===============
+leak, p2lo_dbm, 10 samples  fast_hot        0.5 ns settle   3 ns settle     0.098 dB at most
+leak, icm_2lo_a             fast_hot        0.5 ns          3 ns            0.57 % at most
+leak_31p5, p2lo_dbm, 10     slow_cold       0.5 ns          3 ns            0.058 dB at most
+leak_31p5, icm_2lo_a        slow_cold       0.5 ns          3 ns            0.50 % at most
+conv, gain_57_db            slow_hot_low_r  6.9237 dB       6.8999 dB       0.024 dB
+conv, gain_60_db            slow_hot_low_r  6.9530 dB       6.9301 dB       0.023 dB
+conv, gain_64_db            slow_hot_low_r  6.5871 dB       6.5595 dB       0.028 dB
+conv, ifout_2lo_cm_v        slow_hot_low_r  22.858 mV       22.630 mV       1.0 %
+lodrive +2 dBm, unit peak   fast_hot        1.3602 mA       1.3599 mA       0.02 %
+lodrive +2 dBm, gain        fast_hot        12.057 dB       12.028 dB       0.029 dB
+lodrive -2 dBm, gain        slow_hot_low_r  5.0823 dB       5.0540 dB       0.028 dB
+ifbw, droop_db              slow_hot        1.4639 dB       1.4627 dB       0.001 dB
+power, pdc_mw               tt              39.557 mW       39.539 mW       0.05 %
+==========================  ==============  ==============  ==============  ===============
 
 The long runs of conv, lodrive, ifbw and power settled 6 ns. The records
 are ``signoff sim signoff/strathmix.toml BENCH --corner CORNER [--at
 settle_ns=N]`` runs. The model bench's own settling check is under
-"Real-number model" below. The CPU time of the whole CI and of each bench
-is in the README.
+"Real-number model" below and was made on the circuit before the
+re-centring. The CPU time of the whole CI is in the README.
 
 Two further levers were tried and kept out. A 0.8 ps step limit in the leak
 deck saved 35 % of its CPU time but moved the 2LO by 0.5 dB (2 samples at
@@ -1273,62 +1208,62 @@ record missing, and if the model fails to build or to run.
 Model figures at the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From the model bench in the sign-off run of 95fffc0, whole strathmix_analog
-extracted, no mismatch. The CPU time is the sum over the bench's ngspice
-runs in that run, logged by a wrapper around ngspice (see the README).
+From the model bench in the sign-off run of d0e0cb7, whole strathmix_analog
+extracted, no mismatch (5th is slow_hot_low_r).
 
-=====================================  ========  =========  ========  ========
-Figure                                 tt        slow_cold  slow_hot  fast_hot
-=====================================  ========  =========  ========  ========
-conversion_gain_57_db                  8.95      7.21       7.51      9.71
-conversion_gain_60_db                  8.41      6.77       7.00      9.35
-conversion_gain_64_db                  8.17      6.98       6.14      8.93
-lo_gain_slope_db_per_db                0.271     0.137      0.663     0.484
-lo_gain_curvature_db_per_db2           -0.091    -0.065     -0.104    -0.116
-if_pole_ghz                            14.3      15.5       7.73      15.5
-input_p1db_dbm                         -14.4     -12.7      -14.2     -15.8
-rapp_smoothness                        1.07      1.16       1.02      1.07
-lo2_leakage_dbm                        -51.7     -51.3      -51.8     -52.9
-lo2_leakage_slope_db_per_db            1.31      1.16       1.33      1.53
-supply_current_enabled_ma              16.60     16.27      13.52     16.83
-supply_current_lo_off_ma               11.88     11.63      9.86      12.54
-supply_current_power_down_ua           0.057     0.042      0.067     0.100
-transistor_gain_60_db                  8.57      7.05       7.04      9.42
-model gain, 60 GHz, -30 dBm            8.38      6.75       6.97      9.31
-gain_error_db (within 1 dB)            -0.19     -0.30      -0.08     -0.10
-transistor gain, LO at -2 dBm          7.64      6.46       5.30      8.00
-model gain, LO at -2 dBm               7.48      6.22       5.23      7.88
-gain_error_lo_weak_db (within 1 dB)    -0.16     -0.24      -0.08     -0.12
-ip1db_dbm (stretch, at least -20)      -14.4     -12.7      -14.2     -15.8
-=====================================  ========  =========  ========  ========
+=====================================  ========  =========  ========  ========  ========
+Figure                                 tt        slow_cold  slow_hot  fast_hot  5th
+=====================================  ========  =========  ========  ========  ========
+conversion_gain_57_db                  9.70      7.55       8.87      11.03     6.88
+conversion_gain_60_db                  9.96      7.76       8.93      11.38     6.89
+conversion_gain_64_db                  10.03     7.93       8.78      11.62     6.56
+lo_gain_slope_db_per_db                0.606     0.577      0.769     0.537     0.774
+lo_gain_curvature_db_per_db2           -0.078    -0.056     -0.095    -0.118    -0.098
+if_pole_ghz                            13.1      14.7       7.71      14.1      10.9
+input_p1db_dbm                         -17.1     -16.8      -16.3     -17.1     -15.7
+rapp_smoothness                        1.17      1.35       1.10      1.09      1.06
+lo2_leakage_dbm                        -51.9     -53.5      -51.0     -50.8     -50.1
+lo2_leakage_slope_db_per_db            1.44      1.28       1.42      1.67      1.47
+supply_current_enabled_ma              15.82     14.67      13.39     17.39     13.59
+supply_current_lo_off_ma               11.88     11.63      9.86      12.54     9.64
+supply_current_power_down_ua           0.057     0.042      0.067     0.100     0.067
+transistor_gain_60_db                  10.00     7.83       8.99      11.43     6.95
+model gain, 60 GHz, -30 dBm            9.92      7.74       8.89      11.33     6.86
+gain_error_db (within 1 dB)            -0.07     -0.09      -0.10     -0.09     -0.10
+transistor gain, LO at -2 dBm          8.50      6.47       7.09      9.91      5.02
+model gain, LO at -2 dBm               8.40      6.36       6.98      9.79      4.91
+gain_error_lo_weak_db (within 1 dB)    -0.11     -0.11      -0.11     -0.12     -0.11
+ip1db_dbm (stretch, at least -20)      -17.1     -16.8      -16.3     -17.1     -15.7
+=====================================  ========  =========  ========  ========  ========
 
 The transistor gains agree with the conv bench's at 60 GHz in the same run
-(8.57, 7.05, 7.04 and 9.42 dB). The model reads 0.1 to 0.3 dB low, which
-the core stage's fit leaves against the whole chain, and the weak-LO error
-is about the same, so the gain law in LO power adds little of its own. The
-power-down current is read at the corner's own temperature and without the
-sequencer, whose gates the pd row counts as well. The leakage is that of
-the circuit without mismatch, which leaves the baluns' imbalance alone. It
-lies 5 to 7 dB under the worst of the leak row's 10 samples at each corner.
+to 0.003 dB. The model reads 0.07 to 0.10 dB low, which the core stage's
+fit leaves against the whole chain, and the weak-LO error is about the
+same, so the gain law in LO power adds little of its own. The power-down
+current is read at the corner's own temperature and without the sequencer,
+whose gates the pd row counts as well. The leakage is that of the circuit
+without mismatch, which leaves the baluns' imbalance alone. It lies 5.6 to
+7.3 dB under the worst of the leak row's 10 samples at each corner.
 ``make model-band`` gives the model's error at 57 and 64 GHz (below).
 
-``make model-band`` (the model_band bench at each corner, run four at a
-time on tree ac97340 with uncommitted documents, which holds the circuit of
-the sign-off run) gave the model's error against the whole chain at the
-band edges, each with the LO at its own frequency:
+``make model-band`` (the model_band bench at each corner, one corner at a
+time, on tree 21880b4, which holds the circuit of the sign-off run) gave
+the model's error against the whole chain at the band edges, each with the
+LO at its own frequency:
 
-==========  ==============  ==============  ==============  ==============
-Corner      57 GHz          60 GHz          64 GHz          60 GHz, -2 dBm
-==========  ==============  ==============  ==============  ==============
-tt          -0.022 dB       -0.187 dB       -0.137 dB       -0.165 dB
-slow_cold   -0.076 dB       -0.301 dB       -0.140 dB       -0.239 dB
-slow_hot    -0.079 dB       -0.077 dB       -0.012 dB       -0.078 dB
-fast_hot    -0.058 dB       -0.103 dB       -0.092 dB       -0.117 dB
-==========  ==============  ==============  ==============  ==============
+==============  ==============  ==============  ==============  ==============
+Corner          57 GHz          60 GHz          64 GHz          60 GHz, -2 dBm
+==============  ==============  ==============  ==============  ==============
+tt              -0.053 dB       -0.074 dB       -0.133 dB       -0.105 dB
+slow_cold       -0.039 dB       -0.089 dB       -0.169 dB       -0.105 dB
+slow_hot        -0.068 dB       -0.101 dB       -0.081 dB       -0.115 dB
+fast_hot        -0.078 dB       -0.093 dB       -0.093 dB       -0.124 dB
+slow_hot_low_r  -0.080 dB       -0.095 dB       -0.060 dB       -0.109 dB
+==============  ==============  ==============  ==============  ==============
 
 Fitting the band edges with the LO at 28 and 31.5 GHz took the errors at
-57 and 64 GHz from +0.6 and -0.7 dB at tt (R20) to under 0.15 dB at every
-corner.
+57 and 64 GHz from +0.6 and -0.7 dB at tt (R20) to under 0.17 dB at every
+corner. Each corner took 284 to 318 s of CPU.
 
 A planted circuit fault, ``tests/faults/iref_switch_on.patch``, ties the
 iref switch's gate to avdd, as for a bring-up with the switch held closed.
@@ -1359,73 +1294,71 @@ Datasheet curves and noise estimate
 
 ``make curves`` runs the gain bench (``benches/gain.sp``) over the band, the
 LO power, the IF and the RF power, and the wake bench at slow_cold, all on
-the whole extracted strathmix_analog with the LO damper. The gain bench is
-one 8 ns transient of the whole macro with the RF at twice lo_freq plus
-if_freq, read over 6 to 8 ns. It prints the conversion gain, the RF input
-return loss from the incident and reflected waves at rf_in, the RF pair's
-average current and the largest HBT unit peak. The datasheet shows the
-curves, and ``doc/curves/`` keeps their figures, each file naming its
-command and tree. The sweeps ran three at a time with two runs each, on
-trees c1a09ce, 7cd13a4 and f83b3cf, which hold the same circuit and benches
-(they differ in documents and in the model bench, which no curve runs). The
-tree 7cd13a4-dirty of two sweeps had an uncommitted datasheet edit.
+the whole extracted strathmix_analog. The gain bench is one 8 ns transient
+of the whole macro with the RF at twice lo_freq plus if_freq, read over 6 to
+8 ns. It prints the conversion gain, the RF input return loss from the
+incident and reflected waves at rf_in, the RF pair's average current and
+the largest HBT unit peak. The datasheet shows the curves, and
+``doc/curves/`` keeps their figures, each file naming its command and tree.
+The sweeps ran on tree 21880b4, which holds the circuit of the sign-off run
+of d0e0cb7, beside ``make crossings`` and ``make model-band``. The model's
+sweep was run again on 45c87d6, once its power-down deck had left the KLU
+decks' shunt.
 
-===================  =====================================  ====  ======
-Sweep                Points                                 Runs  CPU
-===================  =====================================  ====  ======
-gain, tt             RF 57 to 64 GHz in 1 GHz steps         8     1404 s
-gain, slow_cold      same                                   8     1555 s
-gain, slow_hot       same                                   8     1365 s
-gain, fast_hot       same                                   8     1437 s
-LO power, tt         -6 to +4 dBm in 2 dB steps             6     869 s
-LO power, slow_cold  same                                   6     909 s
-LO power, slow_hot   same                                   6     858 s
-LO power, fast_hot   same                                   6     1030 s
-IF, tt               0.5, 1, 2, 3, 4, 5 and 6 GHz           7     1297 s
-RF power, tt         -35 to -10 dBm                         8     1470 s
-wake, slow_cold      nominal and the clamp row's 3 samples  4     118 s
-===================  =====================================  ====  ======
+===========================  =====================================  ====  =====
+Sweep                        Points                                 Runs  CPU
+===========================  =====================================  ====  =====
+gain, tt                     RF 57 to 64 GHz in 1 GHz steps         8     544 s
+gain, slow_cold              same                                   8     551 s
+gain, slow_hot               same                                   8     542 s
+gain, fast_hot               same                                   8     560 s
+gain, slow_hot_low_r         same                                   8     513 s
+LO power, tt                 -6 to +4 dBm in 2 dB steps             6     376 s
+LO power, slow_cold          same                                   6     391 s
+LO power, slow_hot           same                                   6     337 s
+LO power, fast_hot           same                                   6     339 s
+LO power, slow_hot_low_r     same                                   6     374 s
+IF, tt                       0.5, 1, 2, 3, 4, 5 and 6 GHz           7     531 s
+RF power, tt                 -35 to -10 dBm                         8     547 s
+wake, slow_cold              nominal and the clamp row's 3 samples  4     67 s
+===========================  =====================================  ====  =====
 
-One gain run on the whole block took about 175 s of CPU, with up to eight
-runs sharing the machine. The figures:
+The figures:
 
-- Conversion gain over 57 to 64 GHz with a 0 dBm LO: 8.26 to 8.93 dB at tt,
-  7.05 to 7.28 dB at slow_cold, 6.10 to 7.56 dB at slow_hot and 8.96 to
-  9.71 dB at fast_hot. The gain falls towards 64 GHz at every corner but
-  slow_cold.
-- RF input return loss with the LO on, 4.59 dB at worst (64 GHz, slow_hot)
-  and 7.21 dB at best (57 GHz, fast_hot). The drawn block reflects more
-  than the core alone did (7.2 to 11.7 dB), because the RF pin straps'
-  inductance and the wiring sit between the shunt inductor and the pair.
-  No row holds it, since the specification has none for the match.
-- The input 1 dB compression point on transistors at tt, -13.4 dBm,
-  interpolated between the points at -15 and -12.5 dBm against the gain at
-  -35 dBm (8.57 dB).
+- Conversion gain over 57 to 64 GHz with a 0 dBm LO: 9.71 to 10.11 dB at
+  tt, 7.56 to 8.07 dB at slow_cold, 8.81 to 8.98 dB at slow_hot, 11.03 to
+  11.64 dB at fast_hot and 6.56 to 6.94 dB at slow_hot_low_r.
+- RF input return loss with the LO on, 10.47 dB at worst (57 GHz,
+  fast_hot) and 19.03 dB at best (63 GHz, slow_hot). No row holds it,
+  since the specification has none for the match.
+- The input 1 dB compression point on transistors at tt, -16.1 dBm,
+  interpolated between the points at -17.5 and -15 dBm against the gain at
+  -35 dBm (10.01 dB).
 - The gain at 60 GHz against LO power, with the window of the rows
   (-2 to +2 dBm), is tabulated in the datasheet's operating conditions. At
-  slow_hot it is 2.99 dB at -4 dBm and 5.32 dB at -2 dBm.
-- The gain at a 6 GHz IF at tt, 6.41 dB, 2.28 dB under the gain at
-  0.5 GHz, and 1.25 dB of droop at 4 GHz.
+  slow_hot_low_r it is 2.53 dB at -4 dBm and 5.05 dB at -2 dBm.
+- The gain at a 6 GHz IF at tt, 8.44 dB, 1.59 dB under the gain at
+  0.5 GHz, and 0.75 dB of droop at 4 GHz.
 
 ``make noise`` runs the noise bench at each corner with the RF pair held at
 the average current that the gain sweep printed at 60 GHz, and
 ``benches/noise_estimate.py`` turns it into the noise figure estimate that
-the datasheet gives with its method (14.1 to 17.1 dB SSB, 11.1 to 14.1 dB
-DSB, worst at slow_hot). The IF side is 84 to 92 % of the referred noise.
-In the 1 GHz records of that run, the HBTs' base-side resistances (rbi, rb,
-re and rbp) give 57 to 71 % of the output noise and collector shot noise
-16 to 27 %. In the ngspice source, the VBIC noise routine puts the rbp
-source between the emitter's internal and external nodes, where rbp itself
-does not sit. That source alone is 8 to 25 % of the 1 GHz output noise. We
-kept the figures as ngspice gives them, so the estimate leans pessimistic,
-by about 0.6 dB at tt if rbp's share were dropped.
-The noise runs were not repeated on the whole extracted block, so these
-figures belong to the circuit with the core alone extracted and the
-undamped LO.
+the datasheet gives with its method (14.1 to 16.4 dB SSB, 11.1 to 13.4 dB
+DSB, worst at slow_hot_low_r), on tree 45c87d6 with the whole block
+extracted. The IF side is 81 to 89 % of the referred noise. The breakdown
+below was made on the earlier circuit (core alone extracted, undamped LO)
+and was not repeated. In its 1 GHz records, the HBTs' base-side
+resistances (rbi, rb, re and rbp) gave 57 to 71 % of the output noise and
+collector shot noise 16 to 27 %. In the ngspice source, the VBIC noise
+routine puts the rbp source between the emitter's internal and external
+nodes, where rbp itself does not sit. That source alone was 8 to 25 % of
+the 1 GHz output noise. We kept the figures as ngspice gives them, so the
+estimate leans pessimistic, by about 0.6 dB at tt in that circuit if rbp's
+share were dropped.
 
-The model's curve on the compression plot comes from a model run at tt on
-the same circuit (``doc/curves/model_tt.csv``, model bench, whole block
-extracted, tree ac97340 with uncommitted documents), which fitted an input
-P1dB of -14.4 dBm against the transistors' -13.4 dBm, so the model
-compresses about 1 dB early. It fits the Rapp law to the core stage at -20
-and -12 dBm, while the transistor points hold the front end as well.
+The model's curve on the compression plot comes from a model run at tt
+(``doc/curves/model_tt.csv``, model bench, whole block extracted), which
+fitted an input P1dB of -17.1 dBm against the transistors' -16.1 dBm, so
+the model compresses about 1 dB early. It fits the Rapp law to the core
+stage at -20 and -12 dBm, while the transistor points hold the front end as
+well.

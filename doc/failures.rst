@@ -505,6 +505,10 @@ Three changes mended it, each run on the whole extracted block:
    10 % high, where 173 ohm with 90 pH reached 1.47 mA. The 139 ohm damper
    with 130 pH halves was taken.
 
+In the sign-off run of d0e0cb7, slow_hot_low_r gives 6.92, 6.95 and
+6.59 dB at 57, 60 and 64 GHz and 5.08 dB with the LO at -2 dBm, and the
+unit peak at fast_hot with a +2 dBm LO is 1.36 mA.
+
 Operating points lost at the fifth corner
 -----------------------------------------
 

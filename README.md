@@ -43,18 +43,24 @@ to the west and n to the east, with vb_rf's decoupling split into two MIMs
 beside the RF pins. The bias bank, the shifters and the clamp sit in two
 rows above the core, and bias_en, clamp, dvdd, iref, avdd and gnd are
 pinned on the north edge, which faces wake_seq. e_rf and c_lo stay the
-core's own pins on its centre line, for the tuning line. Two rhigh in
-series, 173 ohm at tt, damp lo_p against lo_n beside the LO pins, so that
+core's own pins on its centre line, for the tuning line. Two rsil in
+series, 139 ohm at tt, damp lo_p against lo_n beside the LO pins, so that
 the LO swing and the push-push peak current hardly follow the LO straps
-and the passives' tolerance.
+and the passives' tolerance. rsil's resistance rises with temperature, so
+the damper takes least of the LO when hot, where slow HBTs need the most.
+
+The kit's resistors, MIM capacitors and HBTs have corners of their own. The
+gain follows the rsil loads, so besides the usual corners the macro is
+signed off at slow_hot_low_r: slow HBTs with the resistors at their
+low-value end, hot and at low supply, which is the low end of the gain.
 
 ![Layout of strathmix_analog](doc/strathmix_analog_layout.png)
 
 ## Results
 
 Every figure below comes from the whole sign-off, `make test` run as
-`.ci/run` on a clean clone of 95fffc0 with an empty HOME (the sign-off run
-of 95fffc0). All six configurations ended in SIGNOFF PASS. Every analog row
+`.ci/run` on a clean clone of d0e0cb7 with an empty HOME (the sign-off run
+of d0e0cb7). All six configurations ended in SIGNOFF PASS. Every analog row
 of `signoff/strathmix.toml` runs on the whole strathmix_analog as drawn and
 extracted (capacitance only), with the lumped passives, the pin straps'
 estimated inductance and the kit's buffers from their schematics.
@@ -62,24 +68,24 @@ signoff's table marks these rows "met on the schematic", because the
 passives have no layout by design (the 'tool:' item extracted_status in
 `signoff/pending`). The model rows come from the real-number model, fitted
 at each corner by the model bench, and the sequencer rows from its RTL and
-its routed gates. The worst value over the four corners is given, and the
+its routed gates. The worst value over the five corners is given, and the
 leakage over 10 mismatch samples at each corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Conversion gain at 60 GHz, typical | at least 7 dB | 8.57 dB | tt |
-| Conversion gain at 60 GHz | at least 4 dB | 7.04 dB | slow_hot |
-| Conversion gain at 57 GHz | at least 3 dB | 7.27 dB | slow_cold |
-| Conversion gain at 64 GHz | at least 3 dB | 6.13 dB | slow_hot |
-| IF response, 4 GHz against 0.5 GHz | within 3 dB | 1.99 dB | slow_hot |
-| 2LO at the RF port, 0 dBm LO at 29.5 GHz | at most -40 dBm | -45.7 dBm | slow_cold, sample 7 |
-| DC power when enabled | at most 48 mW | 41.5 mW | tt |
+| Conversion gain at 60 GHz, typical | at least 7 dB | 10.00 dB | tt |
+| Conversion gain at 60 GHz | at least 4 dB | 6.95 dB | slow_hot_low_r |
+| Conversion gain at 57 GHz | at least 3 dB | 6.92 dB | slow_hot_low_r |
+| Conversion gain at 64 GHz | at least 3 dB | 6.59 dB | slow_hot_low_r |
+| IF response, 4 GHz against 0.5 GHz | within 3 dB | 1.46 dB | slow_hot |
+| 2LO at the RF port, 0 dBm LO at 29.5 GHz | at most -40 dBm | -43.5 dBm | fast_hot, sample 1 |
+| DC power when enabled | at most 48 mW | 39.6 mW | tt |
 | Power-down current at 85 C, iref included | at most 5 uA | 1.73 uA | fast_hot |
 | Enable edge to ready, LO and RF off | at most 100 ns | 90.2 ns | slow_hot |
 | Branch current error at ready | at most 2 % | 0.0072 % | fast_hot |
-| Conversion gain at 60 GHz, drawn core (core.toml) | at least 4 dB | 7.93 dB | slow_hot |
-| Model gain against transistors, 60 GHz | within 1 dB | -0.30 dB | slow_cold |
-| Input 1 dB compression, from the model (stretch) | at least -20 dBm | -15.8 dBm | fast_hot |
+| Conversion gain at 60 GHz, drawn core (core.toml) | at least 4 dB | 7.52 dB | slow_hot_low_r |
+| Model gain against transistors, 60 GHz | within 1 dB | -0.10 dB | slow_hot |
+| Input 1 dB compression, from the model (stretch) | at least -20 dBm | -17.1 dBm | fast_hot |
 | Sequencer self-checking bench, failed checks | none | 0 | Verilator |
 | Sequencer reset test, unknown outputs | none | 0 | Icarus |
 | Sequencer routed with the stock flow, violations | none | 0 | OpenROAD |
@@ -90,17 +96,17 @@ The project adds rows of its own, held in the same run:
 
 | Project row | Limit | Worst | Where |
 |---|---|---|---|
-| Conversion gain at 60 GHz, LO at -2 dBm | at least 4 dB | 5.34 dB | slow_hot |
-| Largest HBT unit peak current, LO at +2 dBm | at most 1.5 mA | 1.22 mA | fast_hot |
-| 2LO at the RF port, LO at 28 GHz (slow_cold, 10 samples) | at most -40 dBm | -46.9 dBm | sample 7 |
-| 2LO at the RF port, LO at 31.5 GHz (slow_cold, 10 samples) | at most -40 dBm | -44.1 dBm | sample 7 |
-| Largest VCE, LO off, 2.625 V, -40 and 85 C | at most 1.6 V | 1.41 V | fast_hot, -40 C |
-| Share of the IF offset that the clamp holds back (3 samples a corner) | at least 0.1 | 0.235 | slow_cold |
-| Model gain less transistors, 60 GHz, LO at -2 dBm | within 1 dB | -0.24 dB | slow_cold |
+| Conversion gain at 60 GHz, LO at -2 dBm | at least 4 dB | 5.08 dB | slow_hot_low_r |
+| Largest HBT unit peak current, LO at +2 dBm | at most 1.5 mA | 1.36 mA | fast_hot |
+| 2LO at the RF port, LO at 28 GHz (slow_cold, 10 samples) | at most -40 dBm | -47.9 dBm | sample 1 |
+| 2LO at the RF port, LO at 31.5 GHz (slow_cold, 10 samples) | at most -40 dBm | -46.7 dBm | sample 7 |
+| Largest VCE, LO off, 2.625 V, -40 and 85 C | at most 1.6 V | 1.46 V | slow_hot_low_r, 85 C |
+| Share of the IF offset that the clamp holds back (3 samples a corner) | at least 0.1 | 0.239 | slow_cold |
+| Model gain less transistors, 60 GHz, LO at -2 dBm | within 1 dB | -0.12 dB | fast_hot |
 | Model testbench in Icarus and Verilator, less the model's equations | within 0.01 dB | -0.0029 dB | both |
 | Base coupling difference, p against n (core.toml) | at most 0.5 fF | 0.051 fF | extracted |
-| Conversion gain at 60 GHz, whole block (strathmix_analog.toml) | at least 4 dB | 7.04 dB | slow_hot |
-| vb_rf at 2.375 V with 40 uA of base current (bias.toml) | at least 1.85 V | 1.855 V | slow_hot |
+| Conversion gain at 60 GHz, whole block (strathmix_analog.toml) | at least 4 dB | 6.95 dB | slow_hot_low_r |
+| vb_rf at 2.375 V with 40 uA of base current (bias.toml) | at least 1.85 V | 1.854 V | slow_hot_low_r |
 | vb_rf at 2.625 V with no base current (bias.toml) | at most 2.10 V | 2.095 V | tt |
 | Level shifter, in to out (level_shifter.toml) | at most 3 ns | 1.93 ns | slow_hot |
 | IF clamp on-resistance, 1.15 to 2.35 V (if_clamp.toml) | at most 50 ohm | 48.8 ohm | slow_cold |
@@ -110,7 +116,7 @@ configuration's extraction):
 
 | Block | Size | Area | Wiring capacitance |
 |---|---|---|---|
-| strathmix_analog | 117.62 x 274.39 um | 32,274 um2 | 1,249 fF |
+| strathmix_analog | 117.62 x 274.39 um | 32,274 um2 | 1,248 fF |
 | core | 97.62 x 196.88 um | 19,219 um2 | 641 fF |
 | bias | 40.38 x 36.19 um | 1,461 um2 | 135 fF |
 | level_shifter (two placed) | 13.18 x 32.72 um | 431 um2 | 45 fF |
@@ -127,10 +133,11 @@ rejection at 59 GHz.
 
 | Corner | IF, 1 GHz, differential | RF feedthrough, 60 GHz, differential | 2LO, 59 GHz, differential | 2LO, 59 GHz, common mode |
 |---|---|---|---|---|
-| tt | 26.8 mV | 5.79 mV | 0.30 mV | 41.5 mV |
-| slow_cold | 22.5 mV | 5.72 mV | 0.28 mV | 41.2 mV |
-| slow_hot | 22.5 mV | 3.27 mV | 0.16 mV | 22.1 mV |
-| fast_hot | 29.6 mV | 6.51 mV | 0.30 mV | 40.6 mV |
+| tt | 31.6 mV | 7.75 mV | 0.30 mV | 33.3 mV |
+| slow_cold | 24.6 mV | 7.84 mV | 0.20 mV | 25.6 mV |
+| slow_hot | 28.2 mV | 4.27 mV | 0.20 mV | 20.8 mV |
+| fast_hot | 37.3 mV | 7.63 mV | 0.44 mV | 44.3 mV |
+| slow_hot_low_r | 22.3 mV | 4.27 mV | 0.24 mV | 22.9 mV |
 
 The datasheet (`doc/datasheet.rst`) carries every row in its electrical
 table with its worst, typical and best figure, which `make datasheet-table`
@@ -142,31 +149,30 @@ mismatch runs.
 
 ## Cost of proof
 
-CI is budgeted at 130 core-minutes of CPU for every configuration of this
-macro together. Before this work, `.ci/run` on a clean clone of 893f5e2
-with an empty HOME took 15,109 s of user and 96 s of system time, 253.4
-core-minutes (51 minutes on 8 shared cores), with the drawn core alone and
-no configuration for the other blocks. The sign-off run of 95fffc0, with
-every block drawn, the whole block extracted in every row and four new
-configurations, took 7,427 s of user and 84 s of system time, 125.2
-core-minutes (21.1 minutes on 8 cores), measured with `/usr/bin/time -f
-'%U %S'` around `.ci/run`. Three recorded steps brought it there:
+The sign-off run of d0e0cb7, every configuration at the five corners,
+took 4,004 s of user and 71 s of system time, 67.9 core-minutes, and
+11.2 minutes on 8 cores, measured with `/usr/bin/time -f '%U %S'` around
+`.ci/run` on a clean clone with nothing else running. The same tree run
+beside two other jobs of two cores each took 76.0 core-minutes (the run of
+f56a894, which differs only in the model bench's power-down deck), so the
+figure spreads with the machine's load.
 
-1. KLU in the transient decks (not in .noise), and the core's own row on
-   one 60 GHz transient (gain60 deck) instead of conv's three.
-2. Settling as a parameter of each RF deck, 2 ns before a 2 ns window
-   (1 ns at 57 GHz), and for leak 0.5 ns before 15 LO periods, each proved
-   at its worst corner against a long run (design notes, "Cost of proof").
-3. Fewer MOS fingers in the bias bank and the level shifters (186 to 155 MOS
-   in the extracted block, about 9 % of an RF run), and the model bench's
-   LO powers as steps of one run (about 20 % of its time).
+The budget for this macro is 110 core-minutes at five corners, set from the
+runs below on the machine that made them. The machine of the run of d0e0cb7
+is faster: the conv bench at tt took 77 s of CPU there against the 228 s a
+run in the table below, so its core-minutes cannot be set against the
+budget, and the run was not repeated on the earlier machine. Scaling the
+table's runs by five corners against four gives about 155 core-minutes
+there. The RF benches are not yet folded into one deck a corner, which is
+the lever for the budget.
 
-The pd and wake decks stay off KLU, whose operating points failed there
-(see the design failures), and cost about 5 core-minutes more for it. The
-CPU time of each bench in the same run was taken by a wrapper around
-ngspice on PATH, outside the project, which logged the user and system
-time of every ngspice process with its run folder. The rest, 467 s, is
-Python, the builds, DRC, LVS, extraction and the flow.
+The table below is the CPU time of each bench in the sign-off run of
+95fffc0, at four corners and on the earlier circuit, taken by a wrapper
+around ngspice on PATH, outside the project, which logged the user and
+system time of every ngspice process with its run folder. That run took
+7,427 s of user and 84 s of system time, 125.2 core-minutes (21.1 minutes
+on 8 cores). The rest, 467 s, was Python, the builds, DRC, LVS, extraction
+and the flow. The wrapper was not used in the run of d0e0cb7.
 
 | Configuration | Bench | Runs | CPU | Per run |
 |---|---|---|---|---|
@@ -187,14 +193,6 @@ Python, the builds, DRC, LVS, extraction and the flow.
 | bias | vb_rf | 8 | 6 s | 1 s |
 | if_clamp | clamp_ron | 4 | 5 s | 1 s |
 | all | every ngspice run | 189 | 7,043 s | |
-
-The run of 238416a, the same but with KLU in the wake deck, took 117.2
-core-minutes and gave the same figures in every row. The run of 0d813f0,
-where the lodrive and gain benches share one unit-peak script and nothing
-else changed, gave the same figures in every row and took 7,672 s of user
-and 86 s of system time, 129.3 core-minutes (21.7 minutes). The same tree
-thus spreads by about 4 core-minutes from run to run on this shared
-machine, and the budget's margin is about that spread.
 
 ## Getting started
 
@@ -221,7 +219,7 @@ strathmix_analog):
 ```
 make mixer       # the whole mixer at tt, printing the gain at 57, 60 and 64 GHz
 make test        # what CI runs: the tests, then every configuration in signoff/
-make crossings   # each block's shortest bench at the crossings of the ranges, not in CI
+make crossings   # each block's shortest bench at the crossings of the ranges and the kit's corners, not in CI
 make mismatch    # branch currents over 20 samples and 2LO leakage over 50, not in CI
 make stages      # stage levels and balun loss for the design notes, not in CI
 make picture     # doc/core_layout.png and doc/strathmix_analog_layout.png from the GDS
@@ -233,22 +231,24 @@ make model-band  # the model against the transistors at 57, 60 and 64 GHz at eac
 make datasheet-table  # doc/electrical_table.rst from the values.csv of a whole make test
 ```
 
-A whole `make test` took 21.1 minutes on 8 cores, run as `.ci/run` in a
-clean clone with an empty HOME (commit 95fffc0).
+A whole `make test` took 11.2 minutes on 8 cores, run as `.ci/run` in a
+clean clone with an empty HOME (commit d0e0cb7).
 
 ## Benches
 
 Most benches are plain ngspice decks in `benches/`. model, model_band,
 model_simulators, seq, reset, flow and coupling are commands that run their
-own simulations or tools. The RF decks use 0.5 ps steps and KLU, settle for
-settle_ns (a parameter, raised with `--at settle_ns` to check it) and read
-whole common periods at the end of the record. The runs of each bench in CI
-and their CPU time are under "Cost of proof" above.
+own simulations or tools. The RF decks use 0.5 ps steps and KLU with the
+options of `benches/solver.inc`, settle for settle_ns (a parameter, raised
+with `--at settle_ns` to check it) and read whole common periods at the end
+of the record. Every transient bench fails a run whose operating point came
+from ngspice's transient fallback or whose nodeset names a missing node
+(`benches/op_check.py`). The CPU time of CI is under "Cost of proof" above.
 
 | Bench | What it runs |
 |---|---|
 | conv | whole macro, LO at 28, 29.5 and 31.5 GHz, gain at 57, 60 and 64 GHz, and the IF outputs' content at 60 GHz, three transients in one deck |
-| gain60 | one 60 GHz transient, gain only, for the core's row (core.toml) and the block's row (strathmix_analog.toml) |
+| gain60, core_gain60 | one 60 GHz transient, gain only, for the block's row (strathmix_analog.toml) and the core's row (core.toml), whose nodeset names the collectors in the core's own hierarchy |
 | lodrive | one 60 GHz transient with the LO at -2 and at +2 dBm, gain and unit peaks |
 | ifbw | LO at 29.5 GHz, RF tones at 59.5 and 63 GHz together, gain at 0.5 and 4 GHz IF |
 | leak, leak_28, leak_31p5 | LO only, 2LO into the 50 ohm RF termination, 10 mismatch samples, LO at 29.5, 28 and 31.5 GHz |
