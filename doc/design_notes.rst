@@ -250,9 +250,11 @@ Headroom and breakdown
 
 The vce bench holds the LO off at 2.625 V and runs at -40 C and 85 C at every
 corner, which covers the plan's fast_hot case and the cold case at high
-supply. From the sign-off run, the largest VCE of any enabled HBT is 1.41 V
-(fast_hot process at -40 C, in a follower tail), against the kit's 1.6 V.
-vb_rf is 2.09 V at 2.625 V.
+supply. From the sign-off run of d0e0cb7, the largest VCE of any enabled
+HBT is 1.46 V (slow_hot_low_r process at 85 C, in a follower tail, whose
+rsil degeneration is lowest there), against the kit's 1.6 V. The fast_hot
+process at -40 C gives 1.41 V, also in a tail. vb_rf is 2.08 to 2.10 V at
+2.625 V.
 
 IF response
 -----------
