@@ -135,6 +135,8 @@ for net, sign in (("lo_p", -1), ("lo_n", 1)):
 # common mode, so it couples little LO swing into the core below.
 DAMP_W, DAMP_L = 2.0, 18.7
 X_DAMP = WEST + 4.0                 # the body's west side
+# The upper head sits 7.5 um under the strap, so that the foot's Metal2 bar
+# lies below i_lo's Metal2 track to the reference unit.
 Y_DAMP_TOP = LO_PIN[1] - 7.5        # centre of the upper head
 Y_DAMP = snap(Y_DAMP_TOP - DAMP_L - 0.2)    # the body's south end
 Y_DAMP_FOOT = Y_DAMP - 0.2          # centre of the lower head
