@@ -220,30 +220,30 @@ layout: $(CORE_GDS) $(BIAS_GDS) $(LEVEL_SHIFTER_GDS) $(IF_CLAMP_GDS) $(MACRO_GDS
 # Each layout script runs with a temporary folder of its own. IHP's PCell
 # library writes its preprocessed modules there under fixed names and
 # deletes them after import, so two builds sharing one folder race on them.
-DRAW = scratch=$$(mkdir -p build/tmp && mktemp -d $(CURDIR)/build/tmp/layout.XXXXXX) && \
-  TMPDIR=$$scratch $(PYTHON_EXE)
+draw = scratch=$$(mkdir -p build/tmp && mktemp -d $(CURDIR)/build/tmp/layout.XXXXXX) && \
+  TMPDIR=$$scratch $(PYTHON_EXE) $(1) $@ && rm -rf $$scratch
 
 $(CORE_GDS): layout/core.py layout/draw.py
 	mkdir -p $(dir $@)
-	$(DRAW) layout/core.py $@ && rm -rf $$scratch
+	$(call draw,layout/core.py)
 
 $(BIAS_GDS): layout/bias.py layout/draw.py
 	mkdir -p $(dir $@)
-	$(DRAW) layout/bias.py $@ && rm -rf $$scratch
+	$(call draw,layout/bias.py)
 
 $(LEVEL_SHIFTER_GDS): layout/level_shifter.py layout/draw.py
 	mkdir -p $(dir $@)
-	$(DRAW) layout/level_shifter.py $@ && rm -rf $$scratch
+	$(call draw,layout/level_shifter.py)
 
 $(IF_CLAMP_GDS): layout/if_clamp.py layout/draw.py
 	mkdir -p $(dir $@)
-	$(DRAW) layout/if_clamp.py $@ && rm -rf $$scratch
+	$(call draw,layout/if_clamp.py)
 
 # strathmix_analog places the blocks' GDS by reference, and its LEF comes
 # from Magic reading that GDS
 $(MACRO_GDS): layout/macro.py layout/draw.py $(CORE_GDS) $(BIAS_GDS) $(LEVEL_SHIFTER_GDS) $(IF_CLAMP_GDS)
 	mkdir -p $(dir $@)
-	$(DRAW) layout/macro.py $@ && rm -rf $$scratch
+	$(call draw,layout/macro.py)
 
 $(MACRO_LEF): $(MACRO_GDS) layout/lef.tcl
 	mkdir -p $(dir $@)
