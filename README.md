@@ -155,7 +155,10 @@ took 4,004 s of user and 71 s of system time, 67.9 core-minutes, and
 `.ci/run` on a clean clone with nothing else running. The same tree run
 beside two other jobs of two cores each took 76.0 core-minutes (the run of
 f56a894, which differs only in the model bench's power-down deck), so the
-figure spreads with the machine's load.
+figure spreads with the machine's load. A later clean-clone run of
+0040fe7, whose Makefile writes the same layout commands through one
+function, gave the same figures in every row in 3,771 s of user and 65 s
+of system time, 63.9 core-minutes (10.6 minutes), alone on the machine.
 
 The budget for this macro is 110 core-minutes at five corners, set from the
 runs below on the machine that made them. The machine of the run of d0e0cb7
