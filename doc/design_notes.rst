@@ -940,6 +940,10 @@ rst_n low, en low or both:
 * with every state flop forced to x, and clk low, high or unknown,
 * after 0 to 12 clk edges of a wake, with clk high or low.
 
+Each of these resets is an assignment that makes a falling edge of
+en & rst_n. A reset held only by declaration initialisers makes no edge and
+is not a case of this test (see the datasheet, section "Real-number model").
+
 After each reset, every output is checked 1 ps later, on the two clk edges
 while it is held, and on 12 edges of the wake that follows its release.
 Each unknown output bit counts in ``unknown_outputs``, and each output
@@ -1055,7 +1059,9 @@ Real-number model
 The model (``model/strathmix_model.sv``) carries each RF and LO tone as an
 amplitude and a frequency, and writes the IF as a waveform at
 f_RF - 2 f_LO on if_p and if_n every 10 ps. The wake-up sequencer inside is
-the product RTL, so ready follows en, clk and rst_n exactly as on silicon.
+the product RTL, so ready follows en, clk and rst_n as the sequencer's RTL
+does (for the first reset in a four-state simulation, see the datasheet,
+section "Real-number model").
 The IF is zero while the clamp is on and in power-down. With P_RF the
 available power at rf_in and the IF power taken into the 50 ohm
 differential load, the model computes

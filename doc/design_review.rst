@@ -432,9 +432,10 @@ hand calculation.
 Review of the hard blocks
 -------------------------
 
-The landed hard blocks were rerun on a clean clone, and the whole extracted
-strathmix_analog was run at pairings outside the sign-off corners. The rows
-below are the findings that this version mends.
+The landed hard blocks were rerun on a clean clone, the whole extracted
+strathmix_analog was run at pairings outside the sign-off corners, and the
+sequencer was run alone in Icarus with its pins set by declaration
+initialisers. The rows below are the findings that this version mends.
 
 .. list-table::
    :header-rows: 1
@@ -457,3 +458,10 @@ below are the findings that this version mends.
      - Fifth corner slow_hot_low_r. RF balun matched to the pumped bases,
        rsil LO damper, LO balun retuned.
      - Every row at five corners, and ``make crossings``.
+   * - R28
+     - Declaration initialisers alone left ready unknown through the first
+       wake in Icarus, where the datasheet said "as on silicon".
+     - minor
+     - Datasheet and model header: no initialiser on en or rst_n, and one
+       assigned low before the first wake.
+     - wake_seq in Icarus, with and without initialisers.

@@ -547,3 +547,22 @@ started together, as signoff's fault copies do, raced on them, and one died
 with FileNotFoundError (bondpad_code_pre.py, via_stack_code_pre.py). Ten
 pairs of simultaneous builds with the shared /tmp failed 5 times in 20.
 Every layout script now runs with a fresh TMPDIR under build/tmp.
+
+Sequencer left unknown by declaration initialisers
+--------------------------------------------------
+
+The datasheet and the model's header said that en, clk, rst_n and ready
+behave as on silicon. A testbench that declares
+``logic en = 0, rst_n = 0;``, releases rst_n and raises en gets bias_en,
+clamp and ready unknown before the wake, and clamp, ready and the count
+still unknown 200 ns after en rises (wake_seq alone in Icarus Verilog 13, on
+9e04fe8). The flops clear only on a falling edge of en & rst_n, since the
+gated clock is stopped while en is low, and a declaration initialiser makes
+no edge. A later assignment of the same 0 makes none either, nor does
+assigning rst_n low while en holds an initialiser of 0, or the other way
+round. With both declared without initialisers and either one assigned low
+in an initial block, the same stimulus wakes with ready high. The
+sequencer's own testbench runs in Verilator, and the Icarus reset test
+assigns every reset, so neither showed it. On silicon a low en holds the
+flops cleared, so the RTL stays; the datasheet and the model's header now
+say how to reset it in a four-state simulation.

@@ -3,7 +3,12 @@
 // and the IF output is a waveform at f_RF - 2 f_LO, computed every sample_ps
 // from the conversion gain at the RF frequency and LO power, a Rapp
 // compression law and the one-pole IF response. The wake-up sequencer is the
-// product RTL, so en, clk, rst_n and ready behave exactly as on silicon.
+// product RTL, so en, clk, rst_n and ready behave as on silicon once its
+// flops have been cleared. In a four-state simulation they clear only on a
+// falling edge of en & rst_n, which a declaration initialiser does not make:
+// declare en and rst_n without initialisers and, before the first wake,
+// drive en or rst_n low by an assignment. Otherwise clamp and ready stay
+// unknown through the wake.
 
 `timescale 1ps / 1fs
 
